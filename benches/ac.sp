@@ -1,0 +1,18 @@
+Balun balance and gain
+.include $ROOT/cells/balun_top.spice
+.include $ROOT/benches/fixture/harness.spice
+.param rf_ac=1 rf_amp=0 rf_freq=1e9 rf_delay=0
+
+vsup VDD 0 {vdd}
+vpd pdsrc 0 0
+xdut RFIN PD MIXP MIXN VDD 0 balun_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+save v(RFIN) v(xdut.gp) v(xdut.gn)
+ac dec 100 0.4e9 2.4e9
+wrdata ac.txt v(RFIN) v(xdut.gp) v(xdut.gn)
+.endc
+.end

@@ -1,0 +1,46 @@
+Balun bias start-up from zero volts
+.include $ROOT/benches/fixture/harness.spice
+.param rf_ac=0 rf_amp=0 rf_freq=1e9 rf_delay=0
+.param ramp=1u
+
+* Supply ramp, with an ammeter on each block's supply
+vsup VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vbias VDD vdd_bias 0
+vcore VDD vdd_core 0
+vfollowp VDD vdd_followp 0
+vfollown VDD vdd_follown 0
+vpd pdsrc 0 0
+
+* The top level, block by block
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
+xinput RFIN IN 0 rf_input
+xcore IN OUTD OUTS VBCS VBCG VBB vdd_core 0 balun_core
+xcouple OUTD OUTS GP0 GN0 VBF 0 ac_couple
+xfollowp GP0 FP PD VBN vdd_followp 0 follower
+xfollown GN0 FN PD VBN vdd_follown 0 follower
+xcouplepair FP FN GP GN VBM 0 ac_couple
+xpair GP GN MIXP MIXN VBT 0 mixer_pair
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+save v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+
+* Operating point at full supply
+op
+wrdata startup_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+destroy
+
+* Fast ramp, 1 us
+tran 1n 31u 0 10n
+wrdata startup_fast.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+destroy
+
+* Slow ramp, 10 ms, kept from just before its end
+alterparam ramp = 10m
+reset
+tran 1u 10.03m 9.99m 0.2u
+wrdata startup_slow.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+.endc
+.end

@@ -1,0 +1,19 @@
+* Balun top level
+.subckt balun_top RFIN PD MIXP MIXN VDD VSS
+
+* Bias
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
+
+* Input match and split
+xinput RFIN IN VSS rf_input
+xcore IN OUTD OUTS VBCS VBCG VBB VDD VSS balun_core
+
+* Followers, AC coupled on both sides so the pair and tail stack stays off the follower
+xcouple OUTD OUTS GP0 GN0 VBF VSS ac_couple
+xfollowp GP0 FP PD VBN VDD VSS follower
+xfollown GN0 FN PD VBN VDD VSS follower
+xcouplepair FP FN GP GN VBM VSS ac_couple
+
+* Mixer input pair
+xpair GP GN MIXP MIXN VBT VSS mixer_pair
+.ends balun_top

@@ -1,0 +1,184 @@
+"""Bench figures from the tables that each deck writes"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import rf, timedomain
+from measure.tables import TableError, column, read_table
+
+BAND = (0.4e9, 2.4e9)
+TONE = 1e9
+
+# Operating-point ranges that a started bias must reach at any corner, about
+# half to twice the typical values, so a dead or runaway bias fails the bench
+STARTUP_RANGES = {
+    "i(vbias)": (0.3e-3, 1.2e-3),
+    "i(vcore)": (2.0e-3, 8.0e-3),
+    "cg_drop": (0.25, 1.0),
+    "v(outs)": (0.2, 0.8),
+    "i(vfollowp)": (0.75e-3, 3.0e-3),
+    "i(vfollown)": (0.75e-3, 3.0e-3),
+    "tail": (0.5e-3, 2.0e-3),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def pin_current(table, pin):
+    """Current from the bench into a pin of the IP, through the ammeter vPIN."""
+    return -column(table, f"i(v{pin})")
+
+
+def band_only(frequency, *vectors):
+    keep = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    if np.count_nonzero(keep) < 20:
+        raise BenchError("fewer than 20 points in the band")
+    return [frequency[keep]] + [vector[keep] for vector in vectors]
+
+
+def sparam(folder):
+    table = read_table(folder / "sparam.txt")
+    frequency, v_pin = band_only(table["frequency"], column(table, "v(rfin)"))
+    s11 = rf.s11_db(v_pin)
+    index = int(np.argmax(s11))
+    emit("s11_max_db", s11[index])
+    emit("s11_worst_ghz", frequency[index] / 1e9)
+
+
+def ac(folder):
+    table = read_table(folder / "ac.txt")
+    frequency, v_pin, v_p, v_n = band_only(
+        table["frequency"],
+        column(table, "v(rfin)"),
+        column(table, "v(xdut.gp)"),
+        column(table, "v(xdut.gn)"),
+    )
+    phase, phase_index = rf.worst(rf.phase_error_deg(v_p, v_n))
+    amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
+    emit("phase_error_deg", phase)
+    emit("phase_worst_ghz", frequency[phase_index] / 1e9)
+    emit("amplitude_error_db", amplitude)
+    emit("gain_db", rf.gain_db_at(frequency, v_p - v_n, v_pin, TONE))
+    emit("phase_error_2g4_deg", float(rf.phase_error_deg(v_p[-1], v_n[-1])))
+
+
+def noise(folder):
+    table = read_table(folder / "noise.txt")
+    emit("nf_db", float(rf.noise_figure_db(column(table, "inoise_spectrum")[0])))
+
+
+def p1db(folder):
+    tables = sorted(folder.glob("p1db_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(tables) < 2:
+        raise BenchError("fewer than two compression steps were written")
+    powers, gains = [], []
+    for path in tables:
+        table = read_table(path)
+        time = table["time"]
+        start = time[-1] - 10 / TONE
+        out = timedomain.fundamental(time, column(table, "v(xdut.gp)") - column(table, "v(xdut.gn)"), TONE, start, 10)
+        power = float(column(table, "pin_dbm")[0])
+        powers.append(power)
+        gains.append(rf.db20(out / rf.emf_amplitude(power)))
+    point, compressed = timedomain.compression_point(powers, gains)
+    if not compressed:
+        print(f"note: no 1 dB compression up to {point:g} dBm, printed as a lower bound")
+    emit("p1db_dbm", point)
+    emit("small_signal_gain_db", gains[0])
+
+
+def power(folder):
+    table = read_table(folder / "power.txt")
+    time = table["time"]
+    supply = column(table, "v(vdd)") * -column(table, "i(vsup)")
+    tail = pin_current(table, "mixp") + pin_current(table, "mixn")
+    on = (time >= 2e-6) & (time <= 4e-6)
+    off = (time >= 8e-6) & (time <= 10e-6)
+    if np.count_nonzero(on) < 10 or np.count_nonzero(off) < 10:
+        raise BenchError("the power record is too short")
+    emit("power_mw", np.trapezoid(supply[on], time[on]) / np.ptp(time[on]) * 1e3)
+    emit("tail_ma", np.trapezoid(tail[on], time[on]) / np.ptp(time[on]) * 1e3)
+    emit("pd_current_ua", np.trapezoid(-column(table, "i(vsup)")[off], time[off]) / np.ptp(time[off]) * 1e6)
+    emit("pd_tail_ua", np.trapezoid(tail[off], time[off]) / np.ptp(time[off]) * 1e6)
+
+
+def tran(folder):
+    table = read_table(folder / "tran.txt")
+    time = table["time"]
+    start = time[-1] - 20 / TONE
+    phasor = {}
+    for name in ("v(rfin)", "v(xdut.gp)", "v(xdut.gn)"):
+        phasor[name] = timedomain.fundamental(time, column(table, name), TONE, start, 20)
+    current = pin_current(table, "mixp") - pin_current(table, "mixn")
+    mixer = timedomain.fundamental(time, current, TONE, start, 20)
+    v_p, v_n = phasor["v(xdut.gp)"], phasor["v(xdut.gn)"]
+    emit("gain_db", rf.db20((v_p - v_n) / phasor["v(rfin)"]))
+    emit("phase_error_deg", abs(float(rf.phase_error_deg(v_p, v_n))))
+    emit("amplitude_error_db", abs(float(rf.amplitude_error_db(v_p, v_n))))
+
+    # The pair draws less from MIXP while RFIN rises, so the current is opposite the pin
+    emit("mix_current_ua", abs(mixer) * 1e6)
+    emit("mix_polarity", -np.cos(np.angle(mixer / phasor["v(rfin)"])))
+
+
+def startup_signals(table):
+    signals = {name: column(table, name) for name in ("i(vbias)", "i(vcore)", "v(outs)", "i(vfollowp)", "i(vfollown)")}
+    drains = [name for name in table if name.startswith("v(xcore.")]
+    if len(drains) != 1:
+        raise BenchError("expected one CG drain column")
+    signals["cg_drop"] = column(table, "v(vdd_core)") - table[drains[0]]
+    signals["tail"] = pin_current(table, "mixp") + pin_current(table, "mixn")
+    return signals
+
+
+def startup(folder):
+    reference = {name: float(value[0]) for name, value in startup_signals(read_table(folder / "startup_op.txt")).items()}
+    for name, (low, high) in STARTUP_RANGES.items():
+        if not low <= reference[name] <= high:
+            raise BenchError(f"operating point {name} = {reference[name]:.4g} is outside {low:g} to {high:g}")
+
+    worst = 0.0
+    for ramp, ramp_end in (("fast", 1e-6), ("slow", 10e-3)):
+        table = read_table(folder / f"startup_{ramp}.txt")
+        time = table["time"]
+        signals = startup_signals(table)
+        times = {}
+        for name, value in signals.items():
+            settled = timedomain.settle_time(time, value, reference[name], 0.01, ramp_end)
+            if settled is None:
+                raise BenchError(f"{name} after the {ramp} ramp ends at {value[-1]:.4g}, not within 1% of {reference[name]:.4g}")
+            times[name] = settled
+        slowest = max(times, key=times.get)
+        print(f"{ramp} ramp: slowest {slowest} settles in {times[slowest] * 1e6:.3g} us")
+        emit(f"settle_{ramp}_us", times[slowest] * 1e6)
+        worst = max(worst, times[slowest])
+    emit("settle_us", worst * 1e6)
+
+
+BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except (TableError, BenchError, ValueError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

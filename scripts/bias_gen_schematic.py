@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Bias generator schematic"""
+
+# Types out cells/bias_gen.sch and cells/bias_gen.sym from the device table below.
+# Edit the table here and run the script again; never edit the two outputs.
+import sys
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
+P = {}  # tunables
+P.update(dict(RB_L=26.5, RCS_L=5.31, RCG_L=40.0, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
+              SU_L=10, MN2_W=40, MN2_NF=8))
+for a in sys.argv[1:]:
+    k, v = a.split("=")
+    P[k] = float(v) if "." in v else int(v)
+
+devs = []
+def mos(kind, name, d, g, s, b, W, L, nf, note, model=None):
+    devs.append(dict(kind=kind, name=name, pins=dict(D=d, G=g, S=s, B=b), W=W, L=L, nf=nf,
+                     model=model or ("nfet_01v8" if kind == "n" else "pfet_01v8"), note=note))
+def res(name, p, m, W, L, note):
+    devs.append(dict(kind="r", name=name, pins=dict(P=p, M=m, B="VSS"), W=W, L=L, note=note))
+def cap(name, c0, c1, W, L, note):
+    devs.append(dict(kind="c", name=name, pins=dict(c0=c0, c1=c1), W=W, L=L, note=note))
+
+LV = "pfet_01v8_lvt"
+# PD inverters
+mos("p", "MPD1P", "PDB", "PD", "VDD", "VDD", 1, 0.15, 1, "PD inverter, drives PMOS switches")
+mos("n", "MPD1N", "PDB", "PD", "VSS", "VSS", 0.5, 0.15, 1, "PD inverter")
+mos("p", "MPD2P", "PDX", "PDB", "VDD", "VDD", 2, 0.15, 1, "restores PD polarity for the NMOS clamps")
+mos("n", "MPD2N", "PDX", "PDB", "VSS", "VSS", 1, 0.15, 1, "second inverter")
+# core
+mos("p", "MP1", "VBP", "VBP", "VDD", "VDD", 10, 1, 2, "core mirror, 10 uA. LVT because the standard device needs 1.2 V of VSG and leaves no room for the replica nodes", LV)
+mos("p", "MP2", "VN", "VBP", "VDD", "VDD", 10, 1, 2, "core mirror, 10 uA", LV)
+mos("n", "MN1", "VN", "VN", "VSS", "VSS", 10, 1, 2, "unit device, gm/Id near 17 at 10 uA")
+mos("n", "MN2", "VBP", "VN", "NRB", "VSS", P["MN2_W"], 1, P["MN2_NF"], "four units, sets ln(4) n Vt across RB")
+res("RB", "NRB", "VSS", 1.41, P["RB_L"], "6.4 kohm sets the 10 uA core current, same width as the replica resistors")
+# start-up
+mos("p", "MS1", "ST", "PDX", "VDD", "VDD", 0.42, P["SU_L"], 1, "weak pull-up, about 1 uA, off in PD. L=10 because the L=20 bin fails model checks at ss")
+mos("n", "MS2", "ST", "VN", "VSS", "VSS", 10, 1, 2, "copy of MN1, sinks 10 uA and holds ST low once the core runs")
+mos("n", "MS3", "VBP", "ST", "VSS", "VSS", 2, 0.5, 1, "pulls VBP down while the core carries no current")
+mos("n", "MS4", "ST", "PDX", "VSS", "VSS", 0.42, 0.15, 1, "holds the start-up off in PD")
+# PD clamps
+mos("p", "MX1", "VBP", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the PMOS gate line")
+for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM"]):
+    mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
+# VBCS and VBCG: sink reference with CG replica stacked on it
+mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", 5, 0.25, 1, "CG replica 1/20, holds XIN at the level of IN")
+mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 12, 0.5, 2, "CG sink reference 1/20, its VDS copied from IN")
+res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "1.5 kohm, 20 x the sink's 75 ohm")
+res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
+cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
+cap("CF2", "VBCS", "VSS", 30, 30, "filter")
+mos("p", "MP4", "VBCG", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("n", "MC3", "VBCG", "VBCG", "NCG", "VSS", 2.5, 0.25, 1, "CG replica 1/40 at the CG current density")
+res("RCG", "NCG", "VSS", 1.41, P["RCG_L"], "9.5 kohm, puts IN near 0.45 V")
+cap("CCG", "VBCG", "VSS", 20, 20, "decoupling")
+# VBB
+mos("p", "MP5", "VBB", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("n", "MB1", "VBB", "VBB", "NBB", "VSS", 3.75, 0.15, 1, "balun replica 1/20")
+res("RBB", "NBB", "VSS", 1.41, P["RBB_L"], "4.0 kohm, 20 x RS")
+cap("CBB", "VBB", "VSS", 30, 30, "decoupling, holds the Rbb end at AC ground")
+# VBN
+mos("p", "MP6", "VBN", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("n", "MN3", "VBN", "VBN", "VSS", "VSS", 4.3, 0.5, 1, "follower sink reference, about 1/14 so each sink carries 1.5 mA")
+cap("CBN", "VBN", "VSS", 20, 20, "decoupling")
+# VBT
+mos("p", "MP7", "VBT", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("n", "MN4", "VBT", "VBT", "VSS", "VSS", 16, 0.5, 2, "mixer tail reference 1/10")
+cap("CBT", "VBT", "VSS", 20, 20, "decoupling")
+# VBF, follower gates
+mos("p", "MP8", "VBF", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("n", "MF1", "VBF", "VBF", "NFS", "NFS", 3, 0.15, 1, "follower replica 1/30, body tied to source", "nfet_01v8_lvt")
+res("RFS", "NFS", "VSS", 1.41, P["RFS_L"], "10 kohm, stands in for the follower sink at 0.5 V of VDS")
+cap("CBF", "VBF", "VSS", 30, 30, "decoupling, common point of the follower Rreb pair")
+# VBM, mixer pair gates
+mos("p", "MP9", "VBM", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2, 0.15, 1, "pair device replica 1/10", "nfet_01v8_lvt")
+res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.4 kohm, stands in for the tail at 0.27 V of VDS")
+cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
+
+PIN = {"n": dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
+       "p": dict(D=(20, 30), G=(-20, 0), S=(20, -30), B=(20, 0)),
+       "r": dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
+       "c": dict(c0=(0, -30), c1=(0, 30))}
+MOSP = '''ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0'''
+
+out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+       "T {Bias generator} -400 -160 0 0 0.5 0.5 {}",
+       "T {Typed out by scripts/bias_gen_schematic.py; edit the script, not this file} -400 -100 0 0 0.25 0.25 {}"]
+for i, p in enumerate(PORTS):
+    out.append(f"C {{devices/iopin.sym}} -400 {i*40} 0 0 {{name=p{i+1} lab={p}}}")
+lab = 0
+for k, d in enumerate(devs):
+    x, y = 600 * (k % 6), 300 * (k // 6)
+    if d["kind"] in "np":
+        out.append(f"C {{sky130_fd_pr/{d['model']}.sym}} {x} {y} 0 0 {{name={d['name']}\nW={d['W']}\nL={d['L']}\nnf={d['nf']}\nmult=1\n{MOSP}\nmodel={d['model']}\nspiceprefix=X\n}}")
+    elif d["kind"] == "r":
+        out.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={d['name']} W={d['W']} L={d['L']} model=res_high_po spiceprefix=X mult=1}}")
+    else:
+        out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={d['name']} model=cap_mim_m3_1 W={d['W']} L={d['L']} MF=1 spiceprefix=X}}")
+    out.append(f"T {{{d['note']}}} {x+60} {y+40} 0 0 0.2 0.2 {{}}")
+    for pin, net in d["pins"].items():
+        dx, dy = PIN[d["kind"]][pin]
+        lab += 1
+        flip = "0 0" if dx < 0 else "0 1"
+        out.append(f"C {{devices/lab_pin.sym}} {x+dx} {y+dy} {flip} {{name=l{lab} lab={net}}}")
+(CELLS / "bias_gen.sch").open("w").write("\n".join(out) + "\n")
+
+sym = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {type=subcircuit', 'format="@name @pinlist @symname"',
+       'template="name=x1"', '}', 'V {}', 'S {}', 'E {}']
+n = len(PORTS)
+h = 20 * (n + 1)
+sym += [f"L 4 -80 -{h} 80 -{h} {{}}", f"L 4 80 -{h} 80 {h} {{}}", f"L 4 80 {h} -80 {h} {{}}", f"L 4 -80 {h} -80 -{h} {{}}"]
+for i, p in enumerate(PORTS):
+    yy = -h + 20 + 40 * i
+    if p in ("PD",):
+        sym += [f"B 5 -102.5 {yy-2.5} -97.5 {yy+2.5} {{name={p} dir=inout}}", f"L 4 -100 {yy} -80 {yy} {{}}",
+                f"T {{{p}}} -75 {yy-5} 0 0 0.2 0.2 {{}}"]
+    else:
+        dirn = "inout"
+        sym += [f"B 5 97.5 {yy-2.5} 102.5 {yy+2.5} {{name={p} dir={dirn}}}", f"L 4 80 {yy} 100 {yy} {{}}",
+                f"T {{{p}}} 75 {yy-5} 0 1 0.2 0.2 {{}}"]
+sym += [f"T {{@symname}} -70 {h+5} 0 0 0.25 0.25 {{}}", f"T {{@name}} -70 {-h-25} 0 0 0.25 0.25 {{}}"]
+(CELLS / "bias_gen.sym").open("w").write("\n".join(sym) + "\n")
+print(len(devs), "devices")
