@@ -459,8 +459,8 @@ C {devices/lab_pin.sym} 2980 900 0 0 {name=l93 lab=VBP}
 C {devices/lab_pin.sym} 3020 870 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 3020 900 0 1 {name=l95 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC1
-W=5
-L=0.25
+W=7
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -478,9 +478,9 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=VBCG}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l98 lab=XIN}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MC2
-W=12
-L=0.5
-nf=2
+W=6.0
+L=0.25
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -496,8 +496,8 @@ C {devices/lab_pin.sym} 620 1170 0 1 {name=l100 lab=XIN}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l101 lab=VBCSR}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l102 lab=NCS}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RCS W=1.41 L=5.31 model=res_high_po spiceprefix=X mult=1}
-T {1.5 kohm, 20 x the sink's 75 ohm} 1260 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RCS W=1.41 L=9.2 model=res_high_po spiceprefix=X mult=1}
+T {2.4 kohm, 20 x the sink's 120 ohm} 1260 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l104 lab=NCS}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=VSS}
@@ -534,8 +534,8 @@ C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=VBP}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l117 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MC3
-W=2.5
-L=0.25
+W=3.5
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -552,8 +552,8 @@ C {devices/lab_pin.sym} 620 1470 0 1 {name=l118 lab=VBCG}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l119 lab=VBCG}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l120 lab=NCG}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l121 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=RCG W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
-T {9.5 kohm, puts IN near 0.45 V} 1260 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=RCG W=1.41 L=48.8 model=res_high_po spiceprefix=X mult=1}
+T {11.6 kohm, puts IN near 0.55 V} 1260 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1470 0 1 {name=l122 lab=NCG}
 C {devices/lab_pin.sym} 1200 1530 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l124 lab=VSS}

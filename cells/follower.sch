@@ -13,9 +13,9 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=VSS}
 T {Follower in deep n-well} 120 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -240 0 0 {name=M1
-W=90
+W=120
 L=0.15
-nf=9
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,20 +26,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {LVT and wide for VGS near 0.68 V at 1.5 mA, which leaves the sink about 0.5 V under VBF. 10 um fingers, because the lvt model bin of 5 um fingers at L 0.15 gives a false operating point when the device is off} 240 -300 0 0 0.2 0.2 {}
+T {LVT and wide for VGS near 0.68 V at 2 mA, which leaves the sink about 0.5 V under VBF. 10 um fingers, because the lvt bin of 5 um fingers at L 0.15 gives a false operating point when the device is off} 240 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 180 -240 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 220 -240 0 1 {name=l4 lab=OUT}
-C {devices/capa.sym} 600 -240 0 0 {name=Cwell_out value=62f}
-T {p-well to deep n-well junction of M1, a 17.7 x 9 um well at 0 V bias. An estimate, because the kit's diode model stalls the transient when the well nears VDD} 640 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 -240 0 0 {name=Cwell_out value=80f}
+T {p-well to deep n-well junction of M1, a 23 x 9 um well at 0 V bias. An estimate, because the kit's diode model stalls the transient when the well nears VDD} 640 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 600 -210 0 1 {name=l6 lab=OUT}
 T {Current sink} 120 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
-W=60
+W=85
 L=0.5
-nf=12
+nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {15 x the VBN reference, 1.5 mA} 240 -60 0 0 0.2 0.2 {}
+T {20 x the VBN reference, 2 mA, which halves the follower noise against 1.5 mA} 240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l8 lab=VBN}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l9 lab=VSS}

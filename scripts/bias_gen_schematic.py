@@ -10,8 +10,8 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=5.31, RCG_L=40.0, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
-              SU_L=10, MN2_W=40, MN2_NF=8))
+P.update(dict(RB_L=26.5, RCS_L=9.2, RCG_L=48.8, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
+              SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=7, MC3_W=3.5))
 for a in sys.argv[1:]:
     k, v = a.split("=")
     P[k] = float(v) if "." in v else int(v)
@@ -48,15 +48,15 @@ for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF"
     mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
 # VBCS and VBCG: sink reference with CG replica stacked on it
 mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
-mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", 5, 0.25, 1, "CG replica 1/20, holds XIN at the level of IN")
-mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 12, 0.5, 2, "CG sink reference 1/20, its VDS copied from IN")
-res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "1.5 kohm, 20 x the sink's 75 ohm")
+mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", P["MC1_W"], 0.18, 1, "CG replica 1/20, holds XIN at the level of IN")
+mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 6.0, 0.25, 1, "CG sink reference 1/20, its VDS copied from IN")
+res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "2.4 kohm, 20 x the sink's 120 ohm")
 res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
 cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
 cap("CF2", "VBCS", "VSS", 30, 30, "filter")
 mos("p", "MP4", "VBCG", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
-mos("n", "MC3", "VBCG", "VBCG", "NCG", "VSS", 2.5, 0.25, 1, "CG replica 1/40 at the CG current density")
-res("RCG", "NCG", "VSS", 1.41, P["RCG_L"], "9.5 kohm, puts IN near 0.45 V")
+mos("n", "MC3", "VBCG", "VBCG", "NCG", "VSS", P["MC3_W"], 0.18, 1, "CG replica 1/40 at the CG current density")
+res("RCG", "NCG", "VSS", 1.41, P["RCG_L"], "11.6 kohm, puts IN near 0.55 V")
 cap("CCG", "VBCG", "VSS", 20, 20, "decoupling")
 # VBB
 mos("p", "MP5", "VBB", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
