@@ -10,7 +10,7 @@ BENCHES := sparam ac noise p1db power tran startup
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist benches test signoff check clean
+.PHONY: all netlist benches test signoff check sweeps clean
 
 all: benches
 
@@ -46,3 +46,10 @@ check: netlist test signoff
 
 clean:
 	rm -rf build
+
+# Record the design sweeps outside sign-off
+sweeps: netlist
+	@mkdir -p doc/runs
+	signoff sim sweeps/balun_sweeps.toml cc_sweep --corner tt
+	@{ echo "# Cc sweep at tt with the ac bench, written by make sweeps"; \
+	   cat build/signoff/balun_sweeps.sim.cc_sweep/spec/cc_sweep/tt/post.log; } > doc/runs/cc_sweep_tt.txt

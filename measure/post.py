@@ -164,7 +164,23 @@ def startup(folder):
     emit("settle_us", worst * 1e6)
 
 
-BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup}
+def cc_sweep(folder):
+    tables = sorted(folder.glob("cc_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(tables) < 2:
+        raise BenchError("fewer than two Cc steps were written")
+    for path in tables:
+        table = read_table(path)
+        frequency, v_p, v_n = band_only(table["frequency"], column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
+        phase = rf.phase_error_deg(v_p, v_n)
+        worst, _ = rf.worst(phase)
+        amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
+        cc = int(round(float(column(table, "cc_ff")[0].real)))
+        emit(f"phase_2g4_cc{cc:03d}_deg", float(phase[-1]))
+        emit(f"phase_error_cc{cc:03d}_deg", worst)
+        emit(f"amplitude_error_cc{cc:03d}_db", amplitude)
+
+
+BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "cc_sweep": cc_sweep}
 
 
 def main(argv):

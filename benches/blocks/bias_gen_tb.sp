@@ -13,7 +13,7 @@ vmix vmix 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vpd pds 0 pwl(0 0 {tpdon} 0 {tpdon+2n} 1.8 {tpdoff} 1.8 {tpdoff+2n} 0)
 xrpd pds pd 0 sky130_fd_pr__res_high_po W=0.35 L=9.08
 
-xbias pd vbcs vbcg vbb vbf vbn vbt vddb 0 bias_gen
+xbias pd vbcs vbcg vbb vbf vbm vbn vbt vddb 0 bias_gen
 
 * CG sink with 75 ohm degeneration, CG device, RL, local VBCG decoupling (balun_core sizes)
 xsink in vbcs nsd 0 sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=48 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'

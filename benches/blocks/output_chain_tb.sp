@@ -5,7 +5,7 @@ Output chain testbench
 .include ../../build/netlist/mixer_pair.spice
 
 .param supply=1.8
-.param bias_f=1.72 bias_n=0.93 bias_t=0.772 bias_lo=1.5
+.param bias_f=1.2 bias_m=1.05 bias_n=0.93 bias_t=0.772 bias_lo=1.5
 
 * supplies
 vdd vdd 0 {supply}
@@ -25,13 +25,16 @@ vbn bn_set 0 {bias_n}
 rbn bn_set vbn 1k
 vbt bt_set 0 {bias_t}
 rbt bt_set vbt 1k
+vbm bm_set 0 {bias_m}
+rbm bm_set vbm 1k
 
 * chain under test, with probes at the follower gates and the pair drains
 xcouple ind ins gp0 gn0 vbf 0 ac_couple
 vprobep gp0 gate_p 0
 vproben gn0 gate_n 0
-xfollowp gate_p gp vbn vdd 0 follower
-xfollown gate_n gn vbn vdd 0 follower
+xfollowp gate_p fp 0 vbn vdd 0 follower
+xfollown gate_n fn 0 vbn vdd 0 follower
+xcouplepair fp fn gp gn vbm 0 ac_couple
 xpair gp gn mixp mixn vbt 0 mixer_pair
 vmixp quad_p mixp 0
 vmixn quad_n mixn 0

@@ -11,3 +11,5 @@ At 2 mA a W/L of 160 is in strong inversion, so the overdrive is about 0.25 V. T
 ## Fix
 
 The sink is now W=240 nf=48 L=0.5. At tt it needs VBCS = 0.98 V, its VDSAT is 0.16 V and its margin is 0.14 V with IN at 0.445 V (VBCG = 1.385 V). The VBCS reference in bias_gen must scale with it (a 1/20 copy is W=12 L=0.5 over 1.5 kohm). Note that the wider device raises the sink noise, because gm times the degeneration is now about 1.5. A `.noise` run at tt puts the sink device and its resistor together at about 0.6 of excess noise factor, above the 0.35 in the budget.
+
+The sink was later resized to W=120 nf=24 L=0.25 over 120 ohm, with IN at 0.55 V, for the noise figure (see the note on the noise figure at 85 C).

@@ -1,6 +1,6 @@
 # Bias generator testbench: operating point at 0 V
 
-## What failed
+## Failure
 
 The first operating point reported a reference current of zero. The supplies were PWL sources that start at 0 V, and ngspice takes a PWL source's value at t = 0 for `op`, so the whole circuit was solved at VDD = 0 V.
 

@@ -1,6 +1,6 @@
 # Bias generator: start-up pull-up model bin
 
-## What failed
+## Failure
 
 The start-up pull-up (MS1) was first drawn as pfet_01v8 W=0.42 L=20. At the ss corner ngspice stopped at the operating point with a fatal BSIM4 parameter check (Pclm negative in that size bin), so no analysis ran at ss.
 

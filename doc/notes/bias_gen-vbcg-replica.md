@@ -1,6 +1,6 @@
 # Bias generator: VBCG replica and the level of IN
 
-## What failed
+## Failure
 
 A CG replica whose source sits directly on a diode-connected sink reference holds that source at VBCS, because the reference's drain is its gate. In the real stack IN would then sit near 1.0 V instead of 0.45 V, which leaves the CG device almost no VDS at 1.62 V.
 

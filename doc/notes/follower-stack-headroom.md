@@ -1,19 +1,19 @@
 # Follower, pair and tail stack headroom
 
-## What failed
+## Failure
 
-With the follower and the mixer pair both drawn as `nfet_01v8` at L = 0.15 um, the gate of the follower needs about 2.0 V at typical to keep 0.25 V across the tail. The kit's threshold at L = 0.15 um is about 0.73 V, well above the 0.45 V that the first budget assumed, so the stack of tail VDS, pair VGS and follower VGS cannot sit under VBF on a 1.8 V supply.
+In the first cut each follower drove its mixer pair gate directly, so VBF had to hold the follower VGS, the pair VGS and the tail VDS in one stack. With LVT followers and pair devices the stack needed VBF = 1.72 V at tt. The VBF replica's PMOS source left saturation at about 1.64 V, so the tail got 0.93 mA at tt and 0.59 mA at ss and -40 C on 1.62 V, where the tail node fell to 0.08 V.
 
-## Fix in the first cut
+| Corner | VDD | VBF | Tail VDS | Tail current |
+|---|---|---|---|---|
+| tt, 27 C | 1.8 V | 1.64 V | 0.24 V | 0.93 mA |
+| ss, -40 C | 1.62 V | 1.58 V | 0.08 V | 0.59 mA |
+| ss, 85 C | 1.62 V | 1.55 V | 0.10 V | 0.72 mA |
 
-Both the follower (W = 90 um, nf = 18) and the pair (2 x W = 20 um) are now `nfet_01v8_lvt`. The follower is three times wider than planned, so its VGS at 1.5 mA falls to about 0.68 V. At typical the chain needs VBF = 1.72 V for a tail node of 0.257 V.
+## Cause
 
-| Quantity at typical | `nfet_01v8` | `nfet_01v8_lvt` |
-|---|---|---|
-| Follower VGS, 1.5 mA, W = 90 um | 0.78 V | 0.68 V |
-| Pair VGS, 0.5 mA, source at 0.25 V | 0.86 V | 0.75 V |
-| VBF for 0.25 V on the tail | 1.89 V | 1.68 V |
+The threshold of nfet_01v8 at L = 0.15 um is about 0.73 V, and the LVT device still needs 0.68 V of VGS at the follower current. Two VGS drops and the tail VDS exceed the supply less one PMOS saturation voltage at the slow, cold corner on 1.62 V.
 
-## Still open
+## Fix
 
-At ss and -40 C the same stack needs VBF near 1.83 V, which is above a 1.62 V supply. With VBF held at 1.4 V the tail node collapses to 1 mV and the pair carries 11 uA. No choice of width among `nfet_01v8` and its LVT variant closes this. A 3.3 V native follower (`nfet_03v3_nvt`, W = 45 um, L = 0.5 um) needs only 0.14 V of VGS at typical and 0.21 V at ss and -40 C, which would bring VBF to about 1.28 V there. Another option is a second coupling pair between the followers and the pair gates, so that the follower VGS leaves the stack.
+A second ac_couple instance now sits between the followers and the pair gates, so the follower VGS leaves the stack. bias_gen has a new line, VBM, for the pair gates (an LVT pair replica over a 5.4 kohm stand-in for the tail, about 1.05 V at tt), and VBF now only biases the follower gates (a follower replica over a 10 kohm stand-in for the sink, about 1.2 V at tt). A native 3.3 V follower was the other option, and was not taken because it leaves the device set of the plan.
