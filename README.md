@@ -1,0 +1,71 @@
+# Wideband active balun on SKY130
+
+This IP turns the single-ended antenna signal of an industrial wireless sensor receiver into a balanced pair for a double-balanced Gilbert mixer, from 0.4 to 2.4 GHz, on 1.62 to 1.98 V and from -40 to 85 C, with a power-down pin. A common-gate stage matches the pin to 50 ohm. One transistor then splits the signal: its drain is the inverting output and its source the non-inverting one, with equal loads. A MIM capacitor Cc across the source load offsets the Miller split of Cgd, which holds the phase balance at the top of the band. Two source followers buffer the outputs into the mixer's input pair, and a constant-gm beta multiplier with start-up biases every stage.
+
+```
+RFIN --Cin--+--[CG]--RL--+--Cb--+--[balun]--RD-- OUTD --Cac--[follower]--Cac-- GP --+
+            |            |      |     |                                            [mixer pair]--> MIXP, MIXN
+          [Ics]        VDD    Rbb     +--RS||Cc-- OUTS --Cac--[follower]--Cac-- GN --+
+                              VBB         (rebias to VBF before, VBM after each follower)
+PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBCG VBB VBF VBM VBN VBT
+```
+
+## Results
+
+Figures from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/balun.toml` that `make check` made on 2026-12-24 on the commit that adds this table. Worst means the worst of the five corners, each named in the table. A row marked pending is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Use
+
+You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of the specification against the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make          # netlists the leaf cells and runs every bench at the typical corner
+make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
+```
+
+`make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | input | antenna pin, 50 ohm |
+| PD | input | power-down, active high, 1.8 V CMOS |
+| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD.
+
+## Blocks
+
+Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make netlist` writes its subcircuit to `build/netlist/`. The top level, `cells/balun_top.spice`, is hand-written SPICE that only instantiates the leaves.
+
+| Cell | Contents |
+|---|---|
+| `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
+| `rf_input` | input capacitor Cin, 24 pF |
+| `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc |
+| `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
+| `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
+| `mixer_pair` | mixer input pair and its tail |
+
+`cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other schematics were first typed out with small shell functions and have been edited since.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, holds PD through 10 kohm and loads MIXP and MIXN with a static switching quad into resistors on a separate supply. The decks write tables, and `measure/post.py` turns them into figures.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| `sparam` | AC, 0.4 to 2.4 GHz | worst S11 |
+| `ac` | AC, 0.4 to 2.4 GHz, 100 points a decade | phase and amplitude balance (band worst), gain at 1 GHz |
+| `noise` | .noise on the pair gates, source at 290 K | noise figure at 1 GHz |
+| `p1db` | transients at 1 GHz from -30 to -5 dBm, DFT over 10 cycles | input P1dB at 1.62 V |
+| `power` | transient, PD low then high | supply power, tail current, power-down current |
+| `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
+| `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
+
+Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
