@@ -12,9 +12,28 @@ PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBC
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/balun.toml` that `make check` made on 2026-12-24 on the commit that adds this table. Worst means the worst of the five corners, each named in the table. A row marked pending is listed in `signoff/pending`.
+Figures from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/balun.toml` that `make check` made in a clean clone on 2026-12-24, on the circuit of this commit. That run ended SIGNOFF OPEN: 15 of the 17 binding rows are met and the other two are on the pending list. Worst means the worst of the five corners, named in the table.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| S11, 0.4 to 2.4 GHz | at most -10 dB | -10.26 dB | ff_cold | met |
+| Phase balance, 0.4 to 2.4 GHz | at most 8 deg | 2.25 deg | ss_cold | met |
+| Phase balance, 30 mismatch samples | at most 8 deg | 0.95 deg | tt | met |
+| Amplitude balance, 0.4 to 2.4 GHz | at most 1.5 dB | 0.53 dB | ss_hot | met |
+| Gain at 1 GHz into the mixer pair | at least 8 dB | 15.9 dB | ff_hot | met |
+| Noise figure at 1 GHz | at most 7 dB | 7.21 dB | ss_hot | missed, pending (6.15 dB at tt) |
+| Input P1dB at 1 GHz, 1.62 V | at least -16 dBm | -12.8 dBm | ss_cold | met |
+| Power, tt, 1.8 V, 27 C | at most 20 mW | 15.6 mW | tt | met |
+| Transient gain from PD release (function_tt) | at least 8 dB | 16.9 dB | tt | met |
+| Transient phase error from PD release | at most 8 deg | 1.43 deg | ss_hot | met |
+| Bias start-up to 1 %, 1 us and 10 ms ramps, -40 and 85 C | at most 10 us | 2.54 us | ss_cold | met |
+| Model against transistors at 2 GHz | at most 2 deg | | | not built, pending |
+| Phase balance, stretch | at most 5 deg | 2.25 deg | ss_cold | met |
+| Noise figure, stretch | at most 5.5 dB | 7.21 dB | ss_hot | missed |
+| Supply current with PD asserted (project) | at most 10 uA | 1.98 uA | ff_hot | met |
+| Mixer tail current (project) | 0.5 to 2 mA | 0.65 to 1.40 mA | ss_cold, ff_hot | met |
+| Signal current into MIXP and MIXN, -30 dBm (project) | at least 100 uA | 221 uA | ss_hot | met |
+| Sign of that current against RFIN (project) | at least 0.5 | 0.95 | ss_hot | met |
 
 ## Use
 
