@@ -22,4 +22,4 @@ Wider CG devices (W = 170 and 200 um) brought ss_hot to 7.04 and 6.94 dB but too
 
 ## Status
 
-Attempt 3 is in the design. The noise figure row is pending at 7.21 dB (ss_hot). The next step is to cut the capacitance on IN, so that a wider CG device fits under the S11 row.
+Attempt 3 is in the design. The noise figure row is pending at 7.21 dB (ss_hot). With the pad and Cin plate estimates on RFIN and IN (275 fF) set to 1 fF, S11 at ff_cold improved by only 0.5 dB at 2.35 GHz, so most of the shunt load on IN comes from the CG device and its sink. A wider CG device fits under the S11 row only if that load is cut first.
