@@ -12,15 +12,15 @@ from measure.tables import TableError, column, read_table
 BAND = (0.4e9, 2.4e9)
 TONE = 1e9
 
-# Operating-point ranges that a started bias must reach at any corner, about
-# half to twice the typical values, so a dead or runaway bias fails the bench
+# Operating-point ranges that a started bias must reach at any corner, half to
+# twice the typical values, so a dead or runaway bias fails the bench
 STARTUP_RANGES = {
-    "i(vbias)": (0.3e-3, 1.2e-3),
+    "i(vbias)": (0.28e-3, 1.15e-3),
     "i(vcore)": (2.0e-3, 8.0e-3),
-    "cg_drop": (0.25, 1.0),
+    "cg_drop": (0.3, 1.2),
     "v(outs)": (0.2, 0.8),
-    "i(vfollowp)": (0.75e-3, 3.0e-3),
-    "i(vfollown)": (0.75e-3, 3.0e-3),
+    "i(vfollowp)": (1.0e-3, 4.0e-3),
+    "i(vfollown)": (1.0e-3, 4.0e-3),
     "tail": (0.5e-3, 2.0e-3),
 }
 
@@ -47,7 +47,7 @@ def band_only(frequency, *vectors):
 
 def sparam(folder):
     table = read_table(folder / "sparam.txt")
-    frequency, v_pin = band_only(table["frequency"], column(table, "v(rfin)"))
+    frequency, v_pin = band_only(column(table, "frequency"), column(table, "v(rfin)"))
     s11 = rf.s11_db(v_pin)
     index = int(np.argmax(s11))
     emit("s11_max_db", s11[index])
@@ -57,7 +57,7 @@ def sparam(folder):
 def ac(folder):
     table = read_table(folder / "ac.txt")
     frequency, v_pin, v_p, v_n = band_only(
-        table["frequency"],
+        column(table, "frequency"),
         column(table, "v(rfin)"),
         column(table, "v(xdut.gp)"),
         column(table, "v(xdut.gn)"),
@@ -83,7 +83,7 @@ def p1db(folder):
     powers, gains = [], []
     for path in tables:
         table = read_table(path)
-        time = table["time"]
+        time = column(table, "time")
         start = time[-1] - 10 / TONE
         out = timedomain.fundamental(time, column(table, "v(xdut.gp)") - column(table, "v(xdut.gn)"), TONE, start, 10)
         power = float(column(table, "pin_dbm")[0])
@@ -98,7 +98,7 @@ def p1db(folder):
 
 def power(folder):
     table = read_table(folder / "power.txt")
-    time = table["time"]
+    time = column(table, "time")
     supply = column(table, "v(vdd)") * -column(table, "i(vsup)")
     tail = pin_current(table, "mixp") + pin_current(table, "mixn")
     on = (time >= 2e-6) & (time <= 4e-6)
@@ -113,7 +113,7 @@ def power(folder):
 
 def tran(folder):
     table = read_table(folder / "tran.txt")
-    time = table["time"]
+    time = column(table, "time")
     start = time[-1] - 20 / TONE
     phasor = {}
     for name in ("v(rfin)", "v(xdut.gp)", "v(xdut.gn)"):
@@ -149,7 +149,7 @@ def startup(folder):
     worst = 0.0
     for ramp, ramp_end in (("fast", 1e-6), ("slow", 10e-3)):
         table = read_table(folder / f"startup_{ramp}.txt")
-        time = table["time"]
+        time = column(table, "time")
         signals = startup_signals(table)
         times = {}
         for name, value in signals.items():
@@ -170,7 +170,7 @@ def cc_sweep(folder):
         raise BenchError("fewer than two Cc steps were written")
     for path in tables:
         table = read_table(path)
-        frequency, v_p, v_n = band_only(table["frequency"], column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
+        frequency, v_p, v_n = band_only(column(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
         phase = rf.phase_error_deg(v_p, v_n)
         worst, _ = rf.worst(phase)
         amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))

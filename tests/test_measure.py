@@ -148,3 +148,73 @@ def test_a_bench_without_its_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for bench in post.BENCHES:
         assert post.main(["post", bench]) == 1
+
+
+def write_tran(path, sign):
+    time = np.linspace(4.0e-6, 4.03e-6, 6001)
+    phase = 2 * np.pi * 1e9 * time
+    rfin = 0.01 * np.cos(phase)
+    gp = 1.0 - 0.03 * np.cos(phase)
+    gn = 1.0 + 0.03 * np.cos(phase)
+    into_mixp = 0.5e-3 - sign * 150e-6 * np.cos(phase)
+    into_mixn = 0.5e-3 + sign * 150e-6 * np.cos(phase)
+    rows = np.column_stack([time, rfin, gp, gn, -into_mixp, -into_mixn])
+    write_table(path, ["time", "v(rfin)", "v(xdut.gp)", "v(xdut.gn)", "i(vmixp)", "i(vmixn)"], rows)
+
+
+def figures_of(capsys):
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_tran_gain_and_mixer_polarity(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_tran(tmp_path / "tran.txt", 1)
+    assert post.main(["post", "tran"]) == 0
+    figures = figures_of(capsys)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(6.0), abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(0, abs=0.05)
+    assert figures["mix_current_ua"] == pytest.approx(300, rel=0.01)
+    assert figures["mix_polarity"] == pytest.approx(1, abs=0.01)
+
+    # A pair that draws more from MIXP as RFIN rises has the wrong sign
+    write_tran(tmp_path / "tran.txt", -1)
+    assert post.main(["post", "tran"]) == 0
+    assert figures_of(capsys)["mix_polarity"] == pytest.approx(-1, abs=0.01)
+
+
+def write_startup(folder, scale, tau):
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = np.array([1.8, 1.2, 0.4, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1] + [scale] * 6)
+    write_table(folder / "startup_op.txt", ["time"] + names, [[0.0] + list(final)])
+    for ramp, end in (("fast", 1e-6), ("slow", 10e-3)):
+        time = end + np.linspace(-1e-6, 30e-6, 3101)
+        growth = np.where(time > end, 1 - np.exp(-(time - end) / tau), 0.0)
+        values = [np.full(time.shape, final[0]), final[0] - (final[0] - final[1]) * growth]
+        values += [value * growth for value in final[2:]]
+        write_table(folder / f"startup_{ramp}.txt", ["time"] + names, np.column_stack([time] + values))
+
+
+def test_startup_settle_time_and_dead_bias(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup(tmp_path, 1.0, 1e-6)
+    assert post.main(["post", "startup"]) == 0
+    assert figures_of(capsys)["settle_us"] == pytest.approx(np.log(100), rel=0.01)
+
+    # An operating point at a tenth of the currents is out of range
+    write_startup(tmp_path, 0.1, 1e-6)
+    assert post.main(["post", "startup"]) == 1
+
+
+def test_p1db_from_stepped_tones(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(9e-9, 20e-9, 2201)
+    for index, power in enumerate(range(-30, -4)):
+        gain_db = 10.0 if power < -20 else 10.0 - 0.5 * (power + 20)
+        out = rf.emf_amplitude(power) * 10 ** (gain_db / 20) * np.cos(2 * np.pi * 1e9 * time)
+        rows = np.column_stack([time, 0.5 * rf.emf_amplitude(power) * np.cos(2 * np.pi * 1e9 * time), 1 + out / 2, 1 - out / 2, np.full(time.shape, power)])
+        write_table(tmp_path / f"p1db_{index}.txt", ["time", "v(rfin)", "v(xdut.gp)", "v(xdut.gn)", "pin_dbm"], rows)
+    assert post.main(["post", "p1db"]) == 0
+    figures = figures_of(capsys)
+    assert figures["p1db_dbm"] == pytest.approx(-18.0, abs=0.05)
+    assert figures["small_signal_gain_db"] == pytest.approx(10.0, abs=0.02)
