@@ -3,7 +3,7 @@ balun_core block testbench
 .include ../../build/netlist/balun_core.spice
 
 .param supply=1.8
-.param bias_cs=0.98 bias_cg=1.385 bias_b=1.28 bias_f=1.3
+.param bias_cs=1.146 bias_cg=1.449 bias_b=1.29 bias_f=1.3
 
 * supplies
 vdd vdd 0 {supply}

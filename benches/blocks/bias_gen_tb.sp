@@ -15,7 +15,8 @@ xrpd pds pd 0 sky130_fd_pr__res_high_po W=0.35 L=9.08
 
 xbias pd vbcs vbcg vbb vbf vbm vbn vbt vddb 0 bias_gen
 
-* CG sink with 75 ohm degeneration, CG device, RL, local VBCG decoupling (balun_core sizes)
+* CG sink with 75 ohm degeneration, CG device, RL, local VBCG decoupling, at the first-cut
+* balun_core sizes; the cell has since moved (sink W=120 L=0.25 over 120 ohm, CG W=140 L=0.18)
 xsink in vbcs nsd 0 sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=48 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
 xrsd nsd 0 0 sky130_fd_pr__res_high_po W=10 L=1.0
 xcg cgd vbcg in 0 sky130_fd_pr__nfet_01v8 W=100 L=0.25 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
@@ -30,7 +31,8 @@ xrd rdt outd 0 sky130_fd_pr__res_high_po W=5.73 L=2.25
 xrs outs 0 0 sky130_fd_pr__res_high_po W=5.73 L=2.25
 vibl vddl rdt 0
 
-* Followers with Rreb from VBF, body tied to source, and their VBN sinks
+* Followers with Rreb from VBF, body tied to source, and their VBN sinks, driving the pair
+* directly as in the first cut (the top level now couples them through a second ac_couple)
 xrreb1 vbf gp0 0 sky130_fd_pr__res_high_po W=1.41 L=85
 xrreb2 vbf gn0 0 sky130_fd_pr__res_high_po W=1.41 L=85
 xfol1 fd1 gp0 gp gp sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=18 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
