@@ -45,6 +45,21 @@ def band_only(frequency, *vectors):
     return [frequency[keep]] + [vector[keep] for vector in vectors]
 
 
+def band_balance(v_p, v_n):
+    """Band worst phase error with its index, and band worst amplitude error."""
+    phase, index = rf.worst(rf.phase_error_deg(v_p, v_n))
+    amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
+    return phase, index, amplitude
+
+
+def stepped_tables(folder, prefix, what):
+    """Tables PREFIX_0.txt, PREFIX_1.txt, ... of a stepped run, in step order."""
+    tables = sorted(folder.glob(f"{prefix}_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(tables) < 2:
+        raise BenchError(f"fewer than two {what} steps were written")
+    return tables
+
+
 def sparam(folder):
     table = read_table(folder / "sparam.txt")
     frequency, v_pin = band_only(column(table, "frequency"), column(table, "v(rfin)"))
@@ -62,8 +77,7 @@ def ac(folder):
         column(table, "v(xdut.gp)"),
         column(table, "v(xdut.gn)"),
     )
-    phase, phase_index = rf.worst(rf.phase_error_deg(v_p, v_n))
-    amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
+    phase, phase_index, amplitude = band_balance(v_p, v_n)
     emit("phase_error_deg", phase)
     emit("phase_worst_ghz", frequency[phase_index] / 1e9)
     emit("amplitude_error_db", amplitude)
@@ -77,11 +91,8 @@ def noise(folder):
 
 
 def p1db(folder):
-    tables = sorted(folder.glob("p1db_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
-    if len(tables) < 2:
-        raise BenchError("fewer than two compression steps were written")
     powers, gains = [], []
-    for path in tables:
+    for path in stepped_tables(folder, "p1db", "compression"):
         table = read_table(path)
         time = column(table, "time")
         start = time[-1] - 10 / TONE
@@ -165,17 +176,12 @@ def startup(folder):
 
 
 def cc_sweep(folder):
-    tables = sorted(folder.glob("cc_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
-    if len(tables) < 2:
-        raise BenchError("fewer than two Cc steps were written")
-    for path in tables:
+    for path in stepped_tables(folder, "cc", "Cc"):
         table = read_table(path)
         frequency, v_p, v_n = band_only(column(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
-        phase = rf.phase_error_deg(v_p, v_n)
-        worst, _ = rf.worst(phase)
-        amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
+        worst, _, amplitude = band_balance(v_p, v_n)
         cc = int(round(float(column(table, "cc_ff")[0].real)))
-        emit(f"phase_2g4_cc{cc:03d}_deg", float(phase[-1]))
+        emit(f"phase_2g4_cc{cc:03d}_deg", float(rf.phase_error_deg(v_p[-1], v_n[-1])))
         emit(f"phase_error_cc{cc:03d}_deg", worst)
         emit(f"amplitude_error_cc{cc:03d}_db", amplitude)
 
