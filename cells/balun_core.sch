@@ -33,7 +33,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {gm+gmb near 28 mS at 2 mA for the noise figure; L 0.18 keeps ro up, so Rin stays 40 to 60 ohm at every corner} 240 10 0 0 0.2 0.2 {}
+T {gm+gmb near 28 mS at 2 mA for the noise figure; L 0.18 keeps ro up, so Rin stays 34 to 54 ohm over the corners} 240 10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 lab=cg_drain}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=VBCG}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l6 lab=IN}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=VBCS}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l12 lab=sink_source}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l13 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R2 W=10 L=2.4 model=res_high_po spiceprefix=X mult=1}
-T {120 ohm degeneration holds the sink noise term near 0.3} 240 390 0 0 0.2 0.2 {}
+T {120 ohm degeneration holds the sink noise term near 0.4} 240 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l14 lab=sink_source}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l16 lab=VSS}
