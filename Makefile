@@ -4,7 +4,7 @@ PDK ?= sky130A
 PYTHON ?= python3
 export PDK_ROOT PDK
 
-LEAVES := bias_gen rf_input balun_core ac_couple follower mixer_pair
+LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := sparam ac noise p1db power tran startup
 CONFIGS := $(wildcard signoff/*.toml)

@@ -14,7 +14,8 @@ vpd pdsrc 0 0
 * The top level, block by block
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
 xinput RFIN IN 0 rf_input
-xcore IN OUTD OUTS VBCS VBCG VBB vdd_core 0 balun_core
+xgate VBCG CGG 0 cg_gate
+xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 balun_core
 xcouple OUTD OUTS GP0 GN0 VBF 0 ac_couple
 xfollowp GP0 FP PD VBN vdd_followp 0 follower
 xfollown GN0 FN PD VBN vdd_follown 0 follower

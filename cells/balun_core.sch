@@ -38,10 +38,6 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 lab=cg_drain}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=VBCG}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
-T {3 pF holds the gate at AC ground} -160 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l8 lab=VBCG}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l9 lab=VSS}
 T {Current sink} 120 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2
 W=120

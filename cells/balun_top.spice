@@ -6,7 +6,8 @@ xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
 
 * Input match and split
 xinput RFIN IN VSS rf_input
-xcore IN OUTD OUTS VBCS VBCG VBB VDD VSS balun_core
+xgate VBCG CGG VSS cg_gate
+xcore IN OUTD OUTS VBCS CGG VBB VDD VSS balun_core
 
 * Followers, AC coupled on both sides so the pair and tail stack stays off the follower
 xcouple OUTD OUTS GP0 GN0 VBF VSS ac_couple
