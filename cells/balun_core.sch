@@ -20,28 +20,8 @@ C {devices/lab_pin.sym} 200 -230 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l2 lab=cg_drain}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
-W=140
-L=0.18
-nf=28
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {gm+gmb near 28 mS at 2 mA for the noise figure; L 0.18 keeps ro up, so Rin stays 34 to 54 ohm over the corners} 240 10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 lab=cg_drain}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=VBCG}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l6 lab=IN}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=VSS}
-T {Current sink} 120 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2
 W=120
-L=0.25
+L=0.18
 nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -53,7 +33,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {VDSAT near 0.15 V at 2 mA under 0.3 V of VDS; L 0.25 halves its capacitance on IN} 240 210 0 0 0.2 0.2 {}
+T {gm+gmb near 26 mS at 2 mA; 120 um rather than 140 trades 0.2 dB of noise figure for 1.5 mS less shunt load on IN, which S11 at 2.4 GHz needs; L 0.18 keeps ro up for Rin} 240 10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 lab=cg_drain}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=VBCG}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l6 lab=IN}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=VSS}
+T {Current sink} 120 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2
+W=100
+L=0.18
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {VDSAT near 0.15 V at 2 mA under 0.3 V of VDS; L 0.18 at the same W/L as L 0.25 takes 20 fF off IN} 240 210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=VBCS}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l12 lab=sink_source}
@@ -110,6 +110,10 @@ C {devices/lab_pin.sym} 1400 230 0 1 {name=l33 lab=VSS}
 T {Wire loads} 120 520 0 0 0.3 0.3 {}
 C {devices/capa.sym} 200 600 0 0 {name=Cwire_in value=20f}
 T {40 um route from Cin to the CG source and sink drain} 200 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 600 0 0 {name=Clayout_in value=50f}
+T {layout allowance on IN, held until the core is extracted} 400 640 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 570 0 1 {name=l44 lab=IN}
+C {devices/lab_pin.sym} 400 630 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 200 570 0 1 {name=l34 lab=IN}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l35 lab=VSS}
 C {devices/capa.sym} 600 600 0 0 {name=Cwire_cg_drain value=40f}

@@ -459,7 +459,7 @@ C {devices/lab_pin.sym} 2980 900 0 0 {name=l93 lab=VBP}
 C {devices/lab_pin.sym} 3020 870 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 3020 900 0 1 {name=l95 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC1
-W=7
+W=6
 L=0.18
 nf=1
 mult=1
@@ -478,8 +478,8 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=VBCG}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l98 lab=XIN}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MC2
-W=6.0
-L=0.25
+W=5.0
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -534,7 +534,7 @@ C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=VBP}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l117 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MC3
-W=3.5
+W=3
 L=0.18
 nf=1
 mult=1

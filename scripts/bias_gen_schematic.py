@@ -11,7 +11,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
 P.update(dict(RB_L=26.5, RCS_L=9.2, RCG_L=48.8, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
-              SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=7, MC3_W=3.5))
+              SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=6, MC3_W=3))
 for a in sys.argv[1:]:
     k, v = a.split("=")
     P[k] = float(v) if "." in v else int(v)
@@ -49,7 +49,7 @@ for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF"
 # VBCS and VBCG: sink reference with CG replica stacked on it
 mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
 mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", P["MC1_W"], 0.18, 1, "CG replica 1/20, holds XIN at the level of IN")
-mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 6.0, 0.25, 1, "CG sink reference 1/20, its VDS copied from IN")
+mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 5.0, 0.18, 1, "CG sink reference 1/20, its VDS copied from IN")
 res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "2.4 kohm, 20 x the sink's 120 ohm")
 res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
 cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
