@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=VBCS}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l12 lab=sink_source}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R2 W=10 L=2.4 model=res_high_po spiceprefix=X mult=1}
-T {120 ohm degeneration holds the sink noise term near 0.4} 240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R2 W=10 L=1.8 model=res_high_po spiceprefix=X mult=1}
+T {95 ohm degeneration, lowered from 120 ohm so the sink keeps 0.1 V of saturation margin with the input peak at ff_hot on 1.62 V} 240 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l14 lab=sink_source}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l16 lab=VSS}

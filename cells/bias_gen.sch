@@ -93,9 +93,9 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=PDB}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MP1
-W=10
+W=40
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,15 +106,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {core mirror, 10 uA. LVT because the standard device needs 1.2 V of VSG and leaves no room for the replica nodes} 2460 40 0 0 0.2 0.2 {}
+T {core mirror, 10 uA. LVT and W/L 40, because the replica nodes need a VDSAT near 0.15 V at ff_hot on 1.62 V} 2460 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l17 lab=VBP}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 lab=VBP}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MP2
-W=10
+W=40
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -440,9 +440,9 @@ C {devices/lab_pin.sym} 2380 900 0 0 {name=l89 lab=PDX}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=l91 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 900 0 0 {name=MP3
-W=100
+W=400
 L=1
-nf=20
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -496,8 +496,8 @@ C {devices/lab_pin.sym} 620 1170 0 1 {name=l100 lab=XIN}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l101 lab=VBCSR}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l102 lab=NCS}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RCS W=1.41 L=9.2 model=res_high_po spiceprefix=X mult=1}
-T {2.4 kohm, 20 x the sink's 120 ohm} 1260 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RCS W=1.41 L=7.43 model=res_high_po spiceprefix=X mult=1}
+T {1.9 kohm, 20 x the sink's 95 ohm} 1260 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l104 lab=NCS}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=VSS}
@@ -515,9 +515,9 @@ T {filter} 3060 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 1170 0 1 {name=l112 lab=VBCS}
 C {devices/lab_pin.sym} 3000 1230 0 1 {name=l113 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MP4
-W=50
+W=200
 L=1
-nf=10
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -562,9 +562,9 @@ T {decoupling} 1860 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 1470 0 1 {name=l125 lab=VBCG}
 C {devices/lab_pin.sym} 1800 1530 0 1 {name=l126 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MP5
-W=100
+W=400
 L=1
-nf=20
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -609,9 +609,9 @@ T {decoupling, holds the Rbb end at AC ground} 660 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1770 0 1 {name=l138 lab=VBB}
 C {devices/lab_pin.sym} 600 1830 0 1 {name=l139 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MP6
-W=100
+W=400
 L=1
-nf=20
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -651,9 +651,9 @@ T {decoupling} 2460 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 1770 0 1 {name=l148 lab=VBN}
 C {devices/lab_pin.sym} 2400 1830 0 1 {name=l149 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1800 0 0 {name=MP7
-W=100
+W=400
 L=1
-nf=20
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -693,9 +693,9 @@ T {decoupling} 660 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 2070 0 1 {name=l158 lab=VBT}
 C {devices/lab_pin.sym} 600 2130 0 1 {name=l159 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MP8
-W=50
+W=200
 L=1
-nf=10
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -740,9 +740,9 @@ T {decoupling, common point of the follower Rreb pair} 3060 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 2070 0 1 {name=l171 lab=VBF}
 C {devices/lab_pin.sym} 3000 2130 0 1 {name=l172 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MP9
-W=50
+W=200
 L=1
-nf=10
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -14,8 +14,8 @@ T {30 pF, 15 ohm at 0.4 GHz at low capacitance, M3 plate on IN} 240 -250 0 0 0.2
 C {devices/lab_pin.sym} 200 -270 0 1 {name=lC1p lab=RFIN}
 C {devices/lab_pin.sym} 200 -210 0 1 {name=lC1m lab=IN}
 T {Wire loads} 1000 -330 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1000 -240 0 0 {name=Cwire_rfin value=100f}
-T {bond pad 60 x 60 um on the full metal stack and its route} 1040 -250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 -240 0 0 {name=Cwire_rfin value=35f}
+T {bond pad 60 x 60 um on metal5 alone, 23 fF area and 9 fF edge, and its route} 1040 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=lCwire_rfinp lab=RFIN}
 C {devices/lab_pin.sym} 1000 -210 0 1 {name=lCwire_rfinm lab=VSS}
 C {devices/capa.sym} 1000 -120 0 0 {name=Cwire_in value=215f}

@@ -10,7 +10,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=9.2, RCG_L=48.8, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
+P.update(dict(RB_L=26.5, RCS_L=7.43, RCG_L=48.8, RBB_L=16.16, RFT_L=22.2, RFS_L=43.0, RF_L=99.5,
               SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=6, MC3_W=3))
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -32,8 +32,8 @@ mos("n", "MPD1N", "PDB", "PD", "VSS", "VSS", 0.5, 0.15, 1, "PD inverter")
 mos("p", "MPD2P", "PDX", "PDB", "VDD", "VDD", 2, 0.15, 1, "restores PD polarity for the NMOS clamps")
 mos("n", "MPD2N", "PDX", "PDB", "VSS", "VSS", 1, 0.15, 1, "second inverter")
 # core
-mos("p", "MP1", "VBP", "VBP", "VDD", "VDD", 10, 1, 2, "core mirror, 10 uA. LVT because the standard device needs 1.2 V of VSG and leaves no room for the replica nodes", LV)
-mos("p", "MP2", "VN", "VBP", "VDD", "VDD", 10, 1, 2, "core mirror, 10 uA", LV)
+mos("p", "MP1", "VBP", "VBP", "VDD", "VDD", 40, 1, 8, "core mirror, 10 uA. LVT and W/L 40, because the replica nodes need a VDSAT near 0.15 V at ff_hot on 1.62 V", LV)
+mos("p", "MP2", "VN", "VBP", "VDD", "VDD", 40, 1, 8, "core mirror, 10 uA", LV)
 mos("n", "MN1", "VN", "VN", "VSS", "VSS", 10, 1, 2, "unit device, gm/Id near 17 at 10 uA")
 mos("n", "MN2", "VBP", "VN", "NRB", "VSS", P["MN2_W"], 1, P["MN2_NF"], "four units, sets ln(4) n Vt across RB")
 res("RB", "NRB", "VSS", 1.41, P["RB_L"], "6.4 kohm sets the 10 uA core current, same width as the replica resistors")
@@ -47,37 +47,37 @@ mos("p", "MX1", "VBP", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the PMOS 
 for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM"]):
     mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
 # VBCS and VBCG: sink reference with CG replica stacked on it
-mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
 mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", P["MC1_W"], 0.18, 1, "CG replica 1/20, holds XIN at the level of IN")
 mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 5.0, 0.18, 1, "CG sink reference 1/20, its VDS copied from IN")
-res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "2.4 kohm, 20 x the sink's 120 ohm")
+res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "1.9 kohm, 20 x the sink's 95 ohm")
 res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
 cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
 cap("CF2", "VBCS", "VSS", 30, 30, "filter")
-mos("p", "MP4", "VBCG", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("p", "MP4", "VBCG", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
 mos("n", "MC3", "VBCG", "VBCG", "NCG", "VSS", P["MC3_W"], 0.18, 1, "CG replica 1/40 at the CG current density")
 res("RCG", "NCG", "VSS", 1.41, P["RCG_L"], "11.6 kohm, puts IN near 0.55 V")
 cap("CCG", "VBCG", "VSS", 20, 20, "decoupling")
 # VBB
-mos("p", "MP5", "VBB", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("p", "MP5", "VBB", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
 mos("n", "MB1", "VBB", "VBB", "NBB", "VSS", 3.75, 0.15, 1, "balun replica 1/20")
 res("RBB", "NBB", "VSS", 1.41, P["RBB_L"], "4.0 kohm, 20 x RS")
 cap("CBB", "VBB", "VSS", 30, 30, "decoupling, holds the Rbb end at AC ground")
 # VBN
-mos("p", "MP6", "VBN", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("p", "MP6", "VBN", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
 mos("n", "MN3", "VBN", "VBN", "VSS", "VSS", 4.3, 0.5, 1, "follower sink reference, about 1/14 so each sink carries 1.5 mA")
 cap("CBN", "VBN", "VSS", 20, 20, "decoupling")
 # VBT
-mos("p", "MP7", "VBT", "VBP", "VDD", "VDD", 100, 1, 20, "10 x core, 0.1 mA", LV)
+mos("p", "MP7", "VBT", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
 mos("n", "MN4", "VBT", "VBT", "VSS", "VSS", 16, 0.5, 2, "mixer tail reference 1/10")
 cap("CBT", "VBT", "VSS", 20, 20, "decoupling")
 # VBF, follower gates
-mos("p", "MP8", "VBF", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("p", "MP8", "VBF", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
 mos("n", "MF1", "VBF", "VBF", "NFS", "NFS", 3, 0.15, 1, "follower replica 1/30, body tied to source", "nfet_01v8_lvt")
 res("RFS", "NFS", "VSS", 1.41, P["RFS_L"], "10 kohm, stands in for the follower sink at 0.5 V of VDS")
 cap("CBF", "VBF", "VSS", 30, 30, "decoupling, common point of the follower Rreb pair")
 # VBM, mixer pair gates
-mos("p", "MP9", "VBM", "VBP", "VDD", "VDD", 50, 1, 10, "5 x core, 0.05 mA", LV)
+mos("p", "MP9", "VBM", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
 mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2, 0.15, 1, "pair device replica 1/10", "nfet_01v8_lvt")
 res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.4 kohm, stands in for the tail at 0.27 V of VDS")
 cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
