@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 200 430 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l16 lab=VSS}
 T {Interstage} 520 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-T {2 pF, 40 ohm against RL at 0.4 GHz} 640 -10 0 0 0.2 0.2 {}
+T {2 pF against about 80 fF at the balun gate, so the interstage passes 0.96 over the band} 640 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l17 lab=cg_drain}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l18 lab=balun_gate}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R3 W=1 L=60.4 model=res_high_po spiceprefix=X mult=1}
