@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 save v(RFIN) v(xdut.gp) v(xdut.gn)
-ac dec 100 0.4e9 2.4e9
+ac lin 401 0.4e9 2.4e9
 wrdata ac.txt v(RFIN) v(xdut.gp) v(xdut.gn)
 .endc
 .end

@@ -18,7 +18,7 @@ let index = 0
 while index <= 20
   let step = index * 10e-15
   alter @c.xdut.xcore.xc3.c1[capacitance] = step
-  ac dec 100 0.4e9 2.4e9
+  ac lin 401 0.4e9 2.4e9
   let cc_ff = 0 * frequency + step * 1e15
   set table = cc_{$&index}.txt
   wrdata $table v(RFIN) v(xdut.gp) v(xdut.gn) cc_ff

@@ -11,8 +11,10 @@ xdut RFIN PD MIXP MIXN VDD 0 balun_top
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-noise v(xdut.gp, xdut.gn) vrf lin 1 1e9 1e9
+
+* Keep each device's term, so the source resistor's own noise can be read back
+noise v(xdut.gp, xdut.gn) vrf lin 1 1e9 1e9 1
 setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum
+wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rsrc
 .endc
 .end

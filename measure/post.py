@@ -1,5 +1,6 @@
 """Bench figures from the tables that each deck writes"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -11,6 +12,10 @@ from measure.tables import TableError, column, read_table
 
 BAND = (0.4e9, 2.4e9)
 TONE = 1e9
+
+# Band edges must be simulated points, and the sweep no coarser than 100 points a decade
+EDGE_TOLERANCE = 1e-6
+LARGEST_STEP = 10 ** (1 / 100)
 
 # Operating-point ranges that a started bias must reach at any corner, half to
 # twice the typical values, so a dead or runaway bias fails the bench
@@ -30,7 +35,22 @@ class BenchError(RuntimeError):
 
 
 def emit(name, value):
-    print(f"{name} = {value:.6g}")
+    if np.iscomplexobj(value):
+        raise BenchError(f"{name} is complex: {value}")
+    number = float(value)
+    if not math.isfinite(number):
+        raise BenchError(f"{name} is not finite: {number}")
+    print(f"{name} = {number:.6g}")
+
+
+def increasing(table, name):
+    """Scale column of a table, refused unless strictly increasing."""
+    values = column(table, name)
+    if np.iscomplexobj(values):
+        values = values.real
+    if np.any(np.diff(values) <= 0):
+        raise BenchError(f"{name} does not increase from row to row")
+    return values
 
 
 def pin_current(table, pin):
@@ -39,10 +59,31 @@ def pin_current(table, pin):
 
 
 def band_only(frequency, *vectors):
-    keep = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    """Points from 0.4 to 2.4 GHz, refused unless both edges are points of the sweep."""
+    low, high = BAND
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("frequency does not increase from row to row")
+    for edge in BAND:
+        if not np.any(np.abs(frequency / edge - 1) <= EDGE_TOLERANCE):
+            raise BenchError(
+                f"the sweep from {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz has no point at {edge / 1e9:g} GHz"
+            )
+    keep = (frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE))
     if np.count_nonzero(keep) < 20:
         raise BenchError("fewer than 20 points in the band")
-    return [frequency[keep]] + [vector[keep] for vector in vectors]
+    band = frequency[keep]
+    step = float(np.max(band[1:] / band[:-1]))
+    if step > LARGEST_STEP * (1 + EDGE_TOLERANCE):
+        raise BenchError(f"a step of {100 * (step - 1):.3g} % is coarser than 100 points a decade")
+    return [band] + [vector[keep] for vector in vectors]
+
+
+def at_tone(frequency, what):
+    """Index of the row at 1 GHz."""
+    match = np.nonzero(np.abs(frequency / TONE - 1) <= EDGE_TOLERANCE)[0]
+    if len(match) != 1:
+        raise BenchError(f"the {what} table has no single row at {TONE / 1e9:g} GHz")
+    return int(match[0])
 
 
 def band_balance(v_p, v_n):
@@ -62,7 +103,7 @@ def stepped_tables(folder, prefix, what):
 
 def sparam(folder):
     table = read_table(folder / "sparam.txt")
-    frequency, v_pin = band_only(column(table, "frequency"), column(table, "v(rfin)"))
+    frequency, v_pin = band_only(increasing(table, "frequency"), column(table, "v(rfin)"))
     s11 = rf.s11_db(v_pin)
     index = int(np.argmax(s11))
     emit("s11_max_db", s11[index])
@@ -72,7 +113,7 @@ def sparam(folder):
 def ac(folder):
     table = read_table(folder / "ac.txt")
     frequency, v_pin, v_p, v_n = band_only(
-        column(table, "frequency"),
+        increasing(table, "frequency"),
         column(table, "v(rfin)"),
         column(table, "v(xdut.gp)"),
         column(table, "v(xdut.gn)"),
@@ -87,7 +128,13 @@ def ac(folder):
 
 def noise(folder):
     table = read_table(folder / "noise.txt")
-    emit("nf_db", float(rf.noise_figure_db(column(table, "inoise_spectrum")[0])))
+    index = at_tone(increasing(table, "frequency"), "noise")
+    input_noise = column(table, "inoise_spectrum")[index]
+    output_noise = column(table, "onoise_spectrum")[index]
+    emit("nf_db", rf.noise_figure_db(input_noise))
+
+    # The harness holds rsrc at 290 K through an ngspice quirk, so its own term is checked
+    emit("source_temp_k", rf.source_temperature_k(column(table, "onoise_rsrc")[index], output_noise, input_noise))
 
 
 def p1db(folder):
@@ -107,24 +154,32 @@ def p1db(folder):
     emit("small_signal_gain_db", gains[0])
 
 
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop, refused unless the record spans it."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the record from {time[0]:g} to {time[-1]:g} s does not span {start:g} to {stop:g} s")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise BenchError(f"fewer than 10 points from {start:g} to {stop:g} s")
+    return np.trapezoid(value[keep], time[keep]) / np.ptp(time[keep])
+
+
 def power(folder):
     table = read_table(folder / "power.txt")
-    time = column(table, "time")
-    supply = column(table, "v(vdd)") * -column(table, "i(vsup)")
+    time = increasing(table, "time")
+    supply_current = -column(table, "i(vsup)")
     tail = pin_current(table, "mixp") + pin_current(table, "mixn")
-    on = (time >= 2e-6) & (time <= 4e-6)
-    off = (time >= 8e-6) & (time <= 10e-6)
-    if np.count_nonzero(on) < 10 or np.count_nonzero(off) < 10:
-        raise BenchError("the power record is too short")
-    emit("power_mw", np.trapezoid(supply[on], time[on]) / np.ptp(time[on]) * 1e3)
-    emit("tail_ma", np.trapezoid(tail[on], time[on]) / np.ptp(time[on]) * 1e3)
-    emit("pd_current_ua", np.trapezoid(-column(table, "i(vsup)")[off], time[off]) / np.ptp(time[off]) * 1e6)
-    emit("pd_tail_ua", np.trapezoid(tail[off], time[off]) / np.ptp(time[off]) * 1e6)
+
+    # Powered from 2 to 4 us, power-down from 8 to 10 us
+    emit("power_mw", window_mean(time, column(table, "v(vdd)") * supply_current, 2e-6, 4e-6) * 1e3)
+    emit("tail_ma", window_mean(time, tail, 2e-6, 4e-6) * 1e3)
+    emit("pd_current_ua", window_mean(time, supply_current, 8e-6, 10e-6) * 1e6)
+    emit("pd_tail_ua", window_mean(time, tail, 8e-6, 10e-6) * 1e6)
 
 
 def tran(folder):
     table = read_table(folder / "tran.txt")
-    time = column(table, "time")
+    time = increasing(table, "time")
     start = time[-1] - 20 / TONE
     phasor = {}
     for name in ("v(rfin)", "v(xdut.gp)", "v(xdut.gn)"):
@@ -160,7 +215,7 @@ def startup(folder):
     worst = 0.0
     for ramp, ramp_end in (("fast", 1e-6), ("slow", 10e-3)):
         table = read_table(folder / f"startup_{ramp}.txt")
-        time = column(table, "time")
+        time = increasing(table, "time")
         signals = startup_signals(table)
         times = {}
         for name, value in signals.items():
@@ -178,7 +233,7 @@ def startup(folder):
 def cc_sweep(folder):
     for path in stepped_tables(folder, "cc", "Cc"):
         table = read_table(path)
-        frequency, v_p, v_n = band_only(column(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
+        frequency, v_p, v_n = band_only(increasing(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
         worst, _, amplitude = band_balance(v_p, v_n)
         cc = int(round(float(column(table, "cc_ff")[0].real)))
         emit(f"phase_2g4_cc{cc:03d}_deg", float(rf.phase_error_deg(v_p[-1], v_n[-1])))

@@ -50,6 +50,16 @@ def noise_figure_db(input_noise, resistance=50.0):
     return 10.0 * np.log10(np.asarray(input_noise) ** 2 / source)
 
 
+def source_temperature_k(source_output_noise, output_noise, input_noise, resistance=50.0):
+    """Noise temperature of the source resistor from its own term of a .noise run.
+
+    The source term is referred to the input with the same gain as the total,
+    output over input noise, since the resistor is in series with the source.
+    """
+    gain = np.asarray(output_noise) / np.asarray(input_noise)
+    return (np.asarray(source_output_noise) / gain) ** 2 / (4.0 * BOLTZMANN * resistance)
+
+
 def available_power_dbm(emf_amplitude, resistance=50.0):
     return 10.0 * np.log10(emf_amplitude**2 / (8.0 * resistance) / 1e-3)
 

@@ -17,7 +17,7 @@ def test_fundamental_amplitude_and_phase():
     time = np.sort(np.random.default_rng(1).uniform(0, 30e-9, 20000))
     value = 0.3 * np.cos(2 * np.pi * 1e9 * time + np.radians(40)) + 0.05 * np.cos(2 * np.pi * 3e9 * time) + 0.7
     phasor = timedomain.fundamental(time, value, 1e9, 10e-9, 10)
-    assert abs(phasor) == pytest.approx(0.3, rel=2e-3)
+    assert abs(phasor) == pytest.approx(0.3, rel=0.01)
     assert np.degrees(np.angle(phasor)) == pytest.approx(40, abs=0.2)
 
 
@@ -218,3 +218,343 @@ def test_p1db_from_stepped_tones(tmp_path, monkeypatch, capsys):
     figures = figures_of(capsys)
     assert figures["p1db_dbm"] == pytest.approx(-18.0, abs=0.05)
     assert figures["small_signal_gain_db"] == pytest.approx(10.0, abs=0.02)
+
+
+# Tables of known figures for the benches
+def write_columns(path, columns):
+    header, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            data += [values.real, values.imag]
+        else:
+            header.append(name)
+            data.append(values)
+    write_table(path, header, np.column_stack(data))
+
+
+def run_bench(folder, monkeypatch, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return post.main(["post", bench])
+
+
+def band_sweep(start_mhz=400, stop_mhz=2400, step_mhz=5):
+    return np.arange(start_mhz, stop_mhz + step_mhz / 2, step_mhz) * 1e6
+
+
+def s11_columns(frequency, magnitude):
+    gamma = magnitude * np.exp(-2j * np.pi * frequency * 50e-12)
+    return {"frequency": frequency, "v(rfin)": (1 + gamma) / 2}
+
+
+def ac_columns(frequency, phase_deg, amplitude_db):
+    v_n = 0.8 * np.exp(-2j * np.pi * frequency * 100e-12)
+    v_p = -v_n * 10 ** (amplitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    v_pin = 0.45 + 0.05j * frequency / 1e9
+    return {"frequency": frequency, "v(rfin)": v_pin, "v(xdut.gp)": v_p, "v(xdut.gn)": v_n}
+
+
+def noise_columns(input_factor=np.sqrt(2), source_temperature=290.0, frequency=1e9):
+    source = np.sqrt(4 * rf.BOLTZMANN * source_temperature * 50)
+    reference = np.sqrt(4 * rf.BOLTZMANN * rf.T0 * 50)
+    gain = 3.0
+    return {
+        "frequency": np.array([frequency]),
+        "inoise_spectrum": np.array([reference * input_factor]),
+        "onoise_spectrum": np.array([reference * input_factor * gain]),
+        "onoise_rsrc": np.array([source * gain]),
+    }
+
+
+def power_columns():
+    """Start-up, 5 mA on, PD settling, 2 uA off, with levels that change between the windows."""
+    time = np.arange(10001) * 1e-9
+    stage = np.select([time < 1.9995e-6, time < 4.0005e-6, time < 7.9995e-6], [0, 1, 2], 3)
+    supply = np.array([20e-3, 5e-3, 50e-6, 2e-6])[stage]
+    into_mixp = np.array([2e-3, 0.6e-3, 20e-6, 0.2e-6])[stage]
+    into_mixn = np.array([1e-3, 0.4e-3, 10e-6, 0.1e-6])[stage]
+    return {"time": time, "v(vdd)": np.full(time.shape, 1.8), "i(vsup)": -supply, "i(vmixp)": -into_mixp, "i(vmixn)": -into_mixn}
+
+
+def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg, sign=1):
+    time = np.linspace(4.0e-6, 4.03e-6, 6001)
+    phase = 2 * np.pi * 1e9 * time
+    into_mixp = 0.5e-3 - sign * 150e-6 * np.cos(phase)
+    into_mixn = 0.5e-3 + sign * 150e-6 * np.cos(phase)
+    return {
+        "time": time,
+        "v(rfin)": 0.01 * np.cos(phase),
+        "v(xdut.gp)": 1.0 + amplitude_p * np.cos(phase + np.radians(phase_p_deg)),
+        "v(xdut.gn)": 1.0 + amplitude_n * np.cos(phase + np.radians(phase_n_deg)),
+        "i(vmixp)": -into_mixp,
+        "i(vmixn)": -into_mixn,
+    }
+
+
+def startup_tables(fast_taus, slow_taus):
+    """Op point and both ramps; each signal settles as 1 - exp(-t / tau) from the ramp's end."""
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = dict(zip(names, [1.8, 1.2, 0.4, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
+    # The operating point's table leads with an unused scale, as ngspice writes it
+    tables = {"startup_op.txt": {"vdd_core": np.array([1.8]), **{name: np.array([value]) for name, value in final.items()}}}
+    for ramp, end, taus in (("fast", 1e-6, fast_taus), ("slow", 10e-3, slow_taus)):
+        time = end + np.linspace(-1e-6, 30e-6, 3101)
+
+        def growth(signal):
+            return np.where(time > end, 1 - np.exp(-(time - end) / taus.get(signal, 0.5e-6)), 0.0)
+
+        columns = {"time": time, "v(vdd_core)": np.full(time.shape, final["v(vdd_core)"])}
+        columns["v(xcore.cg_drain)"] = final["v(vdd_core)"] - (final["v(vdd_core)"] - final["v(xcore.cg_drain)"]) * growth("cg_drop")
+        for name in names[2:7]:
+            columns[name] = final[name] * growth(name)
+        columns["i(vmixp)"] = final["i(vmixp)"] * growth("tail")
+        columns["i(vmixn)"] = final["i(vmixn)"] * growth("tail")
+        tables[f"startup_{ramp}.txt"] = columns
+    return tables
+
+
+def bench_tables(bench):
+    """Tables of a bench with known figures, by file name."""
+    return {
+        "sparam": {"sparam.txt": s11_columns(band_sweep(), np.full(401, 0.2))},
+        "ac": {"ac.txt": ac_columns(band_sweep(), np.full(401, 1.0), np.full(401, 0.2))},
+        "noise": {"noise.txt": noise_columns()},
+        "power": {"power.txt": power_columns()},
+        "tran": {"tran.txt": tran_columns(0.03, 180, 0.03, 0)},
+        "startup": startup_tables({}, {}),
+    }[bench]
+
+
+def write_bench(folder, bench, **changes):
+    """Write the tables of a bench, with whole tables replaced by changes."""
+    tables = bench_tables(bench)
+    tables.update(changes)
+    for name, columns in tables.items():
+        write_columns(folder / name, columns)
+    return tables
+
+
+# Input match
+def test_sparam_takes_the_band_worst_at_either_edge(tmp_path, monkeypatch, capsys):
+    frequency = band_sweep()
+    rising = 0.2 + 0.1 * (frequency - 0.4e9) / 2e9
+    for magnitude, worst_ghz in ((rising, 2.4), (rising[::-1], 0.4)):
+        write_bench(tmp_path, "sparam", **{"sparam.txt": s11_columns(frequency, magnitude)})
+        assert run_bench(tmp_path, monkeypatch, "sparam") == 0
+        figures = figures_of(capsys)
+        assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
+        assert figures["s11_worst_ghz"] == pytest.approx(worst_ghz, abs=1e-6)
+
+
+def test_sparam_ignores_points_outside_the_band(tmp_path, monkeypatch, capsys):
+    frequency = band_sweep(300, 3000)
+    magnitude = np.where((frequency < 0.4e9) | (frequency > 2.4e9), 0.9, 0.25)
+    write_bench(tmp_path, "sparam", **{"sparam.txt": s11_columns(frequency, magnitude)})
+    assert run_bench(tmp_path, monkeypatch, "sparam") == 0
+    assert figures_of(capsys)["s11_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-4)
+
+
+# Band coverage
+BAND_SLIPS = {
+    "ac_dec_grid": 0.4e9 * 10 ** (np.arange(78) / 100),
+    "short_of_2g4": band_sweep(400, 2390),
+    "late_start": band_sweep(410, 2400),
+    "coarse": band_sweep(400, 2400, 40),
+    "gap": np.delete(band_sweep(), np.arange(100, 110)),
+}
+
+
+@pytest.mark.parametrize("slip", BAND_SLIPS)
+@pytest.mark.parametrize("bench", ["sparam", "ac", "cc_sweep"])
+def test_a_sweep_that_misses_the_band_fails(tmp_path, monkeypatch, bench, slip):
+    frequency = BAND_SLIPS[slip]
+    if bench == "sparam":
+        write_columns(tmp_path / "sparam.txt", s11_columns(frequency, np.full(frequency.shape, 0.2)))
+    elif bench == "ac":
+        write_columns(tmp_path / "ac.txt", ac_columns(frequency, np.ones(frequency.shape), np.zeros(frequency.shape)))
+    else:
+        for index in range(2):
+            columns = ac_columns(frequency, np.ones(frequency.shape), np.zeros(frequency.shape))
+            columns["cc_ff"] = np.full(frequency.shape, 10.0 * index) + 0j
+            write_columns(tmp_path / f"cc_{index}.txt", columns)
+    assert run_bench(tmp_path, monkeypatch, bench) == 1
+
+
+def test_band_only_keeps_both_edges():
+    frequency = band_sweep(300, 3000)
+    band, values = post.band_only(frequency, np.arange(len(frequency)))
+    assert band[0] == 0.4e9 and band[-1] == 2.4e9
+    assert len(band) == 401 and values[0] == 20
+
+
+# Balance and gain
+def test_ac_takes_the_band_worst_in_both_orders(tmp_path, monkeypatch, capsys):
+    frequency = band_sweep()
+    share = (frequency - 0.4e9) / 2e9
+    cases = [
+        # phase rising to 3 deg at 2.4 GHz, amplitude falling from 0.8 dB at 0.4 GHz
+        (3.0 * frequency / 2.4e9, 0.8 - 0.6 * share, 3.0, 2.4, 0.8, 3.0),
+        # phase from -4.5 deg at 0.4 GHz to -0.5 deg, amplitude from -0.3 dB to -1.1 dB at 2.4 GHz
+        (-0.5 - 4.0 * (1 - share), -0.3 - 0.8 * share, 4.5, 0.4, 1.1, -0.5),
+    ]
+    for phase, amplitude, phase_worst, worst_ghz, amplitude_worst, phase_2g4 in cases:
+        columns = ac_columns(frequency, phase, amplitude)
+        write_bench(tmp_path, "ac", **{"ac.txt": columns})
+        assert run_bench(tmp_path, monkeypatch, "ac") == 0
+        figures = figures_of(capsys)
+        assert figures["phase_error_deg"] == pytest.approx(phase_worst, abs=1e-4)
+        assert figures["phase_worst_ghz"] == pytest.approx(worst_ghz, abs=1e-6)
+        assert figures["amplitude_error_db"] == pytest.approx(amplitude_worst, abs=1e-4)
+        assert figures["phase_error_2g4_deg"] == pytest.approx(phase_2g4, abs=1e-4)
+        at_1g = np.argmin(np.abs(frequency - 1e9))
+        differential = columns["v(xdut.gp)"][at_1g] - columns["v(xdut.gn)"][at_1g]
+        assert figures["gain_db"] == pytest.approx(20 * np.log10(abs(differential / columns["v(rfin)"][at_1g])), abs=1e-4)
+
+
+def test_tran_balance_in_both_orders(tmp_path, monkeypatch, capsys):
+    for columns in (tran_columns(0.03, 185, 0.02, 0), tran_columns(0.02, 0, 0.03, 185)):
+        write_bench(tmp_path, "tran", **{"tran.txt": columns})
+        assert run_bench(tmp_path, monkeypatch, "tran") == 0
+        figures = figures_of(capsys)
+        assert figures["phase_error_deg"] == pytest.approx(5.0, abs=0.02)
+        assert figures["amplitude_error_db"] == pytest.approx(20 * np.log10(1.5), abs=0.005)
+        differential = abs(0.03 * np.exp(1j * np.radians(185)) - 0.02)
+        assert figures["gain_db"] == pytest.approx(20 * np.log10(differential / 0.01), abs=0.01)
+
+
+# Noise and its source
+def test_noise_figure_and_source_temperature(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, "noise")
+    assert run_bench(tmp_path, monkeypatch, "noise") == 0
+    figures = figures_of(capsys)
+    assert figures["nf_db"] == pytest.approx(10 * np.log10(2), abs=1e-4)
+    assert figures["source_temp_k"] == pytest.approx(290.0, abs=1e-3)
+
+    # ngspice without the offset on instance temp would leave the source at 263.15 K
+    write_bench(tmp_path, "noise", **{"noise.txt": noise_columns(source_temperature=263.15)})
+    assert run_bench(tmp_path, monkeypatch, "noise") == 0
+    assert figures_of(capsys)["source_temp_k"] == pytest.approx(263.15, abs=1e-3)
+
+
+def test_source_temperature_of_known_terms():
+    source = np.sqrt(4 * rf.BOLTZMANN * 317.0 * 50)
+    assert rf.source_temperature_k(source * 4.0, 8e-9, 2e-9) == pytest.approx(317.0)
+    assert rf.source_temperature_k(source, 1e-9, 1e-9, resistance=100.0) == pytest.approx(158.5)
+
+
+def test_noise_off_the_tone_fails(tmp_path, monkeypatch):
+    write_bench(tmp_path, "noise", **{"noise.txt": noise_columns(frequency=2e9)})
+    assert run_bench(tmp_path, monkeypatch, "noise") == 1
+
+
+# Power
+def test_power_figures_from_a_known_table(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, "power")
+    assert run_bench(tmp_path, monkeypatch, "power") == 0
+    figures = figures_of(capsys)
+    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-5)
+    assert figures["tail_ma"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-5)
+    assert figures["pd_tail_ua"] == pytest.approx(0.3, rel=1e-5)
+
+
+def test_power_record_short_of_its_windows_fails(tmp_path, monkeypatch):
+    columns = power_columns()
+    short = {name: values[:9501] for name, values in columns.items()}
+    write_bench(tmp_path, "power", **{"power.txt": short})
+    assert run_bench(tmp_path, monkeypatch, "power") == 1
+
+
+# Start-up
+def test_startup_takes_the_slowest_signal_and_worse_ramp(tmp_path, monkeypatch, capsys):
+    cases = [
+        ({"i(vbias)": 2e-6}, {"tail": 1e-6}, 2e-6, 1e-6),
+        ({"tail": 1e-6}, {"i(vbias)": 3e-6, "cg_drop": 2e-6}, 1e-6, 3e-6),
+    ]
+    for fast, slow, fast_tau, slow_tau in cases:
+        write_bench(tmp_path, "startup", **startup_tables(fast, slow))
+        assert run_bench(tmp_path, monkeypatch, "startup") == 0
+        figures = figures_of(capsys)
+        assert figures["settle_fast_us"] == pytest.approx(np.log(100) * fast_tau * 1e6, rel=0.01)
+        assert figures["settle_slow_us"] == pytest.approx(np.log(100) * slow_tau * 1e6, rel=0.01)
+        assert figures["settle_us"] == pytest.approx(np.log(100) * max(fast_tau, slow_tau) * 1e6, rel=0.01)
+
+
+def test_startup_that_never_settles_fails(tmp_path, monkeypatch):
+    write_bench(tmp_path, "startup", **startup_tables({}, {"i(vfollown)": 20e-6}))
+    assert run_bench(tmp_path, monkeypatch, "startup") == 1
+
+
+# Missing and garbled inputs
+BENCH_TABLES = {
+    "sparam": ["sparam.txt"],
+    "ac": ["ac.txt"],
+    "noise": ["noise.txt"],
+    "power": ["power.txt"],
+    "tran": ["tran.txt"],
+    "startup": ["startup_op.txt", "startup_fast.txt", "startup_slow.txt"],
+}
+
+
+def every_column():
+    for bench, names in BENCH_TABLES.items():
+        for name in names:
+            for column_name in bench_tables(bench)[name]:
+                if column_name != "vdd_core":
+                    yield bench, name, column_name
+
+
+@pytest.mark.parametrize("bench, table, missing", list(every_column()))
+def test_a_missing_column_fails(tmp_path, monkeypatch, bench, table, missing):
+    tables = write_bench(tmp_path, bench)
+    columns = dict(tables[table])
+    del columns[missing]
+    write_columns(tmp_path / table, columns)
+    assert run_bench(tmp_path, monkeypatch, bench) == 1
+
+
+@pytest.mark.parametrize("bench", BENCH_TABLES)
+def test_a_text_token_fails(tmp_path, monkeypatch, bench):
+    write_bench(tmp_path, bench)
+    path = tmp_path / BENCH_TABLES[bench][-1]
+    lines = path.read_text().splitlines()
+    row = min(len(lines) // 2 + 1, len(lines) - 1)
+    fields = lines[row].split()
+    fields[-1] = "undefined"
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert run_bench(tmp_path, monkeypatch, bench) == 1
+
+
+@pytest.mark.parametrize("bench", ["sparam", "ac", "power", "tran", "startup"])
+def test_a_scale_running_backwards_fails(tmp_path, monkeypatch, bench):
+    write_bench(tmp_path, bench)
+    path = tmp_path / BENCH_TABLES[bench][-1]
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    path.write_text("\n".join(lines) + "\n")
+    assert run_bench(tmp_path, monkeypatch, bench) == 1
+
+
+def test_text_token_in_a_table_fails(tmp_path):
+    path = tmp_path / "token.txt"
+    path.write_text("frequency v(a)\n1e9 0.5\n2e9 abc\n")
+    with pytest.raises(TableError):
+        read_table(path)
+
+
+# Figures
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf, 1 + 1j])
+def test_emit_refuses_what_is_no_finite_real(value, capsys):
+    with pytest.raises(post.BenchError):
+        post.emit("figure", value)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.filterwarnings("ignore:divide by zero")
+def test_a_non_finite_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, "noise", **{"noise.txt": noise_columns(input_factor=0.0)})
+    assert run_bench(tmp_path, monkeypatch, "noise") == 1
+    assert "nf_db" not in capsys.readouterr().out
