@@ -558,3 +558,49 @@ def test_a_non_finite_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
     write_bench(tmp_path, "noise", **{"noise.txt": noise_columns(input_factor=0.0)})
     assert run_bench(tmp_path, monkeypatch, "noise") == 1
     assert "nf_db" not in capsys.readouterr().out
+
+
+def test_band_only_refuses_a_sweep_out_of_order():
+    frequency = band_sweep()
+    frequency[[100, 101]] = frequency[[101, 100]]
+    with pytest.raises(post.BenchError):
+        post.band_only(frequency)
+    with pytest.raises(post.BenchError):
+        post.band_only(np.repeat(band_sweep(), 2))
+
+
+@pytest.mark.parametrize("bench", ["power", "tran", "startup"])
+def test_a_repeated_time_fails(tmp_path, monkeypatch, bench):
+    write_bench(tmp_path, bench)
+    path = tmp_path / BENCH_TABLES[bench][-1]
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines.insert(middle, lines[middle])
+    path.write_text("\n".join(lines) + "\n")
+    assert run_bench(tmp_path, monkeypatch, bench) == 1
+
+
+def test_settle_time_is_the_first_sample_after_the_last_one_outside():
+    time = np.arange(0, 10.01, 0.5) * 1e-6
+    value = np.where(time < 2e-6, 0.5, 1.0)
+    assert timedomain.settle_time(time, value, 1.0, 0.01) == pytest.approx(2e-6)
+    assert timedomain.settle_time(time, value, 1.0, 0.01, start=1e-6) == pytest.approx(1e-6)
+
+
+def test_cc_sweep_figures_of_each_step(tmp_path, monkeypatch, capsys):
+    frequency = band_sweep()
+    share = (frequency - 0.4e9) / 2e9
+    steps = [(0.0, -6.0 * share, 0.3 - 0.2 * share), (60.0, 1.0 - 2.5 * share, -0.1 - 0.05 * share)]
+    for index, (cc_ff, phase, amplitude) in enumerate(steps):
+        columns = ac_columns(frequency, phase, amplitude)
+        del columns["v(rfin)"]
+        columns["cc_ff"] = np.full(frequency.shape, cc_ff) + 0j
+        write_columns(tmp_path / f"cc_{index}.txt", columns)
+    assert run_bench(tmp_path, monkeypatch, "cc_sweep") == 0
+    figures = figures_of(capsys)
+    assert figures["phase_2g4_cc000_deg"] == pytest.approx(-6.0, abs=1e-4)
+    assert figures["phase_error_cc000_deg"] == pytest.approx(6.0, abs=1e-4)
+    assert figures["amplitude_error_cc000_db"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["phase_2g4_cc060_deg"] == pytest.approx(-1.5, abs=1e-4)
+    assert figures["phase_error_cc060_deg"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["amplitude_error_cc060_db"] == pytest.approx(0.15, abs=1e-4)
