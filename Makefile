@@ -10,7 +10,7 @@ BENCHES := sparam ac noise p1db power tran startup
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist benches test signoff check sweeps clean
+.PHONY: all netlist benches test signoff check sweeps crossings clean
 
 all: benches
 
@@ -53,3 +53,35 @@ sweeps: netlist
 	signoff sim sweeps/balun_sweeps.toml cc_sweep --corner tt
 	@{ echo "# Cc sweep at tt with the ac bench, written by make sweeps"; \
 	   cat build/signoff/balun_sweeps.sim.cc_sweep/spec/cc_sweep/tt/post.log; } > doc/runs/cc_sweep_tt.txt
+
+# Crossing corners outside sign-off, one run at a time; P1dB is held at 1.62 V only
+CROSSINGS_LOW := ss_cold_1v62 ff_hot_1v62 ss_lowrc_cold_1v62 ss_lowrc_hot_1v62 ff_highrc_cold_1v62 ff_highrc_hot_1v62
+CROSSINGS_HIGH := ss_cold_1v98 ss_lowrc_cold_1v98 ss_lowrc_hot_1v98 ff_highrc_cold_1v98 ff_highrc_hot_1v98
+CROSSING_BENCHES := sparam ac noise power startup headroom
+CROSSINGS_RECORD := build/crossings.txt
+
+# signoff sim exits non-zero on a missed row as on a failed run, so every run's status is
+# recorded and the target fails once the record is written
+crossings: netlist
+	@mkdir -p doc/runs
+	@{ echo "# Crossing corners of sweeps/balun_crossings.toml, written by make crossings"; \
+	   echo "# Each run is signoff sim sweeps/balun_crossings.toml BENCH --corner CORNER, with its output as printed"; } > $(CROSSINGS_RECORD)
+	@failed=0; \
+	for corner in $(CROSSINGS_LOW) $(CROSSINGS_HIGH); do \
+		benches="$(CROSSING_BENCHES)"; \
+		case " $(CROSSINGS_LOW) " in *" $$corner "*) benches="$$benches p1db";; esac; \
+		for bench in $$benches; do \
+			echo "== $$bench at $$corner" | tee -a $(CROSSINGS_RECORD); \
+			if signoff sim sweeps/balun_crossings.toml $$bench --corner $$corner >> $(CROSSINGS_RECORD) 2>&1; then \
+				echo "exit 0" >> $(CROSSINGS_RECORD); \
+			else \
+				status=$$?; failed=$$((failed + 1)); \
+				echo "exit $$status" | tee -a $(CROSSINGS_RECORD); \
+				find build/signoff/balun_crossings.sim.$$bench -name post.log -exec sh -c 'echo "post.log:"; cat "$$1"' sh {} \; >> $(CROSSINGS_RECORD); \
+			fi; \
+		done; \
+	done; \
+	echo "# $$failed runs exited non-zero" >> $(CROSSINGS_RECORD); \
+	cp $(CROSSINGS_RECORD) doc/runs/crossings.txt; \
+	echo "$$failed runs exited non-zero; record in doc/runs/crossings.txt"; \
+	test $$failed -eq 0

@@ -277,11 +277,11 @@ def power_columns():
     return {"time": time, "v(vdd)": np.full(time.shape, 1.8), "i(vsup)": -supply, "i(vmixp)": -into_mixp, "i(vmixn)": -into_mixn}
 
 
-def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg, sign=1):
+def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg):
     time = np.linspace(4.0e-6, 4.03e-6, 6001)
     phase = 2 * np.pi * 1e9 * time
-    into_mixp = 0.5e-3 - sign * 150e-6 * np.cos(phase)
-    into_mixn = 0.5e-3 + sign * 150e-6 * np.cos(phase)
+    into_mixp = 0.5e-3 - 150e-6 * np.cos(phase)
+    into_mixn = 0.5e-3 + 150e-6 * np.cos(phase)
     return {
         "time": time,
         "v(rfin)": 0.01 * np.cos(phase),
