@@ -11,7 +11,7 @@ xdut RFIN PD MIXP MIXN VDD 0 balun_top
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-save v(RFIN) v(xdut.gp) v(xdut.gn)
+save v(RFIN) v(xdut.gp) v(xdut.gn) i(vmixp) i(vmixn)
 
 * Step the available power from -30 to -5 dBm
 let power = -30
@@ -23,7 +23,7 @@ while power <= -5
   tran 2p 20n 9n 10p
   let pin_dbm = 0 * time + power
   set table = p1db_{$&index}.txt
-  wrdata $table v(RFIN) v(xdut.gp) v(xdut.gn) pin_dbm
+  wrdata $table v(RFIN) v(xdut.gp) v(xdut.gn) i(vmixp) i(vmixn) pin_dbm
   destroy
   let power = power + 1
   let index = index + 1

@@ -91,20 +91,35 @@ def noise(folder):
 
 
 def p1db(folder):
-    powers, gains = [], []
+    powers, gains, mixer_gains = [], [], []
     for path in stepped_tables(folder, "p1db", "compression"):
         table = read_table(path)
         time = column(table, "time")
         start = time[-1] - 10 / TONE
         out = timedomain.fundamental(time, column(table, "v(xdut.gp)") - column(table, "v(xdut.gn)"), TONE, start, 10)
+        current = timedomain.fundamental(time, pin_current(table, "mixp") - pin_current(table, "mixn"), TONE, start, 10)
         power = float(column(table, "pin_dbm")[0])
+        if abs(out) < 1e-9 or abs(current) < 1e-12:
+            raise BenchError(f"{path.name} has no output at the tone")
         powers.append(power)
         gains.append(rf.db20(out / rf.emf_amplitude(power)))
+        mixer_gains.append(rf.db20(current / rf.emf_amplitude(power)))
+
     point, compressed = timedomain.compression_point(powers, gains)
     if not compressed:
         print(f"note: no 1 dB compression up to {point:g} dBm, printed as a lower bound")
     emit("p1db_dbm", point)
     emit("small_signal_gain_db", gains[0])
+
+    # Pair drain current, differential, in dB of A over the source EMF
+    point, compressed = timedomain.compression_point(powers, mixer_gains)
+    if not compressed:
+        print(f"note: no 1 dB compression of the mixer current up to {point:g} dBm, printed as a lower bound")
+    emit("mix_p1db_dbm", point)
+    reference = mixer_gains[powers.index(min(powers))]
+    emit("mix_gain_db", reference)
+    if -16 in powers:
+        emit("mix_compression_16dbm_db", reference - mixer_gains[powers.index(-16)])
 
 
 def power(folder):
