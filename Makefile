@@ -10,7 +10,7 @@ BENCHES := sparam ac noise p1db power tran startup
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist benches test signoff check sweeps clean
+.PHONY: all netlist layout benches test signoff check sweeps clean
 
 all: benches
 
@@ -26,6 +26,17 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# Draw the core with the PDK's device generators in batch Magic
+layout: build/layout/balun_core.gds
+
+build/layout/balun_core.gds: layout/balun_core.tcl
+	@mkdir -p build/layout
+	@echo "layout balun_core"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/balun_core.tcl $@ > build/layout/balun_core.log 2>&1 </dev/null \
+		|| { tail -20 build/layout/balun_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/balun_core.log; echo "magic wrote no layout"; exit 1; }
+
 # Run every bench at the typical corner and print its figures
 benches: netlist
 	@for bench in $(BENCHES); do \
@@ -36,13 +47,13 @@ benches: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: netlist test signoff
+check: netlist layout test signoff
 
 clean:
 	rm -rf build

@@ -107,23 +107,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C3 model=cap_mim_m3_1 W=5.5
 T {65 fF balances the phase at 2.4 GHz in the tt sweep} 1440 190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l32 lab=OUTS}
 C {devices/lab_pin.sym} 1400 230 0 1 {name=l33 lab=VSS}
-T {Wire loads} 120 520 0 0 0.3 0.3 {}
-C {devices/capa.sym} 200 600 0 0 {name=Cwire_in value=20f}
-T {40 um route from Cin to the CG source and sink drain} 200 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l34 lab=IN}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l35 lab=VSS}
-C {devices/capa.sym} 600 600 0 0 {name=Cwire_cg_drain value=40f}
-T {RL route plus the Cb bottom plate} 600 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 570 0 1 {name=l36 lab=cg_drain}
-C {devices/lab_pin.sym} 600 630 0 1 {name=l37 lab=VSS}
-C {devices/capa.sym} 800 600 0 0 {name=Cwire_balun_gate value=10f}
-T {short gate strap} 800 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 570 0 1 {name=l38 lab=balun_gate}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l39 lab=VSS}
-C {devices/capa.sym} 1000 600 0 0 {name=Cwire_outd value=15f}
-T {mirrored 30 um routes} 1000 640 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l40 lab=OUTD}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l41 lab=VSS}
-C {devices/capa.sym} 1200 600 0 0 {name=Cwire_outs value=15f}
-C {devices/lab_pin.sym} 1200 570 0 1 {name=l42 lab=OUTS}
-C {devices/lab_pin.sym} 1200 630 0 1 {name=l43 lab=VSS}
