@@ -135,7 +135,7 @@ proc resistor {name x y size {segments 1}} {
             break
         }
     }
-    place $device $name $x $y [list w $w l $l nx $segments wmin $w wmax $w]
+    place $device $name $x $y [list w $w l $l nx $segments wmin $w wmax $w viagb 100]
     set pads {}
     for {set k 0} {$k < $segments} {incr k} {
         set cx [expr {$x + 0.565 + 0.5 * $w + $k * ($w + 0.48)}]
@@ -249,7 +249,8 @@ foreach {outer inner} [list 0 1 [expr {$nf + 2}] [expr {$nf + 1}]] {
     rect metal1 $x1 [expr {$by + 0.395}] $x2 [expr {$by + 1.0}]
 }
 
-# Drain bar to RD and source bar to RS, in mirrored metal 3 columns
+# Drain bar to RD and source bar to RS. Both metal 3 columns run down over both
+# bars, so each output has the same column length and the same crossing of the other bar.
 set x1 [expr {[stripe $m3 0] - 0.2}]
 set x2 [expr {[stripe $m3 [expr {$nf + 2}]] + 0.2}]
 set outd [sdbar $m3 [concat 0 [stripes $m3 0]] 3.6 $bar $x1 $x2]
@@ -258,7 +259,7 @@ foreach {k bar name} [list 1 $outd OUTD 2 $outs OUTS] {
     lassign [pad $loads $k bottom] px py
     rect via2 [expr {$px - 0.5}] [lindex $bar 0] [expr {$px + 0.5}] [lindex $bar 1]
     stack $px $py 1 3 0.5
-    pin $name metal3 [expr {$px - 0.5}] [lindex $bar 0] [expr {$px + 0.5}] [expr {$py + 0.5}]
+    pin $name metal3 [expr {$px - 0.5}] [lindex $outs 0] [expr {$px + 0.5}] [expr {$py + 0.5}]
 }
 
 # Cc top plate from the OUTS column on metal 4
@@ -307,9 +308,9 @@ set cy [expr {[dict get $c3 y] + 1.0}]
 rect metal3 [expr {[dict get $c3 right] - 1.0}] $cy [expr {$railright + 1.0}] [expr {$cy + 1.0}]
 rect via2 $railright $cy [expr {$railright + 1.0}] [expr {$cy + 1.0}]
 
-# Guard rings of the MOS devices to VSS
-rect metal2 -3.0 $railbottom -2.0 [expr {[dict get $m1 y] + 0.2}]
-foreach device [list $m2 $m1] {
+# Guard rings to VSS: the CG column from the left, the rest from the bottom rail and the RS strap
+rect metal2 -3.0 $railbottom -2.0 [expr {[dict get $r1 y] + 0.2}]
+foreach device [list $m2 $m1 $r1] {
     set by [dict get $device y]
     rect metal2 -3.0 [expr {$by - 0.5}] 0.6 [expr {$by + 0.2}]
     stack 0.4 [expr {$by - 0.1}] 1 2 0.2
@@ -317,6 +318,13 @@ foreach device [list $m2 $m1] {
 set by [dict get $m3 y]
 stack [expr {$m3x + 1.5}] [expr {$by - 0.1}] 1 2 0.2
 rect metal2 [expr {$m3x + 1.0}] $railbottom [expr {$m3x + 2.0}] [expr {$by + 0.1}]
+foreach {resistor x} [list $r2 [expr {[lindex [pad $r2 0 bottom] 0] + 1.25}] $r3 [expr {[dict get $r3 x] + 0.4}]] {
+    set by [dict get $resistor y]
+    stack $x [expr {$by - 0.1}] 1 2 0.2
+    rect metal2 [expr {$x - 0.5}] $railbottom [expr {$x + 0.5}] [expr {$by + 0.1}]
+}
+lassign [pad $loads 3 top] px py
+rect via1 [expr {$px - 0.4}] [expr {$py - 0.5}] [expr {$px + 0.4}] [expr {$py + 0.5}]
 
 # Write the layout
 select top cell

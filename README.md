@@ -12,7 +12,7 @@ PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBC
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the sign-off run `signoff run signoff/balun.toml` that `make check` made in a clean clone on 2026-12-24, on the circuit of this commit. That run ended SIGNOFF OPEN: 15 of the 17 binding rows are met and the other two are on the pending list. Worst means the worst of the five corners, named in the table.
+Figures from the schematic, before `balun_core` was drawn, from the sign-off run `signoff run signoff/balun.toml` that `make check` made in a clean clone on 2026-12-24, on the circuit of this commit. That run ended SIGNOFF OPEN: 15 of the 17 binding rows are met and the other two are on the pending list. Worst means the worst of the five corners, named in the table.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -41,6 +41,7 @@ You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the sign-off too
 
 ```
 make          # netlists the leaf cells and runs every bench at the typical corner
+make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
 ```
 
@@ -66,12 +67,34 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 |---|---|
 | `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
 | `rf_input` | input capacitor Cin, 24 pF |
-| `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc |
+| `cg_gate` | bypass capacitor on the CG gate and a 5 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
+| `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
 | `mixer_pair` | mixer input pair and its tail |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other schematics were first typed out with small shell functions and have been edited since.
+
+## Layout of balun_core
+
+`layout/balun_core.tcl` draws the core with the PDK's device generators in batch Magic, and `make layout` writes `build/layout/balun_core.gds`. Every device size sits in the table at the top of the script, so a change of W, L or fingers is a one-line edit there and in `cells/balun_core.sch`. The cell is 84.8 um by 37.9 um (3,213 um2). `doc/plot_layout.py` draws the picture below from the GDS (run it with `$PYTHON_EXE`, which has the klayout module).
+
+![balun_core layout](doc/balun_core_layout.png)
+
+The CG column is on the left: the sink resistor at the bottom, then the sink, the CG device and RL, so IN is a short metal 2 strap between the sink's drain bar and the CG device's source bar. Cb fills the middle, with its top plate on cg_drain (metal 4) and its bottom plate on balun_gate (metal 3). Rbb is a string of four segments beside it. On the right, RD and RS stand side by side in one guard ring between two dummy segments, all in one orientation, and the balun device sits under them with Cc beside it. The balun device has one dummy finger at each end, whose gate and diffusions join the output beside it, so OUTD and OUTS each have nine diffusions with one outer one, and they reach RD and RS in mirrored metal 3 columns.
+
+The generator alternates the gate contacts of fingers shorter than 0.19 um between the top and the bottom, so the script joins the gate ends in poly at both ends and every finger of the CG device is fed from both. The drain and source fingers are collected by metal 2 bars. Every guard ring is tied to VSS in metal.
+
+| Port | Metal | Place |
+|---|---|---|
+| IN | metal 2 | strap right of the CG column |
+| OUTD, OUTS | metal 3 | columns from the balun device to RD and RS |
+| VBCS, VBCG | metal 1 | gate columns at the left edge |
+| VBB | metal 1 | top end of Rbb |
+| VDD | metal 2 | rail along the top |
+| VSS | metal 2 | rail along the bottom |
+
+The net cg_drain is labelled too, because the start-up bench probes it. `signoff/balun_core.toml` signs the core off on its own: DRC in the PDK's KLayout deck and Magic's full rules, LVS with Magic and netgen, the capacitance extraction, and the phase of OUTD against OUTS from `benches/core_balance.sp`, where the core is fed from 50 ohm through Cin, biased by `bias_gen` and loaded by the coupling pair and the followers. While you draw, `signoff extract signoff/balun_core.toml balun_core` runs the match in seconds and writes `build/extracted/balun_core.spice`. In `signoff/balun.toml` the core has its layout and `parasitics = "c"`, so every bench of the whole circuit runs on the extracted core.
 
 ## Benches
 
@@ -86,5 +109,8 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `power` | transient, PD low then high | supply power, tail current, power-down current |
 | `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
 | `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
+| `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
+
+The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
 
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
