@@ -65,7 +65,10 @@ sweeps: netlist
 	@{ echo "# Cc sweep at tt with the ac bench, written by make sweeps"; \
 	   cat build/signoff/balun_sweeps.sim.cc_sweep/spec/cc_sweep/tt/post.log; } > doc/runs/cc_sweep_tt.txt
 
-# Crossing corners outside sign-off, one run at a time; P1dB is held at 1.62 V only
+# Crossing corners outside sign-off, one run at a time, with the core extracted. P1dB is held
+# at 1.62 V only, and the pair's signal current is worst there. The headroom bench reads device
+# operating points, which need the schematic's device names; a capacitance-only extraction
+# leaves the operating point as it is.
 CROSSINGS_LOW := ss_cold_1v62 ff_hot_1v62 ss_lowrc_cold_1v62 ss_lowrc_hot_1v62 ff_highrc_cold_1v62 ff_highrc_hot_1v62
 CROSSINGS_HIGH := ss_cold_1v98 ss_lowrc_cold_1v98 ss_lowrc_hot_1v98 ff_highrc_cold_1v98 ff_highrc_hot_1v98
 CROSSING_BENCHES := sparam ac noise power startup headroom
@@ -73,17 +76,18 @@ CROSSINGS_RECORD := build/crossings.txt
 
 # signoff sim exits non-zero on a missed row as on a failed run, so every run's status is
 # recorded and the target fails once the record is written
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p doc/runs
 	@{ echo "# Crossing corners of sweeps/balun_crossings.toml, written by make crossings"; \
-	   echo "# Each run is signoff sim sweeps/balun_crossings.toml BENCH --corner CORNER, with its output as printed"; } > $(CROSSINGS_RECORD)
+	   echo "# Each run is signoff sim sweeps/balun_crossings.toml BENCH --corner CORNER (headroom with --schematic), with its output as printed"; } > $(CROSSINGS_RECORD)
 	@failed=0; \
 	for corner in $(CROSSINGS_LOW) $(CROSSINGS_HIGH); do \
 		benches="$(CROSSING_BENCHES)"; \
-		case " $(CROSSINGS_LOW) " in *" $$corner "*) benches="$$benches p1db";; esac; \
+		case " $(CROSSINGS_LOW) " in *" $$corner "*) benches="$$benches p1db tran";; esac; \
 		for bench in $$benches; do \
 			echo "== $$bench at $$corner" | tee -a $(CROSSINGS_RECORD); \
-			if signoff sim sweeps/balun_crossings.toml $$bench --corner $$corner >> $(CROSSINGS_RECORD) 2>&1; then \
+			view=""; if [ $$bench = headroom ]; then view=--schematic; fi; \
+			if signoff sim sweeps/balun_crossings.toml $$bench --corner $$corner $$view >> $(CROSSINGS_RECORD) 2>&1; then \
 				echo "exit 0" >> $(CROSSINGS_RECORD); \
 			else \
 				status=$$?; failed=$$((failed + 1)); \

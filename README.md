@@ -12,28 +12,21 @@ PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBC
 
 ## Results
 
-Figures from the schematic, before `balun_core` was drawn, from the sign-off run `signoff run signoff/balun.toml` that `make check` made in a clean clone on 2026-12-24, on the circuit of this commit. That run ended SIGNOFF OPEN: 15 of the 17 binding rows are met and the other two are on the pending list. Worst means the worst of the five corners, named in the table.
+The tables below are written by `scripts/results_table.py` from the `report.json` of each sign-off run named above its table; they are not typed. Each row's result is as signoff printed it: the worst figure, the corner where it fell and the spread over the five corners. `signoff/balun.toml` runs every bench of the whole circuit with `balun_core` extracted (capacitance only) and the other leaves from their schematics.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| S11, 0.4 to 2.4 GHz | at most -10 dB | -10.26 dB | ff_cold | met |
-| Phase balance, 0.4 to 2.4 GHz | at most 8 deg | 2.25 deg | ss_cold | met |
-| Phase balance, 30 mismatch samples | at most 8 deg | 0.95 deg | tt | met |
-| Amplitude balance, 0.4 to 2.4 GHz | at most 1.5 dB | 0.53 dB | ss_hot | met |
-| Gain at 1 GHz into the mixer pair | at least 8 dB | 15.9 dB | ff_hot | met |
-| Noise figure at 1 GHz | at most 7 dB | 7.21 dB | ss_hot | missed, pending (6.15 dB at tt) |
-| Input P1dB at 1 GHz, 1.62 V | at least -16 dBm | -12.8 dBm | ss_cold | met |
-| Power, tt, 1.8 V, 27 C | at most 20 mW | 15.6 mW | tt | met |
-| Transient gain from PD release (function_tt) | at least 8 dB | 16.9 dB | tt | met |
-| Transient phase error from PD release | at most 8 deg | 1.43 deg | ss_hot | met |
-| Bias start-up to 1 %, 1 us and 10 ms ramps, -40 and 85 C | at most 10 us | 2.54 us | ss_cold | met |
-| Model against transistors at 2 GHz | at most 2 deg | | | not built, pending |
-| Phase balance, stretch | at most 5 deg | 2.25 deg | ss_cold | met |
-| Noise figure, stretch | at most 5.5 dB | 7.21 dB | ss_hot | missed |
-| Supply current with PD asserted (project) | at most 10 uA | 1.98 uA | ff_hot | met |
-| Mixer tail current (project) | 0.5 to 2 mA | 0.65 to 1.40 mA | ss_cold, ff_hot | met |
-| Signal current into MIXP and MIXN, -30 dBm (project) | at least 100 uA | 221 uA | ss_hot | met |
-| Sign of that current against RFIN (project) | at least 0.5 | 0.95 | ss_hot | met |
+<!-- results: written by scripts/results_table.py, do not edit -->
+
+### balun_core
+
+From `signoff run signoff/balun_core.toml`, test. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47104 deg (at most 5) at ff_hot; 5 values from 0.54653 to 2.471 | met |
+
+Layout figures: `balun_core.area_um2` = 3139.8.
+
+<!-- end of results -->
 
 ## Use
 
@@ -51,13 +44,13 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 
 | Port | Direction | Function |
 |---|---|---|
-| RFIN | input | antenna pin, 50 ohm |
+| RFIN | input | antenna pin, 50 ohm; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
-| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad |
+| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.64 V or more on 1.62 V |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
-The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD.
+The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. At 0.64 V on MIXP and MIXN the pair keeps 35 mV of saturation margin at rest at ss_hot (VDS 0.247 V against VDSAT 0.212 V), and its current compresses by 1 dB at no less than -16 dBm at every corner. The benches' static quad puts the drains at that level on the slow corners at 1.62 V: 0.640 V at ss_cold and 0.648 V at ss_hot (an operating-point run of the whole circuit with `--schematic`, on 2026-12-24), and higher elsewhere.
 
 ## Blocks
 
@@ -66,18 +59,18 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | Cell | Contents |
 |---|---|
 | `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
-| `rf_input` | input capacitor Cin, 24 pF |
+| `rf_input` | input capacitor Cin, 30 pF, with the pad and route estimates |
 | `cg_gate` | bypass capacitor on the CG gate and a 5 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
-| `mixer_pair` | mixer input pair and its tail |
+| `mixer_pair` | mixer input pair with 150 ohm source degeneration and a capacitive divider of 0.68 at its gates, and its 1.35 mA tail |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other schematics were first typed out with small shell functions and have been edited since.
 
 ## Layout of balun_core
 
-`layout/balun_core.tcl` draws the core with the PDK's device generators in batch Magic, and `make layout` writes `build/layout/balun_core.gds`. Every device size sits in the table at the top of the script, so a change of W, L or fingers is a one-line edit there and in `cells/balun_core.sch`. The cell is 84.8 um by 37.9 um (3,213 um2). `doc/plot_layout.py` draws the picture below from the GDS (run it with `$PYTHON_EXE`, which has the klayout module).
+`layout/balun_core.tcl` draws the core with the PDK's device generators in batch Magic, and `make layout` writes `build/layout/balun_core.gds`. Every device size sits in the table at the top of the script, so a change of W, L or fingers is a one-line edit there and in `cells/balun_core.sch`. The cell's area, `balun_core.area_um2`, is in the balun_core results above, as the sign-off measured it. `doc/plot_layout.py` draws the picture below from the GDS (run it with `$PYTHON_EXE`, which has the klayout module).
 
 ![balun_core layout](doc/balun_core_layout.png)
 
