@@ -60,7 +60,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 |---|---|
 | `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
 | `rf_input` | input capacitor Cin, 30 pF, with the pad and route estimates |
-| `cg_gate` | bypass capacitor on the CG gate and a 5 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
+| `cg_gate` | bypass capacitor on the CG gate and a 6 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
