@@ -212,12 +212,16 @@ def test_p1db_from_stepped_tones(tmp_path, monkeypatch, capsys):
     for index, power in enumerate(range(-30, -4)):
         gain_db = 10.0 if power < -20 else 10.0 - 0.5 * (power + 20)
         out = rf.emf_amplitude(power) * 10 ** (gain_db / 20) * np.cos(2 * np.pi * 1e9 * time)
-        rows = np.column_stack([time, 0.5 * rf.emf_amplitude(power) * np.cos(2 * np.pi * 1e9 * time), 1 + out / 2, 1 - out / 2, np.full(time.shape, power)])
-        write_table(tmp_path / f"p1db_{index}.txt", ["time", "v(rfin)", "v(xdut.gp)", "v(xdut.gn)", "pin_dbm"], rows)
+        # The pair's drain currents follow the pin linearly, so their compression point is a bound
+        current = 0.003 * rf.emf_amplitude(power) * np.cos(2 * np.pi * 1e9 * time)
+        rows = np.column_stack([time, 0.5 * rf.emf_amplitude(power) * np.cos(2 * np.pi * 1e9 * time), 1 + out / 2, 1 - out / 2,
+                                -0.7e-3 - current, -0.7e-3 + current, np.full(time.shape, power)])
+        write_table(tmp_path / f"p1db_{index}.txt", ["time", "v(rfin)", "v(xdut.gp)", "v(xdut.gn)", "i(vmixp)", "i(vmixn)", "pin_dbm"], rows)
     assert post.main(["post", "p1db"]) == 0
     figures = figures_of(capsys)
     assert figures["p1db_dbm"] == pytest.approx(-18.0, abs=0.05)
     assert figures["small_signal_gain_db"] == pytest.approx(10.0, abs=0.02)
+    assert figures["mix_p1db_dbm"] == pytest.approx(-5.0)
 
 
 # Tables of known figures for the benches
