@@ -150,9 +150,9 @@ def test_a_bench_without_its_table_fails(tmp_path, monkeypatch):
         assert post.main(["post", bench]) == 1
 
 
-def write_tran(path, sign):
+def write_tran(path, sign, offset=0.0):
     time = np.linspace(4.0e-6, 4.03e-6, 6001)
-    phase = 2 * np.pi * 1e9 * time
+    phase = 2 * np.pi * 1e9 * time + offset
     rfin = 0.01 * np.cos(phase)
     gp = 1.0 - 0.03 * np.cos(phase)
     gn = 1.0 + 0.03 * np.cos(phase)
@@ -181,6 +181,15 @@ def test_tran_gain_and_mixer_polarity(tmp_path, monkeypatch, capsys):
     write_tran(tmp_path / "tran.txt", -1)
     assert post.main(["post", "tran"]) == 0
     assert figures_of(capsys)["mix_polarity"] == pytest.approx(-1, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [1.0, 2.5])
+def test_mixer_polarity_is_taken_against_the_pin(tmp_path, monkeypatch, capsys, offset):
+    # Every signal starts at another phase: the sign is the same, since it compares the current with the pin
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_tran(tmp_path / "tran.txt", 1, offset)
+    assert post.main(["post", "tran"]) == 0
+    assert figures_of(capsys)["mix_polarity"] == pytest.approx(1, abs=0.01)
 
 
 def write_startup(folder, scale, tau):
