@@ -670,7 +670,7 @@ C {devices/lab_pin.sym} 2980 1800 0 0 {name=l151 lab=VBP}
 C {devices/lab_pin.sym} 3020 1770 0 1 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 3020 1800 0 1 {name=l153 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MN4
-W=16
+W=18
 L=0.5
 nf=2
 mult=1
@@ -683,7 +683,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mixer tail reference 1/13.5} 60 2140 0 0 0.2 0.2 {}
+T {mixer tail reference 1/12, 9 um fingers as the tail} 60 2140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l154 lab=VBT}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l155 lab=VBT}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l156 lab=VSS}
@@ -759,7 +759,7 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=l174 lab=VBP}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l176 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2400 0 0 {name=MF2
-W=1.48
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -772,13 +772,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {pair device replica 1/13.5} 660 2440 0 0 0.2 0.2 {}
+T {pair device replica 1/12} 660 2440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 2370 0 1 {name=l177 lab=VBM}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l178 lab=VBM}
 C {devices/lab_pin.sym} 620 2430 0 1 {name=l179 lab=NFT}
 C {devices/lab_pin.sym} 620 2400 0 1 {name=l180 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RFT W=1.41 L=31.0 model=res_high_po spiceprefix=X mult=1}
-T {7.4 kohm, 13.5 x the degeneration resistor over the tail at 0.27 V of VDS} 1260 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RFT W=1.41 L=24.3 model=res_high_po spiceprefix=X mult=1}
+T {5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains} 1260 2440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 2370 0 1 {name=l181 lab=NFT}
 C {devices/lab_pin.sym} 1200 2430 0 1 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l183 lab=VSS}

@@ -13,18 +13,18 @@ C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=VBT}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 T {Gate divider} 120 -630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -540 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {206 fF series arm, divides the gate drive to 0.68} 240 -600 0 0 0.2 0.2 {}
+T {206 fF series arm, divides the gate drive to 0.70 at tt} 240 -600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -570 0 1 {name=l1 lab=GP}
 C {devices/lab_pin.sym} 200 -510 0 1 {name=l2 lab=G1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -540 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {matches C1} 640 -600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l3 lab=GN}
 C {devices/lab_pin.sym} 600 -510 0 1 {name=l4 lab=G2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {55 fF shunt arm, with the device Cgs sets the ratio} 240 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=C3 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {64 fF shunt arm, with the device Cgs sets the ratio} 240 -480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -450 0 1 {name=l5 lab=G1}
 C {devices/lab_pin.sym} 200 -390 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -420 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -420 0 0 {name=C4 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 T {matches C3} 640 -480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -450 0 1 {name=l7 lab=G2}
 C {devices/lab_pin.sym} 600 -390 0 1 {name=l8 lab=VSS}
@@ -40,9 +40,9 @@ C {devices/lab_pin.sym} 1400 -510 0 1 {name=l13 lab=G2}
 C {devices/lab_pin.sym} 1380 -540 0 0 {name=l14 lab=VSS}
 T {Input pair} 120 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -240 0 0 {name=M1
-W=20
+W=30
 L=0.15
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,15 +53,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {0.68 mA each at tt, LVT so the gates sit near 1.1 V. 10 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 240 -300 0 0 0.2 0.2 {}
+T {0.65 mA each at tt, LVT so the gates sit near 1.1 V. 30 um keeps VDSAT near 0.2 V at the hot corners on 1.62 V, where 20 um left the pair in triode. 10 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 240 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l15 lab=MIXP}
 C {devices/lab_pin.sym} 180 -240 0 0 {name=l16 lab=G1}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l17 lab=SP}
 C {devices/lab_pin.sym} 220 -240 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -240 0 0 {name=M2
-W=20
+W=30
 L=0.15
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1.35 mA at 0.15 V overdrive, 13.5 x the VBT reference. Larger than the 1 mA of the first cut so the cold slow corner keeps the pair out of clipping at -16 dBm} 240 0 0 0 0.2 0.2 {}
+T {1.3 mA at tt, 12 x the VBT reference: 0.82 mA at ss_cold keeps the pair out of clipping at -16 dBm, and 1.92 mA at ff_hot stays under the 2 mA of the tail row} 240 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l29 lab=TAIL}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l30 lab=VBT}
 C {devices/lab_pin.sym} 220 90 0 1 {name=l31 lab=VSS}

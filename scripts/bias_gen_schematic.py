@@ -10,7 +10,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=7.43, RCG_L=48.8, RBB_L=16.16, RFT_L=31.0, RFS_L=43.0, RF_L=99.5,
+P.update(dict(RB_L=26.5, RCS_L=7.43, RCG_L=48.8, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
               SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=6, MC3_W=3))
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -69,7 +69,7 @@ mos("n", "MN3", "VBN", "VBN", "VSS", "VSS", 4.3, 0.5, 1, "follower sink referenc
 cap("CBN", "VBN", "VSS", 20, 20, "decoupling")
 # VBT
 mos("p", "MP7", "VBT", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
-mos("n", "MN4", "VBT", "VBT", "VSS", "VSS", 16, 0.5, 2, "mixer tail reference 1/13.5")
+mos("n", "MN4", "VBT", "VBT", "VSS", "VSS", 18, 0.5, 2, "mixer tail reference 1/12, 9 um fingers as the tail")
 cap("CBT", "VBT", "VSS", 20, 20, "decoupling")
 # VBF, follower gates
 mos("p", "MP8", "VBF", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
@@ -78,8 +78,8 @@ res("RFS", "NFS", "VSS", 1.41, P["RFS_L"], "10 kohm, stands in for the follower 
 cap("CBF", "VBF", "VSS", 30, 30, "decoupling, common point of the follower Rreb pair")
 # VBM, mixer pair gates
 mos("p", "MP9", "VBM", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
-mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 1.48, 0.15, 1, "pair device replica 1/13.5", "nfet_01v8_lvt")
-res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "7.4 kohm, 13.5 x the degeneration resistor over the tail at 0.27 V of VDS")
+mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2.5, 0.15, 1, "pair device replica 1/12", "nfet_01v8_lvt")
+res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains")
 cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
 
 PIN = {"n": dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
