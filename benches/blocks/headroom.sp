@@ -47,6 +47,10 @@ echo "margin_pair_n_mv = $&margin"
 let margin = 1000 * (abs(@m.xdut.xpair.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_pair_tail_mv = $&margin"
 
+* Level that the static quad holds on the pair's drains
+let mixp = v(MIXP)
+echo "mixp_v = $&mixp"
+
 * Peak on IN at -16 dBm available, against the sink's margin
 ac lin 1 1e9 1e9
 let emf = sqrt(8 * 50 * 1e-3 * 10^(-16 / 10))
