@@ -8,7 +8,7 @@ vpd pdsrc 0 0
 xdut RFIN PD MIXP MIXN VDD 0 balun_top
 
 .control
-save v(xdut.in)
+save v(xdut.in) v(MIXP)
 
 * Margin of each stage's current source and signal device, |VDS| - |VDSAT| in mV
 op
