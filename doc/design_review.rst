@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method.
 
-The result column gives today's figure and the run that made it. Unless it says otherwise, a run is ``signoff sim signoff/balun.toml BENCH --corner CORNER`` on the commit that last changed this file, and the whole sign-off run is summarised in the README.
+The result column gives today's figure and the run that made it. A result that quotes a row is written by ``scripts/results_table.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
+
+.. include:: results.rst
 
 .. list-table::
    :header-rows: 1
@@ -22,28 +24,28 @@ The result column gives today's figure and the run that made it. Unless it says 
      - serious
      - Balun at 2 mA with RD = RS = 200 ohm, CG gain raised with RL = 300 ohm, CG W = 140 um at L = 0.18 um, sink degeneration 120 ohm, followers at 2 mA. The source resistor is held at 290 K.
      - Row noise_figure at every corner.
-     - Missed: 7.21 dB at ss_hot, 6.85 dB at ff_hot, 6.15 dB at tt (``noise``). Pending, with the attempts in the note on the noise figure at 85 C.
+     - |row_noise_figure|. Pending, with the attempts in the note on the noise figure at 85 C.
    * - 2
      - Headroom and P1dB were budgeted at typical current, but constant-gm currents scale as 1/(mu Rb^2).
      - ff_hot on 1.62 V: the CG stack needs 1.68 to 1.78 V and the balun leaves saturation near -20 dBm.
      - serious
      - Bias units run at gm/Id near 17. IN is set by a replica current into a resistor, so its level follows I R. The interstage is AC coupled.
      - Row p1db at every corner on 1.62 V.
-     - Met: -12.4 dBm at ss_hot, -11.6 dBm at ff_hot, -12.8 dBm at ss_cold (``p1db``).
+     - |row_p1db|
    * - 3
      - The CG input resistance is (ro + RL)/(1 + (gm + gmb) ro), not 1/gm.
      - gm ro near 10 at L = 0.15 um puts Rin at 80 ohm and S11 at -9.1 dB at ss_hot.
      - serious
      - CG at L = 0.18 um with gm + gmb near 28 mS. L = 0.15 um was tried and raised Rin to 59 ohm at ff_hot through its low ro.
      - Row s11 at every corner.
-     - Met: -10.9 dB at ss_hot, -10.3 dB at ff_cold, the worst (``sparam``).
+     - |row_s11|
    * - 4
      - Cc taken from the reference paper's 100 to 400 fF overcompensates, because the outputs see only Rreb and a follower gate.
      - 200 fF gives about +18 degrees at 2.4 GHz.
      - serious
      - Cc = 65 fF from a sweep at tt.
      - Rows phase_balance and amplitude_balance, and ``make sweeps``.
-     - The sweep (``doc/runs/cc_sweep_tt.txt``) balances near 62 fF. 0 fF gives 9.6 degrees and 200 fF gives 16.6 degrees. Phase balance is met with 2.25 degrees at ss_cold (``ac``).
+     - The sweep on the schematic (``doc/runs/cc_sweep_tt.txt``) balances near 62 fF; 0 fF gives 9.9 degrees and 200 fF gives 17.3 degrees. Phase balance: |row_phase_balance|
    * - 5
      - The model's K left out the body effect and used RL as the balun's load.
      - gmb near 0.2 gm moves the phase at 2 GHz by 2 to 5 degrees.
@@ -57,42 +59,42 @@ The result column gives today's figure and the run that made it. Unless it says 
      - moderate
      - Separate lines VBCS, VBN and VBT. Followers in deep n-well with the body tied to the source.
      - Rows tail_current_min and tail_current_max. Row 12 below.
-     - Met: the tail carries 0.65 mA at ss_cold and 1.40 mA at ff_hot (``power``).
+     - |row_tail_current_min|; |row_tail_current_max|
    * - 7
      - The CG current source sat at the edge of saturation.
      - ff_hot: 4 to 13 % less current and 3.7 to 6 mS across the input.
      - moderate
      - Degenerated sink with VDS near 0.3 V and VDSAT near 0.15 V at tt.
      - Rows s11 at ff_hot and p1db.
-     - Met: -11.0 dB of S11 at ff_hot (``sparam``).
+     - |row_s11|; the sink's margin at the crossings is row 18.
    * - 8
      - Low-value res_high_po resistors are dominated by their heads.
      - RD and RS at 1.41 um give 1.1 dB of amplitude mismatch at 3 sigma.
      - moderate
      - Widths of 2.85 um or more under 400 ohm, RD and RS at 5.73 um.
-     - Row phase_balance_mismatch (30 samples).
-     - Met: 0.95 degrees worst of 30 samples and 0.46 dB of amplitude error (``ac`` at tt).
+     - Rows phase_balance_mismatch and amplitude_balance_mismatch (30 samples each, core extracted).
+     - |row_phase_balance_mismatch|; |row_amplitude_balance_mismatch|
    * - 9
      - Start-up was tested only with a 1 us supply ramp, which can start the bias by itself.
      - A 10 ms ramp at -40 C pushes 0.16 nA through the gate line and can leave the multiplier at zero current.
      - serious
      - The start-up senses the level of the core current. The startup bench runs a 1 us and a 10 ms ramp at both temperature ends, and the worse result is held to the row.
      - Row startup.
-     - Met: 2.54 us at ss, the worst. After the 10 ms ramp every current has settled before the ramp ends (``startup``).
+     - |row_startup|
    * - 10
      - The start-up row passes when the bias settles at a wrong current, or at none.
      - A dead multiplier reads about 1 us, and a slow VBCS filter delays the CG current to 46 us unseen.
      - serious
      - The bench times the bias, CG, balun, follower and tail currents against their operating-point values at that corner, and fails when an operating-point value lies outside its stated range. The VBCS filter time constant is 0.36 us.
      - Row startup.
-     - Met: the CG current through the filter is the slowest, 1.3 to 2.5 us (``startup``).
+     - |row_startup|
    * - 11
      - A mixer pair with no tail current meets every row.
      - VBT held at 0 V leaves MIXP and MIXN without signal, while gain, balance and noise end at the pair gates.
      - serious
      - Rows on the tail current, and on the differential signal current into MIXP and MIXN with its sign, in the transient.
      - Rows tail_current_min, tail_current_max, mixer_current and mixer_polarity.
-     - Met: 221 uA at ss_hot, the lowest, against 100 uA. Polarity 0.94 or more (``tran``).
+     - |row_mixer_current|; |row_mixer_polarity|
    * - 12
      - The follower, pair and tail stack does not fit under the supply.
      - ss_cold on 1.62 V: the stack needs VBF near 1.83 V, and the tail node falls to 0.08 V with 0.59 mA.
@@ -106,7 +108,7 @@ The result column gives today's figure and the run that made it. Unless it says 
      - moderate
      - A PD clamp on each follower output, and 10 um fingers on the follower and pair devices.
      - Rows power_down_current and power.
-     - Met: 1.98 uA at ff_hot, the worst (``power``).
+     - |row_power_down_current|; |row_power|
    * - 14
      - The kit's isolated p-well diode model stalls the transient.
      - The startup bench stops during the ramp when the follower well nears VDD.
@@ -114,5 +116,61 @@ The result column gives today's figure and the run that made it. Unless it says 
      - The well junction is a named 80 fF estimate from OUT to VDD.
      - Row startup.
      - Met, see row 9.
+   * - 15
+     - The mixer pair is overdriven.
+     - On b9aa2fc the fundamental of i(vmixp) - i(vmixn) from the p1db bench's stepped tones on 1.62 V lost 1 dB near -21 dBm at tt and near -24 dBm at ss_cold, and 5.7 dB at -16 dBm at ss_cold, while the gate voltage that the p1db row reads lost 0.42 dB.
+     - serious
+     - 150 ohm source degeneration on each side, a capacitive divider of 0.70 at the gates (206 fF series, 64 fF shunt), a 30 um pair, the tail at 12 times the VBT reference (1.30 mA at tt) with the VBM replica holding it at 0.2 V. The benches' static quad sits at ``vdd - 0.04`` V, which puts the drains at 0.62 to 0.65 V on the slow corners of 1.62 V; the README's ports table states the level. Note on the mixer pair.
+     - New row mixer_p1db, at every corner on 1.62 V; rows gain, mixer_current, tail_current_min and tail_current_max; ``tests/test_p1db.py``; the p1db, tran and headroom benches in ``make crossings``.
+     - |row_mixer_p1db|; |row_mixer_current|. Crossings: mixer_current 105 uA at the least (ff, 85 C, 1.62 V); the pair keeps 99 mV of saturation margin at rest at the least (ss, low resistors and capacitors, 85 C, 1.62 V); mixer_p1db missed at -16.09 dBm at ff, high resistors and capacitors, 85 C, 1.62 V, where the gate voltage itself compresses at -15.49 dBm in the CG stage, and pending.
+   * - 16
+     - S11 has no margin for the layout.
+     - At ff_cold Re(Zin) was 29 to 34 ohm over the band, 50 fF more on IN took S11 to -9.99 dB, and S11 at 0.4 GHz was -10.46 dB.
+     - serious
+     - CG device 120 um (from 140) and its sink W 100 at L 0.18, Cin 30 pF, the RF pad on metal 5 alone (35 fF), and a named 50 fF allowance on IN, which held 0.70 dB of margin at every corner on the schematic (note on the S11 margin, four attempts). The allowance and the core's wire loads left with the drawing.
+     - Row s11 with ``balun_core`` extracted; the sparam bench in ``make crossings``.
+     - |row_s11|. Crossings: -12.09 dB at the worst (ff, 85 C, 1.62 V).
+   * - 17
+     - The AC sweeps never reach 2.4 GHz.
+     - ``ac dec 100 0.4e9 2.4e9`` ends at 2.355 GHz; at ff_cold S11 at 2.4 GHz was -10.20 dB against the -10.26 dB printed.
+     - moderate
+     - The sparam, ac and cc_sweep benches sweep 401 linear points from 0.4 to 2.4 GHz. The measurement refuses a sweep without a point at either edge, a sweep coarser than 100 points a decade and a scale that does not increase.
+     - ``tests/test_measure.py``: a sweep that misses the band fails, the band worst at either edge, a scale running backwards fails.
+     - The tests pass in ``make check`` of the README's run. The worst S11 now falls at 2.4 GHz itself at most corners (``sparam``).
+   * - 18
+     - No headroom at ff_hot on 1.62 V.
+     - MP4, the PMOS source of VBCG, was in triode (VSD 0.21 V against VDSAT 0.25 V), and the CG sink kept 41 mV of saturation margin against a 48 mV peak on IN at -16 dBm.
+     - moderate
+     - Every bias mirror four times wider at L 1 (VDSAT 0.145 V at ff_hot), the sink degeneration at 95 ohm (from 120) with RCS scaled. Note on the bias mirror headroom.
+     - Rows margin_bias_mp4, sink_swing_margin and the other saturation margins of ``sweeps/balun_crossings.toml``, from the headroom bench in ``make crossings``.
+     - Met at every crossing: MP4 keeps 7 mV at the least (ss, low resistors and capacitors, 85 C, 1.62 V) and 8 mV at ff, 85 C, 1.62 V; the sink keeps 42 mV over the -16 dBm peak on IN at the least (the same ss crossing) and 48 mV at ff, 85 C, 1.62 V.
+   * - 19
+     - The CG gate resistance is seen by no check.
+     - The models carry none and a capacitance-only extraction adds none; 28 fingers of 5 um at L 0.18 carry about 4 ohm with both ends contacted and 16 ohm from one end, and 16 ohm took the noise figure at ss_hot from 7.21 to 7.44 dB.
+     - moderate
+     - The layout joins the CG gate fingers at both ends with poly bars (the kit's generator contacts alternate ends below L 0.19; note on the layout generators). The new leaf ``cg_gate`` holds the VBCG bypass and ``Rgate``, a named estimate of 6 ohm for 24 fingers, outside the drawn leaf, so it stays after extraction.
+     - Row noise_figure: every noise run carries ``Rgate``.
+     - |row_noise_figure|
+   * - 20
+     - The measurement tests let slips through.
+     - Of 46 one-line slips made in ``measure/``, 24 passed every test.
+     - moderate
+     - Tests of the power figures from a known table; of missing and garbled inputs (a missing column, a text token, time running backwards or repeated, a sweep short of 2.4 GHz), which must fail; of unequal values in both orders wherever a worst is picked (startup, ac, tran, sparam); of the p1db figures; and of the mixer polarity at any phase of the record. The measurement refuses a figure that is not a finite real number. New row power_down_tail.
+     - ``tests/test_measure.py``, ``tests/test_p1db.py``; row power_down_tail.
+     - |row_power_down_tail|. A seeded run of 80 other one-line slips in ``measure/`` against the tests (a scratch script, not committed) left 17 passing; they are listed in the issue's closing note, and most change a comparison only at equality.
+   * - 21
+     - The 290 K source rests on an ngspice quirk with no guard.
+     - If a later ngspice drops it, the source runs at 263 K and the noise figure reads up to 0.4 dB low.
+     - moderate
+     - The noise bench writes the source resistor's own output term, and the measurement prints its noise temperature.
+     - New row source_temperature, 289 to 291 K.
+     - |row_source_temperature|
+   * - 22
+     - Stale text.
+     - ``balun_core`` said "2 pF, 40 ohm against RL at 0.4 GHz" (2 pF is 199 ohm there); the bias generator's comments gave 1/14 and 1/30 where the sizes give 1/20 and 1/40; the block benches named the kit's path, loaded first-cut sizes and never ran.
+     - minor
+     - The Cb comment gives the interstage ratio of 0.96; the comments give 1/20, 1/40 and, after row 15, 1/12. The block benches were removed; the saturation checks they held run in ``benches/blocks/headroom.sp`` through ``signoff sim`` in ``make crossings``.
+     - No row holds text; the three cases were read again against the sizes after the repairs.
+     - Corrected.
 
-Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold, fast and hot at low supply, passives against transistors) have not been run yet.
+Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its misses are the noise figure at four crossings (up to 7.64 dB, pending with the row) and mixer_p1db at one (row 15, pending); every other row and saturation margin holds.

@@ -38,7 +38,7 @@ make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
 ```
 
-`make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+`make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 20 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -46,11 +46,11 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 |---|---|---|
 | RFIN | input | antenna pin, 50 ohm; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
-| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.64 V or more on 1.62 V |
+| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.63 V or more |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
-The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. At 0.64 V on MIXP and MIXN the pair keeps 35 mV of saturation margin at rest at ss_hot (VDS 0.247 V against VDSAT 0.212 V), and its current compresses by 1 dB at no less than -16 dBm at every corner. The benches' static quad puts the drains at that level on the slow corners at 1.62 V: 0.640 V at ss_cold and 0.648 V at ss_hot (an operating-point run of the whole circuit with `--schematic`, on 2026-12-24), and higher elsewhere.
+The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. The benches' static quad holds its gates at VDD - 0.04 V, which puts the drains at 0.632 V at their lowest (ss with low resistors and capacitors, -40 C, 1.62 V); the pair's least saturation margin at rest is 99 mV, at the same crossing at 85 C, with the drains at 0.638 V (headroom bench, `doc/runs/crossings.txt`). At ss_cold and ss_hot the drains sit at 0.650 and 0.662 V (an operating-point run of the whole circuit with `--schematic` on commit dc2ecec). The rows on the pair hold at that level, apart from the one crossing in `signoff/pending` where the gate voltage itself compresses first, so 0.63 V is what the mixer's quad must leave on MIXP and MIXN.
 
 ## Blocks
 
@@ -95,14 +95,16 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sparam` | AC, 0.4 to 2.4 GHz | worst S11 |
-| `ac` | AC, 0.4 to 2.4 GHz, 100 points a decade | phase and amplitude balance (band worst), gain at 1 GHz |
-| `noise` | .noise on the pair gates, source at 290 K | noise figure at 1 GHz |
-| `p1db` | transients at 1 GHz from -30 to -5 dBm, DFT over 10 cycles | input P1dB at 1.62 V |
-| `power` | transient, PD low then high | supply power, tail current, power-down current |
+| `sparam` | AC, 401 linear points from 0.4 to 2.4 GHz, both edges simulated | worst S11 |
+| `ac` | AC, 401 linear points from 0.4 to 2.4 GHz | phase and amplitude balance (band worst), gain at 1 GHz |
+| `noise` | .noise on the pair gates, source at 290 K | noise figure at 1 GHz, and the source resistor's noise temperature read back from its own term |
+| `p1db` | transients at 1 GHz from -30 to -5 dBm, DFT over 10 cycles | input P1dB at 1.62 V, of the gate voltage and of the pair's differential drain current |
+| `power` | transient, PD low then high | supply power, tail current, power-down current, tail current with PD asserted |
 | `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
 | `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
+
+`benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
 The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
 
