@@ -83,15 +83,26 @@ def table(run, pairs):
         items = [item for item in spec["items"] if item["name"] in rows]
         if not items:
             raise SystemExit(f"{report_path} has no rows in its spec check")
+        # Stretch rows gate nothing, and signoff reports them among the notes
+        for note in spec.get("notes", []):
+            if note.startswith("stretch row "):
+                name, _, rest = note[len("stretch row "):].partition(", ")
+                verdict, _, text = rest.partition(": ")
+                status = "pass" if verdict == "met" else "fail"
+                items.append({"name": name, "status": status, "text": text})
         for item in items:
+            if item["name"] not in rows:
+                raise SystemExit(f"{report_path}: row {item['name']} is in no configuration")
             row = rows[item["name"]]
             status = STATUS.get(item["status"], item["status"])
             key = f"{report['name']}:spec:{item['name']}"
             if key in pending:
                 status += ", pending"
-            about = row.get("about", "")
-            lines.append(f"| `{item['name']}`: {about} | {limit(row)} | {item['text']} | {status} |")
-            substitutions.append(f".. |row_{item['name']}| replace:: {status}: {item['text']} "
+            about = row.get("about") or f"stretch goal on `{row['figure']}`"
+            cells = [f"`{item['name']}`: {about}", limit(row), item["text"], status]
+            lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+            text = item["text"].replace("|", "\\|")
+            substitutions.append(f".. |row_{item['name']}| replace:: {status}: {text} "
                                  f"(``signoff run {config_path.relative_to(ROOT)}``)")
         lines.append("")
         sizes = {name: value for name, value in report.get("figures", {}).items()

@@ -16,13 +16,44 @@ The tables below are written by `scripts/results_table.py` from the `report.json
 
 <!-- results: written by scripts/results_table.py, do not edit -->
 
-### balun_core
+### balun
 
-From `signoff run signoff/balun_core.toml`, test. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 55bc82f. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47104 deg (at most 5) at ff_hot; 5 values from 0.54653 to 2.471 | met |
+| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -11.5354 dB (at most -10) at ff_cold; 5 values from -13.069 to -11.535 | met |
+| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.44902 deg (at most 8) at ff_hot; 5 values from 0.5454 to 2.449 | met |
+| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.1437 deg (at most 8) at tt sample 4; 30 values from 0.22789 to 1.1437 | met |
+| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.657218 dB (at most 1.5) at ss_hot; 5 values from 0.10484 to 0.65722 | met |
+| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.7973 dB (at least 8) at ff_hot; 5 values from 14.797 to 17.55 | met |
+| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.34261 dB (at most 7) at ss_hot; 5 values from 5.101 to 7.3426, 2 outside | missed, pending |
+| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -13.6025 dBm (at least -16) at ff_hot vdd=1.62; 5 values from -13.602 to -10.418 | met |
+| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.1917 mW (at most 20) at tt | met |
+| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6938 dB (at least 8) at tt | met |
+| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.61029 deg (at most 8) at ss_cold; 5 values from 0.15928 to 1.6103 | met |
+| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.53483 us (at most 10) at ss_cold temp=-40; 10 values from 1.335 to 2.5348 | met |
+| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | there is no [[bench]] named model yet | missed, pending |
+| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.71039 uA (at most 10) at ff_hot; 5 values from 0.00013562 to 4.7104 | met |
+| `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
+| `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
+| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 125.085 uA (at least 100) at ss_hot; 5 values from 125.08 to 167.56 | met |
+| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.930189 (at least 0.5) at ss_hot; 5 values from 0.93019 to 0.98716 | met |
+| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.515647 dB (at most 1.5) at tt sample 15; 30 values from 0.21179 to 0.51565 | met |
+| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.3138 dB (at least 8) at tt sample 10; 30 values from 16.314 to 16.846 | met |
+| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383247 uA (at most 1) at ss_hot; 5 values from 0.00023056 to 0.00038325 | met |
+| `source_temperature`: Noise temperature of the 50 ohm source in the noise bench, read back from its own term | at least 289 K, at most 291 K | 290 K (at least 289, at most 291) at tt; 5 values from 290 to 290 | met |
+| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.2897 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.29 to -12.566 | met |
+| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.44902 deg (at most 5) at ff_hot; 5 values from 0.5454 to 2.449 | met |
+| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.34261 dB (at most 5.5) at ss_hot; 5 values from 5.101 to 7.3426, 4 outside | missed |
+
+### balun_core
+
+From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 55bc82f. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47077 deg (at most 5) at ff_hot; 5 values from 0.54755 to 2.4708 | met |
 
 Layout figures: `balun_core.area_um2` = 3139.8.
 
