@@ -43,13 +43,18 @@ def emit(name, value):
     print(f"{name} = {number:.6g}")
 
 
+def refuse_unsorted(values, name):
+    """Refuse a scale that does not strictly increase."""
+    if np.any(np.diff(values) <= 0):
+        raise BenchError(f"{name} does not increase from row to row")
+
+
 def increasing(table, name):
     """Scale column of a table, refused unless strictly increasing."""
     values = column(table, name)
     if np.iscomplexobj(values):
         values = values.real
-    if np.any(np.diff(values) <= 0):
-        raise BenchError(f"{name} does not increase from row to row")
+    refuse_unsorted(values, name)
     return values
 
 
@@ -61,8 +66,7 @@ def pin_current(table, pin):
 def band_only(frequency, *vectors):
     """Points from 0.4 to 2.4 GHz, refused unless both edges are points of the sweep."""
     low, high = BAND
-    if np.any(np.diff(frequency) <= 0):
-        raise BenchError("frequency does not increase from row to row")
+    refuse_unsorted(frequency, "frequency")
     for edge in BAND:
         if not np.any(np.abs(frequency / edge - 1) <= EDGE_TOLERANCE):
             raise BenchError(
