@@ -25,8 +25,8 @@ def load_config(path):
     """Rows and drawn cells of a configuration, with its included files."""
     config = tomllib.loads(path.read_text())
     rows, cells = {}, []
-    for name in [config.get("include")] if config.get("include") else []:
-        included, _ = load_config(ROOT / name)
+    if "include" in config:
+        included, _ = load_config(ROOT / config["include"])
         rows.update(included)
     for row in config.get("spec", []):
         rows[row["name"]] = row
