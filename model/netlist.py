@@ -1,0 +1,75 @@
+"""Instances of a cell in the netlist that signoff hands a bench"""
+
+import re
+from pathlib import Path
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with its includes read in place and continuations joined."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+            continue
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", raw, re.IGNORECASE)
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = path.parent / included
+            lines.extend(logical_lines(included, seen))
+            continue
+        lines.append(raw.strip())
+    return lines
+
+
+def subcircuit(path, name):
+    """Ports and instance lines of one subcircuit."""
+    body = None
+    for line in logical_lines(path):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:
+            ports, body = fields[2:], []
+        elif body is not None and keyword == ".ends":
+            return ports, body
+        elif body is not None and not line.startswith("*"):
+            body.append(line)
+    raise NetlistError(f"{path}: no subcircuit {name}")
+
+
+def capacitors_between(path, cell, model, net_a, net_b):
+    """Instance lines of MODEL that join NET_A and NET_B in CELL."""
+    _, body = subcircuit(path, cell)
+    found = []
+    for line in body:
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("x"):
+            continue
+        if fields[3] == model and {fields[1], fields[2]} == {net_a, net_b}:
+            found.append(fields)
+    if not found:
+        raise NetlistError(f"{path}: no {model} between {net_a} and {net_b} in {cell}")
+    return found
+
+
+def element_subcircuit(name, instances, net_a, net_b):
+    """A two-terminal subcircuit A B holding the given instances."""
+    lines = [f".subckt {name} a b"]
+    for fields in instances:
+        nets = ["a" if net == net_a else "b" for net in fields[1:3]]
+        lines.append(" ".join([fields[0], *nets, *fields[3:]]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
