@@ -134,4 +134,4 @@ def balance_cc(balun, omega, bounds=CC_RANGE):
     low, high = (phase_error(replace(balun, cc=value), omega) for value in bounds)
     if np.sign(low) == np.sign(high):
         return None
-    return brentq(lambda value: phase_error(replace(balun, cc=value), omega), *bounds, xtol=1e-18)
+    return brentq(lambda value: phase_error(replace(balun, cc=value), omega), *bounds, xtol=1e-21)
