@@ -6,11 +6,11 @@ export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := sparam ac noise p1db power tran startup
+BENCHES := sparam ac noise p1db power tran startup model
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout benches test signoff check sweeps crossings clean
+.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet clean
 
 all: benches
 
@@ -58,6 +58,12 @@ check: netlist layout test signoff
 clean:
 	rm -rf build
 
+# Write the results and plots of the README and the datasheet from the last make check
+RUN ?= make check on this checkout
+datasheet:
+	$(PYTHON) doc/datasheet.py "$(RUN)" signoff/balun.toml build/signoff/balun signoff/balun_core.toml build/signoff/balun_core
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plot_layout.py
+
 # Record the design sweeps outside sign-off
 sweeps: netlist
 	@mkdir -p doc/runs
@@ -71,7 +77,7 @@ sweeps: netlist
 # leaves the operating point as it is.
 CROSSINGS_LOW := ss_cold_1v62 ff_hot_1v62 ss_lowrc_cold_1v62 ss_lowrc_hot_1v62 ff_highrc_cold_1v62 ff_highrc_hot_1v62
 CROSSINGS_HIGH := ss_cold_1v98 ss_lowrc_cold_1v98 ss_lowrc_hot_1v98 ff_highrc_cold_1v98 ff_highrc_hot_1v98
-CROSSING_BENCHES := sparam ac noise power startup headroom
+CROSSING_BENCHES := sparam ac noise power startup headroom model
 CROSSINGS_RECORD := build/crossings.txt
 
 # signoff sim exits non-zero on a missed row as on a failed run, so every run's status is

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built.
 
-The result column gives today's figure and the run that made it. A result that quotes a row is written by ``scripts/results_table.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
+The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
 
 .. include:: results.rst
 
@@ -24,7 +24,7 @@ The result column gives today's figure and the run that made it. A result that q
      - serious
      - Balun at 2 mA with RD = RS = 200 ohm, CG gain raised with RL = 300 ohm, CG W = 140 um at L = 0.18 um, sink degeneration 120 ohm, followers at 2 mA. The source resistor is held at 290 K.
      - Row noise_figure at every corner.
-     - |row_noise_figure|. Pending, with the attempts in the note on the noise figure at 85 C.
+     - |row_noise_figure|. Pending, with four attempts, the model's budget at the hot corners and the analysis in the note on the noise figure at 85 C.
    * - 2
      - Headroom and P1dB were budgeted at typical current, but constant-gm currents scale as 1/(mu Rb^2).
      - ff_hot on 1.62 V: the CG stack needs 1.68 to 1.78 V and the balun leaves saturation near -20 dBm.
@@ -45,14 +45,14 @@ The result column gives today's figure and the run that made it. A result that q
      - serious
      - Cc = 65 fF from a sweep at tt.
      - Rows phase_balance and amplitude_balance, and ``make sweeps``.
-     - The sweep on the schematic (``doc/runs/cc_sweep_tt.txt``) balances near 62 fF; 0 fF gives 9.9 degrees and 200 fF gives 17.3 degrees. Phase balance: |row_phase_balance|
+     - The sweep on the schematic (``doc/runs/cc_sweep_tt.txt``) balances near 62 fF; 0 fF gives 9.9 degrees and 200 fF gives 17.3 degrees. The model bench sweeps Cc from 0 to 400 fF with the core extracted, for the model and the transistors alike (datasheet). Phase balance: |row_phase_balance|
    * - 5
      - The model's K left out the body effect and used RL as the balun's load.
      - gmb near 0.2 gm moves the phase at 2 GHz by 2 to 5 degrees.
      - serious
      - K = -gm RD/(1 + (gm + gmb) RS), with the bulk as a port in the block runs.
-     - Row model_agreement.
-     - Not built yet: pending with the model.
+     - Row model_agreement at every corner; the model's first test holds the exact gains with gmb.
+     - |row_model_agreement|
    * - 6
      - One VBN line served the CG sink, the followers and the tail, and the follower's body effect pushed VBF past the rail.
      - The tail in triode at tt, and a stack of 1.7 V at ss_cold on 1.62 V.
@@ -172,5 +172,19 @@ The result column gives today's figure and the run that made it. A result that q
      - The Cb comment gives the interstage ratio of 0.96; the comments give 1/20, 1/40 and, after row 15, 1/12. The block benches were removed; the saturation checks they held run in ``benches/blocks/headroom.sp`` through ``signoff sim`` in ``make crossings``.
      - No row holds text; the three cases were read again against the sizes after the repairs.
      - Corrected.
+   * - 23
+     - The model held one capacitance between drain and source.
+     - The kit's charge model is not reciprocal: at tt the drain row gives -6.8 fF and the source row +15.2 fF, and the first model missed the transistors' phase at 2 GHz by 2.8 degrees.
+     - serious
+     - The device carries cds in the drain equation and csd in the source equation, each from its own Y parameter of the core with every port held. Every parameter is taken at 1 GHz and held over the band.
+     - Row model_agreement at every corner, and at the crossings in ``make crossings``.
+     - |row_model_agreement|
+   * - 24
+     - The only planted circuit fault, a missing Cc, moves no parameter of the model.
+     - RS drawn at RL's size (300 ohm against RD's 200) unbalances the outputs by about 3.5 dB, and no planted case showed that a row would see it.
+     - moderate
+     - The planted fault ``rs_at_rl`` draws RS at RL's size in the schematic and the layout alike. On a patched copy the core still matches in LVS, the model bench reads RS at 300 ohm, and the ac bench gives 3.4 dB of amplitude error at tt (``signoff sim`` of the ac and model benches on a patched copy of commit ce20837).
+     - Fault rs_at_rl, which must fail row amplitude_balance.
+     - See the fault check in the sign-off run that the README names.
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its misses are the noise figure at four crossings (up to 7.64 dB, pending with the row) and mixer_p1db at one (row 15, pending); every other row and saturation margin holds.

@@ -141,7 +141,8 @@ def noise(folder):
     emit("source_temp_k", rf.source_temperature_k(column(table, "onoise_rsrc")[index], output_noise, input_noise))
 
 
-def p1db(folder):
+def compression_curves(folder):
+    """Available input power, gate voltage gain and pair current gain of each step, in dB."""
     powers, gains, mixer_gains = [], [], []
     for path in stepped_tables(folder, "p1db", "compression"):
         table = read_table(path)
@@ -155,7 +156,11 @@ def p1db(folder):
         powers.append(power)
         gains.append(rf.db20(out / rf.emf_amplitude(power)))
         mixer_gains.append(rf.db20(current / rf.emf_amplitude(power)))
+    return powers, gains, mixer_gains
 
+
+def p1db(folder):
+    powers, gains, mixer_gains = compression_curves(folder)
     point, compressed = timedomain.compression_point(powers, gains)
     if not compressed:
         print(f"note: no 1 dB compression up to {point:g} dBm, printed as a lower bound")

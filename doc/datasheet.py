@@ -1,0 +1,362 @@
+"""Write the results tables and plots of the README and the datasheet from sign-off runs.
+
+    python3 doc/datasheet.py "RUN" CONFIG FOLDER [CONFIG FOLDER ...]
+
+RUN says which run made the folders, for instance "make check in a clean clone on
+2026-12-24". Each CONFIG is a sign-off configuration and FOLDER the folder that
+`signoff run CONFIG` filled (build/signoff/NAME), with its report.json, spec/values.csv
+and the tables of every bench run. The README's results go between its results
+markers, doc/results.rst gets one reStructuredText substitution per row, |row_NAME|,
+which the design review uses, doc/datasheet.md gets its results table, and the plots
+go to doc/plots/. Nothing here is typed by hand: the rows, their limits and texts come
+from the configurations, the reports and the tables.
+"""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import post, rf  # noqa: E402
+from measure.tables import column, read_table  # noqa: E402
+
+PLOTS = ROOT / "doc" / "plots"
+DATASHEET_BEGIN = "<!-- datasheet results: written by doc/datasheet.py, do not edit -->"
+DATASHEET_END = "<!-- end of datasheet results -->"
+SOURCES = {"configured": "extraction", "layout": "extraction", "schematic": "schematic"}
+MODEL_FIGURES = [
+    ("model_phase_2g_deg", "transistor_phase_2g_deg", "Phase error at 2 GHz", "deg"),
+    ("model_amplitude_2g_db", "transistor_amplitude_2g_db", "Amplitude error at 2 GHz", "dB"),
+    ("model_balance_cc_ff", "transistor_balance_cc_ff", "Cc that balances the phase at 2.4 GHz", "fF"),
+    ("model_nf_db", "transistor_nf_db", "Noise figure at 1 GHz", "dB"),
+]
+NOISE_TERMS = [
+    ("cg_device", "CG device"),
+    ("rl", "RL"),
+    ("sink", "CG sink and its resistor"),
+    ("balun_device", "balun device"),
+    ("rd", "RD"),
+    ("rs", "RS"),
+    ("followers", "followers and their sinks"),
+    ("rbb", "Rbb"),
+    ("rreb", "rebias resistors"),
+]
+BEGIN = "<!-- results: written by doc/datasheet.py, do not edit -->"
+END = "<!-- end of results -->"
+STATUS = {"pass": "met", "fail": "missed"}
+
+
+def load_config(path):
+    """Rows and drawn cells of a configuration, with its included files."""
+    config = tomllib.loads(path.read_text())
+    rows, cells = {}, []
+    if "include" in config:
+        included, _ = load_config(ROOT / config["include"])
+        rows.update(included)
+    for row in config.get("spec", []):
+        rows[row["name"]] = row
+    library = config.get("library", {})
+    entries = {cell["name"]: cell for cell in config.get("cell", [])}
+    for name in library.get("cells", []):
+        entry = entries.get(name, {})
+        if entry.get("layout") or library.get("layout"):
+            cells.append((name, entry.get("parasitics", library.get("parasitics", ""))))
+    return rows, cells
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g} {unit}".strip())
+    if "max" in row:
+        parts.append(f"at most {row['max']:g} {unit}".strip())
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def pending_reasons():
+    reasons = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            reasons[key] = reason.strip()
+    return reasons
+
+
+def table(run, pairs):
+    pending = pending_reasons()
+    lines, substitutions = [], []
+    for config_path, folder in pairs:
+        rows, cells = load_config(config_path)
+        report_path = folder / "report.json"
+        report = json.loads(report_path.read_text())
+        spec = report["checks"].get("spec")
+        if spec is None:
+            raise SystemExit(f"{report_path} has no spec check")
+        kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
+        views = ", ".join(f"{name} drawn and extracted, {kinds.get(kind, 'devices only')}" for name, kind in cells)
+        lines.append(f"### {report['name']}")
+        lines.append("")
+        lines.append(f"From `signoff run {config_path.relative_to(ROOT)}`, {run}. Verdict: "
+                     f"{report['verdict']}. Views: {views or 'schematics only'}; every other leaf is simulated "
+                     "from its schematic.")
+        lines.append("")
+        lines.append("| Row | Limit | Result | Status |")
+        lines.append("|---|---|---|---|")
+        items = [item for item in spec["items"] if item["name"] in rows]
+        if not items:
+            raise SystemExit(f"{report_path} has no rows in its spec check")
+        # Stretch rows gate nothing, and signoff reports them among the notes
+        for note in spec.get("notes", []):
+            if note.startswith("stretch row "):
+                name, _, rest = note[len("stretch row "):].partition(", ")
+                verdict, _, text = rest.partition(": ")
+                status = "pass" if verdict == "met" else "fail"
+                items.append({"name": name, "status": status, "text": text})
+        for item in items:
+            if item["name"] not in rows:
+                raise SystemExit(f"{report_path}: row {item['name']} is in no configuration")
+            row = rows[item["name"]]
+            status = STATUS.get(item["status"], item["status"])
+            key = f"{report['name']}:spec:{item['name']}"
+            if key in pending:
+                status += ", pending"
+            about = row.get("about") or f"stretch goal on `{row['figure']}`"
+            cells = [f"`{item['name']}`: {about}", limit(row), item["text"], status]
+            lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
+            text = item["text"].replace("|", "\\|")
+            substitutions.append(f".. |row_{item['name']}| replace:: {status}: {text} "
+                                 f"(``signoff run {config_path.relative_to(ROOT)}``)")
+        lines.append("")
+        sizes = {name: value for name, value in report.get("figures", {}).items()
+                 if name.endswith(("area_um2", "width_um", "height_um"))}
+        if sizes:
+            lines.append("Layout figures: " + ", ".join(f"`{name}` = {value:.1f}" for name, value in sorted(sizes.items())) + ".")
+            lines.append("")
+    return "\n".join(lines), "\n".join(substitutions) + "\n"
+
+
+def corners(config_path):
+    config = tomllib.loads(config_path.read_text())
+    if "include" in config:
+        config = tomllib.loads((ROOT / config["include"]).read_text()) | config
+    return [corner["name"] for corner in config.get("corner", [])]
+
+
+def values(folder):
+    """Each row's figures as (where, value, unit, source) from spec/values.csv."""
+    path = folder / "spec" / "values.csv"
+    found = {}
+    with path.open() as handle:
+        for entry in csv.DictReader(handle):
+            source = SOURCES.get(entry["netlist"])
+            if source is None:
+                raise SystemExit(f"{path}: unknown netlist {entry['netlist']}")
+            found.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["unit"], source))
+    if not found:
+        raise SystemExit(f"{path} holds no figures")
+    return found
+
+
+def printed(path):
+    """Figures that a bench printed as name = number."""
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M)}
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def datasheet_table(run, pairs):
+    lines = []
+    for config_path, folder in pairs:
+        rows, _ = load_config(config_path)
+        figures = values(folder)
+        report = json.loads((folder / "report.json").read_text())
+        lines.append(f"### {report['name']}")
+        lines.append("")
+        lines.append(f"From `signoff run {config_path.relative_to(ROOT)}`, {run}.")
+        lines.append("")
+        lines.append("| Row | Limit | Min | Typ | Max | Unit | Source |")
+        lines.append("|---|---|---|---|---|---|---|")
+        for name, row in rows.items():
+            if name not in figures:
+                continue
+            entries = figures[name]
+            corner_values = [value for where, value, _, _ in entries if "sample" not in where]
+            sample_values = [value for where, value, _, _ in entries if "sample" in where]
+            typical = [value for where, value, _, _ in entries if where == "tt"]
+            chosen = sample_values or corner_values
+            typ = number(typical[0]) if len(typical) == 1 and not sample_values else ""
+            source = entries[0][3]
+            if name == "model_agreement":
+                source = "model and " + source
+            label = f"`{name}`" + (f", {len(sample_values)} mismatch samples" if sample_values else "")
+            lines.append(f"| {label} | {limit(row)} | {number(min(chosen))} | {typ} | {number(max(chosen))} | {entries[0][2]} | {source} |")
+        sizes = {key: value for key, value in report.get("figures", {}).items() if key.endswith("area_um2")}
+        for key, value in sorted(sizes.items()):
+            lines.append(f"| `{key}`, drawn core area | reported | | {value:.1f} | | um2 | layout |")
+        lines.append("")
+
+        # Model against the transistors, corner by corner
+        model_folder = folder / "spec" / "model"
+        if model_folder.is_dir():
+            names = corners(config_path)
+            logs = {corner: printed(model_folder / corner / "command.log") for corner in names}
+            lines.append("The model bench at each corner, with the model's figure first and the transistors' second:")
+            lines.append("")
+            lines.append("| Figure | Unit | " + " | ".join(names) + " |")
+            lines.append("|---|---|" + "---|" * len(names))
+            for model_name, transistor_name, text, unit in MODEL_FIGURES:
+                cells = [f"{number(logs[corner][model_name])} / {number(logs[corner][transistor_name])}" for corner in names]
+                lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
+            lines.append("")
+            lines.append("The model's noise budget at 1 GHz, each term's share of the noise factor against a 290 K source:")
+            lines.append("")
+            lines.append("| Term | " + " | ".join(names) + " |")
+            lines.append("|---|" + "---|" * len(names))
+            for key, text in NOISE_TERMS:
+                lines.append(f"| {text} | " + " | ".join(f"{logs[corner]['noise_share_' + key]:.3f}" for corner in names) + " |")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def corner_tables(folder, bench, names, table_name, suffix=""):
+    tables = {}
+    for corner in names:
+        path = folder / "spec" / bench / f"{corner}{suffix}" / table_name
+        tables[corner] = path
+    missing = [str(path) for path in tables.values() if not path.exists()]
+    if missing:
+        raise SystemExit(f"missing tables: {', '.join(missing)}")
+    return tables
+
+
+def figure(height=3.0):
+    fig, axes = plt.subplots(figsize=(5.5, height), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, name):
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(PLOTS / name)
+    plt.close(fig)
+    print(f"wrote doc/plots/{name}")
+
+
+def plot_s11(folder, names):
+    fig, axes = figure()
+    for corner, path in corner_tables(folder, "sparam", names, "sparam.txt").items():
+        table = read_table(path)
+        frequency, v_pin = post.band_only(post.increasing(table, "frequency"), column(table, "v(rfin)"))
+        axes.plot(frequency / 1e9, rf.s11_db(v_pin), label=corner)
+    axes.axhline(-10, color="black", linestyle="--", linewidth=1)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.legend(fontsize=8)
+    save(fig, "s11.png")
+
+
+def plot_balance(folder, names):
+    fig, (phase_axes, amplitude_axes) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
+    for corner, path in corner_tables(folder, "ac", names, "ac.txt").items():
+        table = read_table(path)
+        frequency, v_p, v_n = post.band_only(post.increasing(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
+        phase_axes.plot(frequency / 1e9, rf.phase_error_deg(v_p, v_n), label=corner)
+        amplitude_axes.plot(frequency / 1e9, rf.amplitude_error_db(v_p, v_n), label=corner)
+    for axes, bound, label in ((phase_axes, 8, "Phase error (deg)"), (amplitude_axes, 1.5, "Amplitude error (dB)")):
+        axes.axhline(bound, color="black", linestyle="--", linewidth=1)
+        axes.axhline(-bound, color="black", linestyle="--", linewidth=1)
+        axes.set_ylabel(label)
+        axes.grid(True, alpha=0.3)
+    amplitude_axes.set_xlabel("Frequency (GHz)")
+    phase_axes.legend(fontsize=8, ncol=3)
+    save(fig, "balance.png")
+
+
+def plot_cc_sweep(folder):
+    run = folder / "spec" / "model" / "tt"
+    model = read_table(run / "model_cc_sweep.txt")
+    transistors = read_table(run / "transistor_cc_sweep.txt")
+    drawn = printed(run / "command.log")["cc_drawn_ff"]
+    fig, axes = figure()
+    axes.plot(column(model, "cc_ff"), column(model, "model_phase_deg"), label="model")
+    axes.plot(column(transistors, "cc_ff"), column(transistors, "transistor_phase_deg"), "o", markersize=4, label="transistors")
+    axes.axvline(drawn, color="black", linestyle=":", linewidth=1, label=f"drawn, {drawn:.0f} fF")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("Cc (fF)")
+    axes.set_ylabel("Phase error at 2.4 GHz (deg)")
+    axes.legend(fontsize=8)
+    save(fig, "cc_sweep.png")
+
+
+def plot_compression(folder, names):
+    fig, axes = figure(3.4)
+    for index, (corner, path) in enumerate(corner_tables(folder, "p1db", names, "", "_vdd_1.62").items()):
+        powers, gains, mixer_gains = post.compression_curves(path)
+        colour = f"C{index}"
+        axes.plot(powers, np.array(gains) - gains[0], color=colour, label=f"{corner}, gates")
+        axes.plot(powers, np.array(mixer_gains) - mixer_gains[0], color=colour, linestyle="--", label=f"{corner}, pair current")
+    axes.axhline(-1, color="black", linestyle=":", linewidth=1)
+    axes.axvline(-16, color="black", linestyle=":", linewidth=1)
+    axes.set_xlabel("Available input power (dBm), 1 GHz, 1.62 V")
+    axes.set_ylabel("Gain change (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    save(fig, "compression.png")
+
+
+def plots(config_path, folder):
+    names = corners(config_path)
+    plot_s11(folder, names)
+    plot_balance(folder, names)
+    plot_cc_sweep(folder)
+    plot_compression(folder, names)
+
+
+def replace_between(path, begin, end, text):
+    old = path.read_text()
+    if begin not in old or end not in old:
+        raise SystemExit(f"{path.relative_to(ROOT)} has no results markers")
+    head, rest = old.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n\n{text}\n{end}{tail}")
+
+
+def main(argv):
+    if len(argv) < 4 or len(argv) % 2:
+        raise SystemExit(__doc__)
+    run = argv[1]
+    pairs = [(ROOT / argv[i], Path(argv[i + 1])) for i in range(2, len(argv), 2)]
+    text, substitutions = table(run, pairs)
+    replace_between(ROOT / "README.md", BEGIN, END, text)
+    (ROOT / "doc" / "results.rst").write_text(
+        "..  Written by doc/datasheet.py from the sign-off reports, do not edit.\n\n" + substitutions)
+    print("wrote the README's results and doc/results.rst")
+    replace_between(ROOT / "doc" / "datasheet.md", DATASHEET_BEGIN, DATASHEET_END, datasheet_table(run, pairs))
+    print("wrote the results of doc/datasheet.md")
+
+    # Plots from the run of the whole circuit
+    config_path, folder = pairs[0]
+    plots(config_path, folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -12,9 +12,9 @@ PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBC
 
 ## Results
 
-The tables below are written by `scripts/results_table.py` from the `report.json` of each sign-off run named above its table; they are not typed. Each row's result is as signoff printed it: the worst figure, the corner where it fell and the spread over the five corners. `signoff/balun.toml` runs every bench of the whole circuit with `balun_core` extracted (capacitance only) and the other leaves from their schematics.
+The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `report.json` of each sign-off run named above its table; they are not typed. Each row's result is as signoff printed it: the worst figure, the corner where it fell and the spread over the five corners. `signoff/balun.toml` runs every bench of the whole circuit with `balun_core` extracted (capacitance only) and the other leaves from their schematics.
 
-<!-- results: written by scripts/results_table.py, do not edit -->
+<!-- results: written by doc/datasheet.py, do not edit -->
 
 ### balun
 
@@ -69,7 +69,7 @@ make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
 ```
 
-`make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 20 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, and its plots from the folders that the last `make check` left in `build/signoff/`; the layout picture needs `$PYTHON_EXE`, which has the klayout module. `make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 20 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -133,10 +133,27 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `power` | transient, PD low then high | supply power, tail current, power-down current, tail current with PD asserted |
 | `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
 | `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
+| `model` | command bench `python3 -m model.bench`: the whole circuit (operating point, AC, Cc steps, noise) and the blocks at their ports, then the model | phase error at 2 GHz of the model and of the transistors and their difference, the Cc that balances 2.4 GHz for both, the model's parameters and noise budget |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
 
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
 The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
 
+## Model
+
+`model/` is a numpy and scipy model of the balun: the nodal equations of its drain and source with the device's gm, gmb, gds and capacitances, RD, RS in parallel with Cc, and the loads of each output, with the Miller split of Cgd and Cgs, a Cc sweep from 0 to 400 fF and a noise-figure budget of the CG stage, the balun and the followers. The `model` bench takes its parameters from Y parameters of the blocks at their operating point, with the bulk as a port, so it reads the extracted core as well as the schematic, and the row `model_agreement` holds it to the transistors at 2 GHz. `tests/test_model.py` checks its gains, the sign of its imbalances, a synthetic pair, and that a missing or garbled table fails. The datasheet describes it further.
+
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `missing_cc` | Cc left out of the schematic and the layout | `phase_balance` |
+| `rs_at_rl` | RS drawn at RL's size in the schematic and the layout | `amplitude_balance` |
+| `cc_on_outd` | Cc wired to OUTD in the layout alone | LVS of `balun_core` |
+
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+
+## License
+
+The project is licensed under the Apache License 2.0, in `LICENSE`.

@@ -1,0 +1,72 @@
+# Wideband active balun on SKY130: datasheet
+
+The balun takes the single-ended signal of a 50 ohm antenna pin and drives the input pair of a double-balanced Gilbert mixer with a balanced pair, from 0.4 to 2.4 GHz. A common-gate stage matches the pin. One transistor then splits the signal, with its drain as the inverting output and its source as the non-inverting one, and equal loads on both. A MIM capacitor Cc across the source load offsets the Miller split of the device's gate-drain capacitance, which holds the phase balance at the top of the band. Source followers buffer both outputs into the mixer's input pair, which is part of this IP, so you connect its drains MIXP and MIXN to your switching quad.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | input | antenna pin, 50 ohm, AC coupled on chip |
+| PD | input | power-down, active high, 1.8 V CMOS |
+| MIXP, MIXN | output | drains of the mixer input pair; connect them to the switching quad |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Junction temperature | -40 to 85 C |
+| Signal band | 0.4 to 2.4 GHz |
+| Source impedance at RFIN | 50 ohm |
+| Level on MIXP and MIXN | at least 0.63 V, held by the switching quad |
+
+The mixer pair's tail current flows in through MIXP and MIXN from the quad, so it is not drawn from VDD and is not counted in the power row. The quad must keep both drains at 0.63 V or more, because the pair's rows were measured with the quad's gates at VDD - 0.04 V, which leaves the drains at 0.632 V at the lowest crossing corner (headroom bench in `doc/runs/crossings.txt`, see the README's ports section).
+
+## Power-down
+
+PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP. Once PD falls, the bias starts by itself within the `startup` row's time, from a cold supply as well.
+
+## Results
+
+Each figure below comes from a sign-off run and says where it came from:
+
+- **extraction** means a run of the whole circuit with `balun_core` drawn and extracted (capacitance only) and every other leaf from its schematic,
+- **schematic** means the schematics alone,
+- **model** means the Python model in `model/`, with its parameters taken from block simulations at the same corner.
+
+Min and max are over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the mismatch samples where a row has them. Typ is the tt figure where the row has a single one. A row that is missed is in `signoff/pending` with its reason, and the README's results say which rows are met.
+
+<!-- datasheet results: written by doc/datasheet.py, do not edit -->
+<!-- end of datasheet results -->
+
+## Plots
+
+The plots are drawn by `doc/datasheet.py` from the tables of the same sign-off run of `signoff/balun.toml`.
+
+| Plot | Contents |
+|---|---|
+| ![S11](plots/s11.png) | S11 over the band at the five corners |
+| ![Balance](plots/balance.png) | phase and amplitude error of the pair gates over the band at the five corners |
+| ![Cc sweep](plots/cc_sweep.png) | phase error at 2.4 GHz against Cc at tt, from the model and from the transistors |
+| ![Compression](plots/compression.png) | gain change of the gate voltage and of the pair's differential drain current against input power at 1 GHz and 1.62 V |
+| ![Layout](balun_core_layout.png) | layout of `balun_core` |
+
+## The model
+
+`model/` computes the balun's two outputs from the nodal equations of its drain and source, with the device's gm, gmb, gds and capacitances, RD, RS, Cc, the junction and wiring capacitance of each output, and the load of the coupling capacitor, rebias resistor and follower. At low frequency the drain gain reduces to K = -gm RD / (1 + (gm + gmb) RS) and the source gain to gm RS / (1 + (gm + gmb) RS). The model prints the Miller split of Cgd at the gate and drain and of Cgs at the gate and source, sweeps Cc from 0 to 400 fF, finds the Cc that balances the phase at 2.4 GHz, and adds a noise-figure budget at 1 GHz.
+
+The `model` bench simulates the blocks at their operating point in the whole circuit: the core with every port held (the balun gate, the CG drain and the bulk included), the coupling pair and the follower, and Cc alone as the netlist holds it. It takes the parameters from these Y parameters at 1 GHz and the follower's input admittance from the circuit, then compares the model with an AC run of the whole circuit at the same corner. The `model_agreement` row holds the two phase errors at 2 GHz within 2 degrees. The Cc sweep of the transistors adds a capacitor in parallel with the drawn Cc (negative below it), so both sweeps run on the same extracted core.
+
+Note that the kit's charge model is not reciprocal. The drain current's response to the source voltage (cds) and the source current's response to the drain voltage (csd) differ by about 22 fF at tt, and a first model with one drain-source capacitance missed the phase at 2 GHz by 2.8 degrees there (`doc/notes/model-nonreciprocal-capacitance.md`).
+
+The noise budget takes the channel noise of the CG device, the sink and the balun device from the noise currents at the held ports of the core, and the followers' from their output port, so it holds the kit's excess noise at each corner. It leaves out the CG device's gate resistance and the networks after the followers, which is why its total sits below the noise analysis of the whole circuit.
+
+## Layout
+
+`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other leaves are simulated from their schematics with named estimates of their wiring.
+
+## Known limits
+
+The noise figure misses the specification's 7 dB at the hot corners. Its attempts and the analysis of why no sizing within this architecture reaches 7 dB with margin are in `doc/notes/noise-figure-at-85c.md`. The mixer pair's compression at one crossing corner is also open. Both stay in `signoff/pending` with their figures.
