@@ -95,7 +95,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
-| `mixer_pair` | mixer input pair with 150 ohm source degeneration and a capacitive divider of 0.68 at its gates, and its 1.35 mA tail |
+| `mixer_pair` | mixer input pair with 150 ohm source degeneration, a capacitive divider of 0.70 at its gates, and its tail at 12 times the VBT reference current |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other schematics were first typed out with small shell functions and have been edited since.
 
