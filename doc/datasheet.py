@@ -142,6 +142,14 @@ def table(run, pairs):
             substitutions.append(f".. |row_{item['name']}| replace:: {status}: {text} "
                                  f"(``signoff run {config_path.relative_to(ROOT)}``)")
         lines.append("")
+
+        # Planted faults, for the design review
+        for item in report["checks"].get("faults", {}).get("items", []):
+            text = item["text"].replace("|", "\\|")
+            if item["status"] != "pass":
+                text = f"not caught: {text}"
+            substitutions.append(f".. |fault_{item['name']}| replace:: {text} "
+                                 f"(``signoff run {config_path.relative_to(ROOT)}``)")
         sizes = {name: value for name, value in report.get("figures", {}).items()
                  if name.endswith(("area_um2", "width_um", "height_um"))}
         if sizes:
@@ -201,7 +209,7 @@ def datasheet_table(run, pairs):
             entries = figures[name]
             corner_values = [value for where, value, _, _ in entries if "sample" not in where]
             sample_values = [value for where, value, _, _ in entries if "sample" in where]
-            typical = [value for where, value, _, _ in entries if where == "tt"]
+            typical = [value for where, value, _, _ in entries if where.split()[0] == "tt"]
             chosen = sample_values or corner_values
             typ = number(typical[0]) if len(typical) == 1 and not sample_values else ""
             source = entries[0][3]

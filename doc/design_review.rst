@@ -185,6 +185,6 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - The planted fault ``rs_at_rl`` draws RS at RL's size in the schematic and the layout alike. On a patched copy the core still matches in LVS, the model bench reads RS at 300 ohm, and the ac bench gives 3.4 dB of amplitude error at tt (``signoff sim`` of the ac and model benches on a patched copy of commit ce20837).
      - Fault rs_at_rl, which must fail row amplitude_balance.
-     - See the fault check in the sign-off run that the README names.
+     - |fault_rs_at_rl|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its misses are the noise figure at four crossings (up to 7.64 dB, pending with the row) and mixer_p1db at one (row 15, pending); every other row and saturation margin holds.

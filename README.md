@@ -18,7 +18,7 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 55bc82f. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 3ff798f. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -33,7 +33,7 @@ From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean 
 | `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6938 dB (at least 8) at tt | met |
 | `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.61029 deg (at most 8) at ss_cold; 5 values from 0.15928 to 1.6103 | met |
 | `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.53483 us (at most 10) at ss_cold temp=-40; 10 values from 1.335 to 2.5348 | met |
-| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | there is no [[bench]] named model yet | missed, pending |
+| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0535074 deg (at most 2) at ss_cold; 5 values from 0.0062605 to 0.053507 | met |
 | `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.71039 uA (at most 10) at ff_hot; 5 values from 0.00013562 to 4.7104 | met |
 | `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
 | `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
@@ -49,7 +49,7 @@ From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean 
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 55bc82f. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 3ff798f. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|

@@ -26,7 +26,7 @@ The mixer pair's tail current flows in through MIXP and MIXN from the quad, so i
 
 ## Power-down
 
-PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP. Once PD falls, the bias starts by itself within the `startup` row's time, from a cold supply as well.
+PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time, and the `function` rows are measured from the release of PD with the supply up.
 
 ## Results
 
@@ -39,6 +39,70 @@ Each figure below comes from a sign-off run and says where it came from:
 Min and max are over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot), or over the mismatch samples where a row has them. Typ is the tt figure where the row has a single one. A row that is missed is in `signoff/pending` with its reason, and the README's results say which rows are met.
 
 <!-- datasheet results: written by doc/datasheet.py, do not edit -->
+
+### balun
+
+From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 3ff798f.
+
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| `s11` | at most -10 dB | -13.07 | -13.02 | -11.54 | dB | extraction |
+| `phase_balance` | at most 8 deg | 0.5454 | 0.5454 | 2.449 | deg | extraction |
+| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.2279 |  | 1.144 | deg | extraction |
+| `amplitude_balance` | at most 1.5 dB | 0.1048 | 0.3445 | 0.6572 | dB | extraction |
+| `gain` | at least 8 dB | 14.8 | 16.71 | 17.55 | dB | extraction |
+| `noise_figure` | at most 7 dB | 5.101 | 6.263 | 7.343 | dB | extraction |
+| `p1db` | at least -16 dBm | -13.6 | -11.37 | -10.42 | dBm | extraction |
+| `power` | at most 20 mW | 17.19 | 17.19 | 17.19 | mW | extraction |
+| `phase_balance_stretch` | at most 5 deg (stretch) | 0.5454 | 0.5454 | 2.449 | deg | extraction |
+| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.101 | 6.263 | 7.343 | dB | extraction |
+| `function_tt` | at least 8 dB | 16.69 | 16.69 | 16.69 | dB | extraction |
+| `function` | at most 8 deg | 0.1593 | 0.4461 | 1.61 | deg | extraction |
+| `startup` | at most 10 us | 1.335 |  | 2.535 | us | extraction |
+| `model_agreement` | at most 2 deg | 0.00626 | 0.03087 | 0.05351 | deg | model and extraction |
+| `power_down_current` | at most 10 uA | 0.0001356 | 0.01705 | 4.71 | uA | extraction |
+| `tail_current_min` | at least 0.5 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
+| `tail_current_max` | at most 2 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
+| `mixer_current` | at least 100 uA | 125.1 | 147.4 | 167.6 | uA | extraction |
+| `mixer_polarity` | at least 0.5 | 0.9302 | 0.9602 | 0.9872 |  | extraction |
+| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.2118 |  | 0.5156 | dB | extraction |
+| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.31 |  | 16.85 | dB | extraction |
+| `power_down_tail` | at most 1 uA | 0.0002306 | 0.0003061 | 0.0003832 | uA | extraction |
+| `source_temperature` | at least 289 K, at most 291 K | 290 | 290 | 290 | K | extraction |
+| `mixer_p1db` | at least -16 dBm | -15.29 | -13.08 | -12.57 | dBm | extraction |
+
+The model bench at each corner, with the model's figure first and the transistors' second:
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Phase error at 2 GHz | deg | 0.4643 / 0.4951 | 2.283 / 2.337 | 2.052 / 2.105 | -0.4524 / -0.4422 | -2.009 / -2.002 |
+| Amplitude error at 2 GHz | dB | 0.2436 / 0.2511 | 0.4564 / 0.4766 | 0.4675 / 0.4895 | 0.09627 / 0.09772 | 0.07456 / 0.07486 |
+| Cc that balances the phase at 2.4 GHz | fF | 62.86 / 62.66 | 59.44 / 59.32 | 61.81 / 61.78 | 60.87 / 60.77 | 74.99 / 74.77 |
+| Noise figure at 1 GHz | dB | 5.956 / 6.263 | 5.295 / 5.546 | 7.061 / 7.343 | 4.786 / 5.101 | 6.691 / 7.055 |
+
+The model's noise budget at 1 GHz, each term's share of the noise factor against a 290 K source:
+
+| Term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CG device | 1.173 | 1.001 | 1.774 | 0.684 | 1.272 |
+| RL | 0.490 | 0.385 | 0.599 | 0.374 | 0.619 |
+| CG sink and its resistor | 0.440 | 0.301 | 0.457 | 0.401 | 0.596 |
+| balun device | 0.244 | 0.213 | 0.368 | 0.175 | 0.337 |
+| RD | 0.210 | 0.179 | 0.303 | 0.132 | 0.270 |
+| RS | 0.085 | 0.071 | 0.122 | 0.064 | 0.102 |
+| followers and their sinks | 0.287 | 0.225 | 0.443 | 0.169 | 0.454 |
+| Rbb | 0.009 | 0.007 | 0.011 | 0.007 | 0.011 |
+| rebias resistors | 0.004 | 0.003 | 0.005 | 0.003 | 0.006 |
+
+### balun_core
+
+From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 3ff798f.
+
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| `core_phase_balance` | at most 5 deg | 0.5475 | 0.5475 | 2.471 | deg | extraction |
+| `balun_core.area_um2`, drawn core area | reported | | 3139.8 | | um2 | layout |
+
 <!-- end of datasheet results -->
 
 ## Plots
