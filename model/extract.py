@@ -7,8 +7,8 @@ from measure.tables import TableError, column, read_table
 from model.balun import Balun, Device, Output
 from model.noise import BOLTZMANN, Chain
 
-CORE_PORTS = ("gate", "drain", "source", "bulk", "in", "cgdrain", "vbcs", "vbcg")
-FOLLOWER_PORTS = ("in", "out", "vbn")
+CORE_PORTS = ("gate", "drain", "source", "bulk", "in", "cgdrain", "vbcg")
+FOLLOWER_PORTS = ("in", "out")
 COUPLE_PORTS = ("ind", "gp0")
 
 

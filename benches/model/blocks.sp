@@ -5,7 +5,7 @@ Balun blocks at their operating point, for the model's Y parameters
 .include cc.spice
 
 * Core with every port held at its operating point, the gate and the CG drain too
-.subckt core_probe a_gate=0 a_drain=0 a_source=0 a_bulk=0 a_in=0 a_cgdrain=0 a_vbcs=0 a_vbcg=0
+.subckt core_probe a_gate=0 a_drain=0 a_source=0 a_bulk=0 a_in=0 a_cgdrain=0 a_vbcg=0
 xc in outd outs vbcs vbcg vbb vdd bulk balun_core
 vgate xc.balun_gate 0 dc {v_gate} ac {a_gate}
 vdrain outd 0 dc {v_outd} ac {a_drain}
@@ -13,22 +13,21 @@ vsource outs 0 dc {v_outs} ac {a_source}
 vbulk bulk 0 dc 0 ac {a_bulk}
 vin in 0 dc {v_in} ac {a_in}
 vcgdrain xc.cg_drain 0 dc {v_cgdrain} ac {a_cgdrain}
-vvbcs vbcs 0 dc {v_vbcs} ac {a_vbcs}
+vvbcs vbcs 0 dc {v_vbcs}
 vvbcg vbcg 0 dc {v_cgg} ac {a_vbcg}
 vvbb vbb 0 dc {v_vbb}
 vvdd vdd 0 dc {vdd}
 hdrain sense_drain 0 vdrain 1
-hsource sense_source 0 vsource 1
 hin sense_in 0 vin 1
 hcgdrain sense_cgdrain 0 vcgdrain 1
 .ends
 
 * Follower with its gate, output and sink bias held
-.subckt follower_probe a_in=0 a_out=0 a_vbn=0
+.subckt follower_probe a_in=0 a_out=0
 xf in out pd vbn vdd 0 follower
 vin in 0 dc {v_gp0} ac {a_in}
 vout out 0 dc {v_fp} ac {a_out}
-vvbn vbn 0 dc {v_vbn} ac {a_vbn}
+vvbn vbn 0 dc {v_vbn}
 vpd pd 0 dc 0
 vvdd vdd 0 dc {vdd}
 hout sense_out 0 vout 1
@@ -51,13 +50,11 @@ xsource core_probe a_source=1
 xbulk core_probe a_bulk=1
 xin core_probe a_in=1
 xcgdrain core_probe a_cgdrain=1
-xvbcs core_probe a_vbcs=1
 xvbcg core_probe a_vbcg=1
 xcind couple_probe a_ind=1
 xcgp0 couple_probe a_gp0=1
 xfin follower_probe a_in=1
 xfout follower_probe a_out=1
-xfvbn follower_probe a_vbn=1
 
 * Cc as drawn, alone
 vcc ccnode 0 dc {v_outs} ac 1
@@ -68,26 +65,22 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 ac lin 21 0.4e9 2.4e9
-wrdata core_gate.txt i(v.xgate.vgate) i(v.xgate.vdrain) i(v.xgate.vsource) i(v.xgate.vbulk) i(v.xgate.vin) i(v.xgate.vcgdrain) i(v.xgate.vvbcs) i(v.xgate.vvbcg)
-wrdata core_drain.txt i(v.xdrain.vgate) i(v.xdrain.vdrain) i(v.xdrain.vsource) i(v.xdrain.vbulk) i(v.xdrain.vin) i(v.xdrain.vcgdrain) i(v.xdrain.vvbcs) i(v.xdrain.vvbcg)
-wrdata core_source.txt i(v.xsource.vgate) i(v.xsource.vdrain) i(v.xsource.vsource) i(v.xsource.vbulk) i(v.xsource.vin) i(v.xsource.vcgdrain) i(v.xsource.vvbcs) i(v.xsource.vvbcg)
-wrdata core_bulk.txt i(v.xbulk.vgate) i(v.xbulk.vdrain) i(v.xbulk.vsource) i(v.xbulk.vbulk) i(v.xbulk.vin) i(v.xbulk.vcgdrain) i(v.xbulk.vvbcs) i(v.xbulk.vvbcg)
-wrdata core_in.txt i(v.xin.vgate) i(v.xin.vdrain) i(v.xin.vsource) i(v.xin.vbulk) i(v.xin.vin) i(v.xin.vcgdrain) i(v.xin.vvbcs) i(v.xin.vvbcg)
-wrdata core_cgdrain.txt i(v.xcgdrain.vgate) i(v.xcgdrain.vdrain) i(v.xcgdrain.vsource) i(v.xcgdrain.vbulk) i(v.xcgdrain.vin) i(v.xcgdrain.vcgdrain) i(v.xcgdrain.vvbcs) i(v.xcgdrain.vvbcg)
-wrdata core_vbcs.txt i(v.xvbcs.vgate) i(v.xvbcs.vdrain) i(v.xvbcs.vsource) i(v.xvbcs.vbulk) i(v.xvbcs.vin) i(v.xvbcs.vcgdrain) i(v.xvbcs.vvbcs) i(v.xvbcs.vvbcg)
-wrdata core_vbcg.txt i(v.xvbcg.vgate) i(v.xvbcg.vdrain) i(v.xvbcg.vsource) i(v.xvbcg.vbulk) i(v.xvbcg.vin) i(v.xvbcg.vcgdrain) i(v.xvbcg.vvbcs) i(v.xvbcg.vvbcg)
+wrdata core_gate.txt i(v.xgate.vgate) i(v.xgate.vdrain) i(v.xgate.vsource) i(v.xgate.vbulk) i(v.xgate.vin) i(v.xgate.vcgdrain) i(v.xgate.vvbcg)
+wrdata core_drain.txt i(v.xdrain.vgate) i(v.xdrain.vdrain) i(v.xdrain.vsource) i(v.xdrain.vbulk) i(v.xdrain.vin) i(v.xdrain.vcgdrain) i(v.xdrain.vvbcg)
+wrdata core_source.txt i(v.xsource.vgate) i(v.xsource.vdrain) i(v.xsource.vsource) i(v.xsource.vbulk) i(v.xsource.vin) i(v.xsource.vcgdrain) i(v.xsource.vvbcg)
+wrdata core_bulk.txt i(v.xbulk.vgate) i(v.xbulk.vdrain) i(v.xbulk.vsource) i(v.xbulk.vbulk) i(v.xbulk.vin) i(v.xbulk.vcgdrain) i(v.xbulk.vvbcg)
+wrdata core_in.txt i(v.xin.vgate) i(v.xin.vdrain) i(v.xin.vsource) i(v.xin.vbulk) i(v.xin.vin) i(v.xin.vcgdrain) i(v.xin.vvbcg)
+wrdata core_cgdrain.txt i(v.xcgdrain.vgate) i(v.xcgdrain.vdrain) i(v.xcgdrain.vsource) i(v.xcgdrain.vbulk) i(v.xcgdrain.vin) i(v.xcgdrain.vcgdrain) i(v.xcgdrain.vvbcg)
+wrdata core_vbcg.txt i(v.xvbcg.vgate) i(v.xvbcg.vdrain) i(v.xvbcg.vsource) i(v.xvbcg.vbulk) i(v.xvbcg.vin) i(v.xvbcg.vcgdrain) i(v.xvbcg.vvbcg)
 wrdata couple_ind.txt i(v.xcind.vind) i(v.xcind.vgp0)
 wrdata couple_gp0.txt i(v.xcgp0.vind) i(v.xcgp0.vgp0)
-wrdata follower_in.txt i(v.xfin.vin) i(v.xfin.vout) i(v.xfin.vvbn)
-wrdata follower_out.txt i(v.xfout.vin) i(v.xfout.vout) i(v.xfout.vvbn)
-wrdata follower_vbn.txt i(v.xfvbn.vin) i(v.xfvbn.vout) i(v.xfvbn.vvbn)
+wrdata follower_in.txt i(v.xfin.vin) i(v.xfin.vout)
+wrdata follower_out.txt i(v.xfout.vin) i(v.xfout.vout)
 wrdata cc.txt i(vcc)
 
 * Noise current into each held port, in A/rtHz
 noise v(xgate.sense_drain) v.xgate.vgate lin 1 1e9 1e9
 wrdata noise_drain.txt onoise_spectrum
-noise v(xgate.sense_source) v.xgate.vgate lin 1 1e9 1e9
-wrdata noise_source.txt onoise_spectrum
 noise v(xgate.sense_in) v.xgate.vgate lin 1 1e9 1e9
 wrdata noise_in.txt onoise_spectrum
 noise v(xgate.sense_cgdrain) v.xgate.vgate lin 1 1e9 1e9
