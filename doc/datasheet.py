@@ -58,12 +58,13 @@ STATUS = {"pass": "met", "fail": "missed"}
 
 
 def load_config(path):
-    """Rows and drawn cells of a configuration, with its included files."""
+    """Rows, drawn cells and corner names of a configuration, with its included files."""
     config = tomllib.loads(path.read_text())
-    rows, cells = {}, []
+    rows, cells, corners = {}, [], []
     if "include" in config:
-        included, _ = load_config(ROOT / config["include"])
+        included, _, corners = load_config(ROOT / config["include"])
         rows.update(included)
+    corners = corners + [corner["name"] for corner in config.get("corner", [])]
     for row in config.get("spec", []):
         rows[row["name"]] = row
     library = config.get("library", {})
@@ -72,7 +73,7 @@ def load_config(path):
         entry = entries.get(name, {})
         if entry.get("layout") or library.get("layout"):
             cells.append((name, entry.get("parasitics", library.get("parasitics", ""))))
-    return rows, cells
+    return rows, cells, corners
 
 
 def limit(row):
@@ -101,7 +102,7 @@ def table(run, pairs):
     pending = pending_reasons()
     lines, substitutions = [], []
     for config_path, folder in pairs:
-        rows, cells = load_config(config_path)
+        rows, cells, _ = load_config(config_path)
         report_path = folder / "report.json"
         report = json.loads(report_path.read_text())
         spec = report["checks"].get("spec")
@@ -158,13 +159,6 @@ def table(run, pairs):
     return "\n".join(lines), "\n".join(substitutions) + "\n"
 
 
-def corners(config_path):
-    config = tomllib.loads(config_path.read_text())
-    if "include" in config:
-        config = tomllib.loads((ROOT / config["include"]).read_text()) | config
-    return [corner["name"] for corner in config.get("corner", [])]
-
-
 def values(folder):
     """Each row's figures as (where, value, unit, source) from spec/values.csv."""
     path = folder / "spec" / "values.csv"
@@ -194,7 +188,7 @@ def number(value):
 def datasheet_table(run, pairs):
     lines = []
     for config_path, folder in pairs:
-        rows, _ = load_config(config_path)
+        rows, _, names = load_config(config_path)
         figures = values(folder)
         report = json.loads((folder / "report.json").read_text())
         lines.append(f"### {report['name']}")
@@ -225,7 +219,6 @@ def datasheet_table(run, pairs):
         # Model against the transistors, corner by corner
         model_folder = folder / "spec" / "model"
         if model_folder.is_dir():
-            names = corners(config_path)
             logs = {corner: printed(model_folder / corner / "command.log") for corner in names}
             lines.append("The model bench at each corner, with the model's figure first and the transistors' second:")
             lines.append("")
@@ -270,27 +263,28 @@ def save(fig, name):
     print(f"wrote doc/plots/{name}")
 
 
-def plot_s11(folder, names):
+def plot_s11(folder, names, rows):
     fig, axes = figure()
     for corner, path in corner_tables(folder, "sparam", names, "sparam.txt").items():
         table = read_table(path)
         frequency, v_pin = post.band_only(post.increasing(table, "frequency"), column(table, "v(rfin)"))
         axes.plot(frequency / 1e9, rf.s11_db(v_pin), label=corner)
-    axes.axhline(-10, color="black", linestyle="--", linewidth=1)
+    axes.axhline(rows["s11"]["max"], color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.legend(fontsize=8)
     save(fig, "s11.png")
 
 
-def plot_balance(folder, names):
+def plot_balance(folder, names, rows):
     fig, (phase_axes, amplitude_axes) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
     for corner, path in corner_tables(folder, "ac", names, "ac.txt").items():
         table = read_table(path)
         frequency, v_p, v_n = post.band_only(post.increasing(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
         phase_axes.plot(frequency / 1e9, rf.phase_error_deg(v_p, v_n), label=corner)
         amplitude_axes.plot(frequency / 1e9, rf.amplitude_error_db(v_p, v_n), label=corner)
-    for axes, bound, label in ((phase_axes, 8, "Phase error (deg)"), (amplitude_axes, 1.5, "Amplitude error (dB)")):
+    bounds = ((phase_axes, rows["phase_balance"]["max"], "Phase error (deg)"), (amplitude_axes, rows["amplitude_balance"]["max"], "Amplitude error (dB)"))
+    for axes, bound, label in bounds:
         axes.axhline(bound, color="black", linestyle="--", linewidth=1)
         axes.axhline(-bound, color="black", linestyle="--", linewidth=1)
         axes.set_ylabel(label)
@@ -316,7 +310,7 @@ def plot_cc_sweep(folder):
     save(fig, "cc_sweep.png")
 
 
-def plot_compression(folder, names):
+def plot_compression(folder, names, rows):
     fig, axes = figure(3.4)
     for index, (corner, path) in enumerate(corner_tables(folder, "p1db", names, "", "_vdd_1.62").items()):
         powers, gains, mixer_gains = post.compression_curves(path)
@@ -324,7 +318,7 @@ def plot_compression(folder, names):
         axes.plot(powers, np.array(gains) - gains[0], color=colour, label=f"{corner}, gates")
         axes.plot(powers, np.array(mixer_gains) - mixer_gains[0], color=colour, linestyle="--", label=f"{corner}, pair current")
     axes.axhline(-1, color="black", linestyle=":", linewidth=1)
-    axes.axvline(-16, color="black", linestyle=":", linewidth=1)
+    axes.axvline(rows["p1db"]["min"], color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("Available input power (dBm), 1 GHz, 1.62 V")
     axes.set_ylabel("Gain change (dB)")
     axes.legend(fontsize=6, ncol=2)
@@ -332,11 +326,11 @@ def plot_compression(folder, names):
 
 
 def plots(config_path, folder):
-    names = corners(config_path)
-    plot_s11(folder, names)
-    plot_balance(folder, names)
+    rows, _, names = load_config(config_path)
+    plot_s11(folder, names, rows)
+    plot_balance(folder, names, rows)
     plot_cc_sweep(folder)
-    plot_compression(folder, names)
+    plot_compression(folder, names, rows)
 
 
 def replace_between(path, begin, end, text):

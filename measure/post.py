@@ -82,11 +82,11 @@ def band_only(frequency, *vectors):
     return [band] + [vector[keep] for vector in vectors]
 
 
-def at_tone(frequency, what):
-    """Index of the row at 1 GHz."""
-    match = np.nonzero(np.abs(frequency / TONE - 1) <= EDGE_TOLERANCE)[0]
+def at_tone(frequency, what, tone=TONE):
+    """Index of the row at the tone, 1 GHz unless given."""
+    match = np.nonzero(np.abs(frequency / tone - 1) <= EDGE_TOLERANCE)[0]
     if len(match) != 1:
-        raise BenchError(f"the {what} table has no single row at {TONE / 1e9:g} GHz")
+        raise BenchError(f"the {what} table has no single row at {tone / 1e9:g} GHz")
     return int(match[0])
 
 

@@ -56,16 +56,18 @@ class Balun:
     output: Output
 
 
+def low_frequency_determinant(gm, gmb, gds, rd, rs):
+    return (gds + 1 / rd) * (gm + gmb + gds + 1 / rs) - gds * (gm + gmb + gds)
+
+
 def cs_gain(gm, gmb, gds, rd, rs):
     """Drain gain at low frequency, K = -gm RD / (1 + (gm + gmb) RS) when gds is zero."""
-    determinant = (gds + 1 / rd) * (gm + gmb + gds + 1 / rs) - gds * (gm + gmb + gds)
-    return -gm / rs / determinant
+    return -gm / rs / low_frequency_determinant(gm, gmb, gds, rd, rs)
 
 
 def cd_gain(gm, gmb, gds, rd, rs):
     """Source gain at low frequency, gm RS / (1 + (gm + gmb) RS) when gds is zero."""
-    determinant = (gds + 1 / rd) * (gm + gmb + gds + 1 / rs) - gds * (gm + gmb + gds)
-    return gm / rd / determinant
+    return gm / rd / low_frequency_determinant(gm, gmb, gds, rd, rs)
 
 
 def output_load(output, omega):

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.post import BenchError, emit, increasing
+from measure import rf
+from measure.post import BenchError, at_tone, emit, increasing
 from measure.tables import TableError, column, read_table
 from model import balun, extract, netlist, noise
 
@@ -73,14 +74,6 @@ def simulate(name, folder):
         raise BenchError(f"ngspice {name} failed ({result.returncode}): {errors[:1] or 'see ' + log.name}")
 
 
-def at(frequency, target):
-    """Index of a simulated frequency, refused when the sweep lacks it."""
-    index = int(np.argmin(np.abs(frequency - target)))
-    if abs(frequency[index] - target) > 1e-6 * target:
-        raise BenchError(f"{target / 1e9:g} GHz is not a simulated point")
-    return index
-
-
 def operating_point(folder):
     table = read_table(folder / "op.txt")
     lines = [f".param {name}={float(column(table, node, 'op.txt')[0].real):.9g}" for name, node in OPERATING_POINT.items()]
@@ -101,11 +94,11 @@ def transistor_sweep(folder, cc_drawn):
     totals, phases = [], []
     for path in paths:
         table = read_table(path)
-        at(increasing(table, "frequency"), TOP)
-        total = cc_drawn + float(column(table, "cc_step_ff", path)[0].real) * 1e-15
+        row = at_tone(increasing(table, "frequency"), path.name, TOP)
+        total = cc_drawn + float(column(table, "cc_step_ff", path)[row].real) * 1e-15
         if 0.0 <= total <= balun.CC_RANGE[1] + 1e-18:
             totals.append(total)
-            phases.append(balun.imbalance(column(table, "v(outd)", path)[0], column(table, "v(outs)", path)[0])[0])
+            phases.append(balun.imbalance(column(table, "v(outd)", path)[row], column(table, "v(outs)", path)[row])[0])
     return np.array(totals), np.array(phases)
 
 
@@ -152,7 +145,7 @@ def run(folder):
     v_drain, v_source = column(circuit, "v(outd)"), column(circuit, "v(outs)")
     follower_in = column(circuit, "i(vfollowp)") / column(circuit, "v(gp0)")
     cc_drawn = (-column(cc_table, "i(vcc)")).imag / omega
-    middle = at(frequency, EXTRACTION)
+    middle = at_tone(frequency, "circuit", EXTRACTION)
     part = extract.balun(y_core[middle], y_couple[middle], follower_in[middle], cc_drawn[middle], omega[middle])
     model_gains = np.array([balun.gains(part, value) for value in omega])
 
@@ -164,7 +157,7 @@ def run(folder):
     write_table(folder / "model_band.txt", ("frequency", "model_phase_deg", "transistor_phase_deg", "model_amplitude_db", "transistor_amplitude_db"), rows)
 
     # Agreement at 2 GHz
-    index = at(frequency, AGREEMENT)
+    index = at_tone(frequency, "circuit", AGREEMENT)
     _, model_phase, phase, model_amplitude, amplitude = rows[index]
     emit("model_phase_2g_deg", model_phase)
     emit("transistor_phase_2g_deg", phase)
@@ -194,7 +187,7 @@ def run(folder):
         emit(f"miller_{name}_2g_ohm", abs(impedance))
 
     # Cc sweep at 2.4 GHz, the model against the transistors
-    top = at(frequency, TOP)
+    top = at_tone(frequency, "circuit", TOP)
     model_sweep = balun.cc_sweep(part, omega[top], SWEEP)
     totals, transistor_phases = transistor_sweep(folder, cc_drawn[top])
     model_at_totals = balun.cc_sweep(part, omega[top], totals)
@@ -209,15 +202,15 @@ def run(folder):
     emit("transistor_balance_cc_ff", crossing(totals, transistor_phases) * 1e15)
 
     # Noise budget at 1 GHz against the noise analysis of the same circuit
-    tone = at(frequency, NOISE)
+    tone = at_tone(frequency, "circuit", NOISE)
     source = column(circuit, "v(rfsrc)")[tone]
     pin, node_in = column(circuit, "v(rfin)")[tone], column(circuit, "v(in)")[tone]
     z_input = (pin - node_in) * noise.SOURCE_RESISTANCE / (source - pin)
     port_noise = {}
     for port in ("drain", "in", "cgdrain", "follower"):
         table = read_table(folder / f"noise_{port}.txt")
-        at(increasing(table, "frequency"), NOISE)
-        port_noise[port] = float(column(table, "onoise_spectrum")[0]) ** 2
+        row = at_tone(increasing(table, "frequency"), f"noise_{port}", NOISE)
+        port_noise[port] = float(column(table, "onoise_spectrum")[row]) ** 2
     chain = extract.chain(part, y_core[tone], y_follower[tone], port_noise, z_input, temperature, omega[tone])
     shares = noise.budget(chain, omega[tone])
     thermal = 4 * noise.BOLTZMANN * temperature
@@ -227,8 +220,8 @@ def run(folder):
         emit(f"noise_share_{name}", share)
     emit("model_nf_db", noise.noise_figure_db(shares))
     noise_table = read_table(folder / "noise.txt")
-    at(increasing(noise_table, "frequency"), NOISE)
-    emit("transistor_nf_db", float(10 * np.log10(column(noise_table, "inoise_spectrum")[0] ** 2 / (4 * noise.BOLTZMANN * noise.SOURCE_TEMPERATURE * noise.SOURCE_RESISTANCE))))
+    row = at_tone(increasing(noise_table, "frequency"), "noise", NOISE)
+    emit("transistor_nf_db", rf.noise_figure_db(column(noise_table, "inoise_spectrum")[row], noise.SOURCE_RESISTANCE))
 
 
 def main():

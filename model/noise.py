@@ -4,10 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure.rf import BOLTZMANN
+from measure.rf import T0 as SOURCE_TEMPERATURE
 from model.balun import Balun
 
-BOLTZMANN = 1.380649e-23
-SOURCE_TEMPERATURE = 290.0
 SOURCE_RESISTANCE = 50.0
 
 NODES = ("in", "cg_drain", "gate", "drain", "source", "follow_p", "follow_n")
@@ -49,20 +49,17 @@ class Nodal:
     def __init__(self):
         self.matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
 
-    def admittance(self, a, b, value):
-        for node, other in ((a, b), (b, a)):
-            if node is None:
-                continue
-            i = NODES.index(node)
-            self.matrix[i, i] += value
-            if other is not None:
-                self.matrix[i, NODES.index(other)] -= value
-
     def row(self, node, other, value):
         """Current value * (v(node) - v(other)) leaving node alone."""
         i = NODES.index(node)
         self.matrix[i, i] += value
-        self.matrix[i, NODES.index(other)] -= value
+        if other is not None:
+            self.matrix[i, NODES.index(other)] -= value
+
+    def admittance(self, a, b, value):
+        for node, other in ((a, b), (b, a)):
+            if node is not None:
+                self.row(node, other, value)
 
     def transconductance(self, out_p, out_n, control_p, control_n, value):
         """Current value * (v(control_p) - v(control_n)) from out_p to out_n."""
