@@ -24,7 +24,7 @@
 .. |row_mixer_p1db| replace:: met: -15.2897 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.29 to -12.566 (``signoff run signoff/balun.toml``)
 .. |row_phase_balance_stretch| replace:: met: 2.44902 deg (at most 5) at ff_hot; 5 values from 0.5454 to 2.449 (``signoff run signoff/balun.toml``)
 .. |row_noise_figure_stretch| replace:: missed: 7.34261 dB (at most 5.5) at ss_hot; 5 values from 5.101 to 7.3426, 4 outside (``signoff run signoff/balun.toml``)
-.. |fault_rs_at_rl| replace:: caught by spec:amplitude_balance: 3.48416 dB (at most 1.5) at ff_cold; 5 values from 3.3283 to 3.4842, 5 outside (``signoff run signoff/balun.toml``)
 .. |fault_missing_cc| replace:: caught by spec:phase_balance: 10.7771 deg (at most 8) at ff_hot; 5 values from 8.5946 to 10.777, 5 outside (``signoff run signoff/balun.toml``)
+.. |fault_rs_at_rl| replace:: caught by spec:amplitude_balance: 3.48416 dB (at most 1.5) at ff_cold; 5 values from 3.3283 to 3.4842, 5 outside (``signoff run signoff/balun.toml``)
 .. |row_core_phase_balance| replace:: met: 2.47077 deg (at most 5) at ff_hot; 5 values from 0.54755 to 2.4708 (``signoff run signoff/balun_core.toml``)
 .. |fault_cc_on_outd| replace:: caught by lvs:balun_core: in the layout, port OUTD also has 1 cap_mim_m3_1 top plate; in the layout, port OUTS lacks 1 cap_mim_m3_1 top plate (``signoff run signoff/balun_core.toml``)

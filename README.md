@@ -18,7 +18,7 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 6bf4873. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -49,7 +49,7 @@ From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean 
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 6bf4873. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|

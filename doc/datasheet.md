@@ -42,7 +42,7 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 6bf4873.
+From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The model's noise budget at 1 GHz, each term's share of the noise factor against
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 6bf4873.
+From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
