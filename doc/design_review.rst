@@ -24,7 +24,7 @@ The result column gives today's figure and the run that made it. A result that q
      - serious
      - Balun at 2 mA with RD = RS = 200 ohm, CG gain raised with RL = 300 ohm, CG W = 140 um at L = 0.18 um, sink degeneration 120 ohm, followers at 2 mA. The source resistor is held at 290 K.
      - Row noise_figure at every corner.
-     - |row_noise_figure|. Pending, with four attempts, the model's budget at the hot corners and the analysis in the note on the noise figure at 85 C.
+     - |row_noise_figure|. Out of reach and pending, printed as unmet: three recorded attempts, one to a note, which the locked row names, and the model's budget at the hot corners and the analysis in the note on the noise figure at 85 C.
    * - 2
      - Headroom and P1dB were budgeted at typical current, but constant-gm currents scale as 1/(mu Rb^2).
      - ff_hot on 1.62 V: the CG stack needs 1.68 to 1.78 V and the balun leaves saturation near -20 dBm.

@@ -10,17 +10,21 @@ A `.noise` run with a per-device summary at ss_hot put the CG device at an exces
 
 ## Attempts
 
-Each attempt was run with the noise and sparam benches at every corner.
+Three attempts are recorded one to a note, each with its change, run and figures: "Noise figure, attempt 1: more CG gain and a degenerated sink", "Noise figure, attempt 2: shorter CG device, wider sink, stronger followers" and "Noise figure, attempt 3: a third more follower current". The locked noise figure row names those three records as out of reach. Attempt 2 is in the design.
 
-| Attempt | Change | Worst noise figure | Worst S11 |
-|---|---|---|---|
-| 1 | first cut: CG W = 100 um L = 0.25 um, RL = 250 ohm, sink 75 ohm | 8.77 dB, ss_hot | -10.8 dB, ss_hot |
-| 2 | RL = 300 ohm, CG W = 140 um, sink 120 ohm with IN at 0.55 V | 7.88 dB, ss_hot | -10.0 dB, ss_hot |
-| 3 | CG L = 0.18 um, sink W = 120 um L = 0.25 um, followers at 2 mA, Cin 24 pF | 7.21 dB, ss_hot | -10.3 dB, ff_cold |
+Side trials on the base of attempt 2, each with the noise and sparam benches at every corner on the schematic, were not kept:
 
-Wider CG devices (W = 170 and 200 um) brought ss_hot to 7.04 and 6.94 dB but took S11 at ff_cold to -9.6 and -9.1 dB, because the shunt capacitance on IN, about 0.9 pF, limits the match at 2.4 GHz. CG L = 0.15 um lowered the noise further but raised Rin to 59 ohm at ff_hot through the low ro. RL = 350 ohm gave 6.9 dB at ss_hot and -8.7 dB of S11 at ff_hot. More CG current at lower RL made it worse. Two smaller steps were tried on top of attempt 3 and not kept: the balun at 2.5 mA with RD = RS = 160 ohm gave 7.10 dB at ss_hot for 0.9 mW more, and a 150 ohm sink degeneration with IN at 0.6 V gave 7.12 dB.
+| Change | Noise figure at ss_hot | What failed |
+|---|---|---|
+| CG device W = 170 um | 7.04 dB | S11 -9.6 dB at ff_cold |
+| CG device W = 200 um | 6.94 dB | S11 -9.1 dB at ff_cold |
+| CG device L = 0.15 um | lower | Rin 59 ohm at ff_hot through the low ro |
+| RL = 350 ohm | 6.9 dB | S11 -8.7 dB at ff_hot |
+| more CG current at lower RL | higher | |
+| balun at 2.5 mA, RD = RS = 160 ohm | 7.10 dB | 0.9 mW more |
+| sink degeneration 150 ohm, IN at 0.6 V | 7.12 dB | |
 
-A fourth attempt raised both follower sinks from W = 85 um to 113 um (nf 23), a third more follower current. It gave 7.29 dB at ss_hot for 19.82 mW at tt, against 7.34 dB and 17.19 mW before (`signoff sim signoff/balun.toml noise --corner ss_hot` and `power --corner tt` on a copy of commit 32e89de with that change), so it was not kept.
+The wider CG devices fail S11 because the shunt capacitance on IN, about 0.9 pF, limits the match at 2.4 GHz.
 
 ## Budget at the hot corners
 
@@ -44,7 +48,7 @@ The CG device's channel noise, read from its held ports, is 1.9 to 2.0 times 4kT
 
 To reach 7 dB the noise factor must fall to 5.01: from 5.42 at ss_hot (by 0.41), from 5.08 at ff_hot (by 0.07) and from 5.80 at the worst crossing (by 0.79).
 
-- The CG device is the largest term. With the input matched, its share is about gamma T/T0 over (gm + gmb) times the source resistance, with gamma near 2 in this kit at L = 0.18 um. Cutting it by 0.4 at ss_hot needs a CG transconductance about a third higher, which puts the input resistance near 30 ohm and the shunt capacitance on IN up by the same third. Attempts 2 and 3 and the wider devices beside them show S11 failing at ff_cold from W = 170 um, well short of that.
+- The CG device is the largest term. With the input matched, its share is about gamma T/T0 over (gm + gmb) times the source resistance, with gamma near 2 in this kit at L = 0.18 um. Cutting it by 0.4 at ss_hot needs a CG transconductance about a third higher, which puts the input resistance near 30 ohm and the shunt capacitance on IN up by the same third. Attempts 1 and 2 and the wider devices beside them show S11 failing at ff_cold from W = 170 um, well short of that.
 - RL's share falls as RL rises, but the CG gain rises with it. At 350 ohm S11 failed at ff_hot, and the CG drop and the signal at the CG drain already set the P1dB margin at 1.62 V.
 - The sink's share falls with more degeneration, which costs headroom on IN. 150 ohm with IN at 0.6 V gained 0.09 dB.
 - The balun, RD, RS and the followers are referred back through the CG gain, so they fall only as that gain rises, which is RL's limit again. More current in them cuts their resistor terms but raises their channel terms, and the power row leaves less than 3 mW at tt. The balun at 2.5 mA gained 0.11 dB and the followers at a third more current 0.05 dB.
@@ -53,4 +57,4 @@ Taken together, the steps that fit the other rows gain about 0.25 dB, which woul
 
 ## Status
 
-Attempt 3 is in the design. The noise figure row is pending, at 7.34 dB at ss_hot with balun_core extracted, and up to 7.64 dB at the crossings (`doc/runs/crossings.txt`). With the pad and Cin plate estimates on RFIN and IN (275 fF) set to 1 fF, S11 at ff_cold improved by only 0.5 dB at 2.35 GHz, so most of the shunt load on IN comes from the CG device and its sink. A wider CG device fits under the S11 row only if that load is cut first.
+Attempt 2 is in the design. The noise figure row is pending, at 7.34 dB at ss_hot with balun_core extracted, and up to 7.64 dB at the crossings (`doc/runs/crossings.txt`). With the pad and Cin plate estimates on RFIN and IN (275 fF) set to 1 fF, S11 at ff_cold improved by only 0.5 dB at 2.35 GHz, so most of the shunt load on IN comes from the CG device and its sink. A wider CG device fits under the S11 row only if that load is cut first.
