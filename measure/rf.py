@@ -10,9 +10,13 @@ def db20(value):
     return 20.0 * np.log10(np.abs(value))
 
 
+def s11(v_pin, v_source=1.0):
+    """Complex S11 of a port fed through its own reference resistance from v_source."""
+    return 2.0 * np.asarray(v_pin) / v_source - 1.0
+
+
 def s11_db(v_pin, v_source=1.0):
-    """S11 of a port fed through its own reference resistance from v_source."""
-    return db20(2.0 * np.asarray(v_pin) / v_source - 1.0)
+    return db20(s11(v_pin, v_source))
 
 
 def phase_error_deg(v_p, v_n):
