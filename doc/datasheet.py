@@ -7,9 +7,10 @@ RUN says which run made the folders, for instance "make check in a clean clone o
 `signoff run CONFIG` filled (build/signoff/NAME), with its report.json, spec/values.csv
 and the tables of every bench run. The README's results go between its results
 markers, doc/results.rst gets one reStructuredText substitution per row, |row_NAME|,
-which the design review uses, doc/datasheet.md gets its results table, and the plots
-go to doc/plots/. Nothing here is typed by hand: the rows, their limits and texts come
-from the configurations, the reports and the tables.
+which the design review uses, doc/datasheet.md gets its results table, the plots
+go to doc/plots/ and the input's Touchstone files, one per corner of the first
+configuration, to doc/touchstone/. Nothing here is typed by hand: the rows, their
+limits and texts come from the configurations, the reports and the tables.
 """
 
 import csv
@@ -28,10 +29,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import post, rf  # noqa: E402
-from measure.tables import column, read_table  # noqa: E402
+from measure import post, rf, touchstone  # noqa: E402
+from measure.tables import TableError, column, read_table  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
+TOUCHSTONE = ROOT / "doc" / "touchstone"
 DATASHEET_BEGIN = "<!-- datasheet results: written by doc/datasheet.py, do not edit -->"
 DATASHEET_END = "<!-- end of datasheet results -->"
 SOURCES = {"configured": "extraction", "layout": "extraction", "schematic": "schematic"}
@@ -58,13 +60,13 @@ STATUS = {"pass": "met", "fail": "missed"}
 
 
 def load_config(path):
-    """Rows, drawn cells and corner names of a configuration, with its included files."""
+    """Rows, drawn cells and corners of a configuration, with its included files."""
     config = tomllib.loads(path.read_text())
     rows, cells, corners = {}, [], []
     if "include" in config:
         included, _, corners = load_config(ROOT / config["include"])
         rows.update(included)
-    corners = corners + [corner["name"] for corner in config.get("corner", [])]
+    corners = corners + list(config.get("corner", []))
     for row in config.get("spec", []):
         rows[row["name"]] = row
     library = config.get("library", {})
@@ -89,17 +91,31 @@ def limit(row):
     return text
 
 
-def pending_reasons():
+def corner_names(corners):
+    return [corner["name"] for corner in corners]
+
+
+def pending_reasons(path=ROOT / "signoff" / "pending"):
     reasons = {}
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
             reasons[key] = reason.strip()
     return reasons
 
 
-def table(run, pairs):
-    pending = pending_reasons()
+def status_text(item, row, key, pending):
+    """Met or missed, with pending and out of reach as the report and the configuration say."""
+    status = STATUS.get(item["status"], item["status"])
+    if key in pending or "pending" in item:
+        status += ", pending"
+    if row.get("out_of_reach"):
+        status += ", out of reach (" + ", ".join(f"`{record}`" for record in row["out_of_reach"]) + ")"
+    return status
+
+
+def table(run, pairs, pending_path=ROOT / "signoff" / "pending"):
+    pending = pending_reasons(pending_path)
     lines, substitutions = [], []
     for config_path, folder in pairs:
         rows, cells, _ = load_config(config_path)
@@ -118,6 +134,10 @@ def table(run, pairs):
         lines.append("")
         lines.append("| Row | Limit | Result | Status |")
         lines.append("|---|---|---|---|")
+        # Refuse items of no configured row; a ROW/schematic item stays in the report alone
+        strays = [item["name"] for item in spec["items"] if item["name"].split("/")[0] not in rows]
+        if strays:
+            raise SystemExit(f"{report_path}: rows {', '.join(strays)} are in no configuration")
         items = [item for item in spec["items"] if item["name"] in rows]
         if not items:
             raise SystemExit(f"{report_path} has no rows in its spec check")
@@ -128,14 +148,18 @@ def table(run, pairs):
                 verdict, _, text = rest.partition(": ")
                 status = "pass" if verdict == "met" else "fail"
                 items.append({"name": name, "status": status, "text": text})
+
+        # Refuse a configured row that the report leaves out
+        reported = [item["name"] for item in items]
+        unreported = [name for name in rows if name not in reported]
+        if unreported:
+            raise SystemExit(f"{report_path}: rows {', '.join(unreported)} of the configuration are not in the report")
         for item in items:
             if item["name"] not in rows:
                 raise SystemExit(f"{report_path}: row {item['name']} is in no configuration")
             row = rows[item["name"]]
-            status = STATUS.get(item["status"], item["status"])
             key = f"{report['name']}:spec:{item['name']}"
-            if key in pending:
-                status += ", pending"
+            status = status_text(item, row, key, pending)
             about = row.get("about") or f"stretch goal on `{row['figure']}`"
             cells = [f"`{item['name']}`: {about}", limit(row), item["text"], status]
             lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
@@ -188,7 +212,8 @@ def number(value):
 def datasheet_table(run, pairs):
     lines = []
     for config_path, folder in pairs:
-        rows, _, names = load_config(config_path)
+        rows, _, corners = load_config(config_path)
+        names = corner_names(corners)
         figures = values(folder)
         report = json.loads((folder / "report.json").read_text())
         lines.append(f"### {report['name']}")
@@ -199,7 +224,7 @@ def datasheet_table(run, pairs):
         lines.append("|---|---|---|---|---|---|---|")
         for name, row in rows.items():
             if name not in figures:
-                continue
+                raise SystemExit(f"{folder / 'spec' / 'values.csv'} has no figure for row {name}")
             entries = figures[name]
             corner_values = [value for where, value, _, _ in entries if "sample" not in where]
             sample_values = [value for where, value, _, _ in entries if "sample" in where]
@@ -326,11 +351,31 @@ def plot_compression(folder, names, rows):
 
 
 def plots(config_path, folder):
-    rows, _, names = load_config(config_path)
+    rows, _, corners = load_config(config_path)
+    names = corner_names(corners)
     plot_s11(folder, names, rows)
     plot_balance(folder, names, rows)
     plot_cc_sweep(folder)
     plot_compression(folder, names, rows)
+
+
+def touchstone_files(run, config_path, folder, target=TOUCHSTONE):
+    """The input's reflection at every corner, from the sparam tables of the run."""
+    _, _, corners = load_config(config_path)
+    stem = tomllib.loads(config_path.read_text()).get("name", config_path.stem)
+    tables = corner_tables(folder, "sparam", corner_names(corners), "sparam.txt")
+    written = []
+    for corner in corners:
+        table_path = tables[corner["name"]].resolve()
+        label = table_path.relative_to(ROOT) if table_path.is_relative_to(ROOT) else table_path
+        try:
+            path = touchstone.write(target / f"{stem}_{corner['name']}.s1p", table_path, run, corner,
+                                    source="doc/datasheet.py (measure/touchstone.py)", label=label)
+        except (post.BenchError, TableError) as error:
+            raise SystemExit(f"no Touchstone file for {corner['name']}: {error}") from None
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        written.append(path)
+    return written
 
 
 def replace_between(path, begin, end, text):
@@ -355,9 +400,10 @@ def main(argv):
     replace_between(ROOT / "doc" / "datasheet.md", DATASHEET_BEGIN, DATASHEET_END, datasheet_table(run, pairs))
     print("wrote the results of doc/datasheet.md")
 
-    # Plots from the run of the whole circuit
+    # Plots and the input's Touchstone files from the run of the whole circuit
     config_path, folder = pairs[0]
     plots(config_path, folder)
+    touchstone_files(run, config_path, folder)
 
 
 if __name__ == "__main__":

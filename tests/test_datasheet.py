@@ -1,0 +1,151 @@
+"""Results tables and Touchstone files of the datasheet"""
+
+import csv
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet"
+CONFIG = CASE / "balun.toml"
+NEW_ROWS = ["s11_margin", "package_s11", "package_phase_balance", "package_amplitude_balance",
+            "supply_rejection", "cg_gm_min", "cg_gm_max"]
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "balun"
+    shutil.copytree(CASE / "run", folder)
+    return folder
+
+
+def results(folder):
+    text, substitutions = datasheet.table("a test run", [(CONFIG, folder)], CASE / "pending")
+    return text, substitutions
+
+
+def line_of(text, row):
+    found = [line for line in text.splitlines() if line.startswith(f"| `{row}`")]
+    assert len(found) == 1, f"{row} is on {len(found)} lines"
+    return found[0]
+
+
+# Rows come from the configuration and the report
+def test_new_project_rows_are_in_the_readme_table(run_folder):
+    print("building the README table of the test configuration")
+    text, substitutions = results(run_folder)
+    report = json.loads((run_folder / "report.json").read_text())
+    texts = {item["name"]: item["text"] for item in report["checks"]["spec"]["items"]}
+    for row in NEW_ROWS:
+        line = line_of(text, row)
+        assert texts[row] in line
+        assert f".. |row_{row}| replace::" in substitutions
+    assert "at most -11 dB" in line_of(text, "s11_margin")
+    assert "at least 25 dB" in line_of(text, "supply_rejection")
+    assert line_of(text, "cg_gm_max").endswith("| met |")
+
+
+def test_pending_stretch_and_out_of_reach_are_marked(run_folder):
+    text, _ = results(run_folder)
+    assert line_of(text, "package_s11").endswith("| missed, pending |")
+    noise = line_of(text, "noise_figure")
+    assert "missed, pending, out of reach (`doc/notes/noise-figure-1.md`" in noise
+    assert "7.3 dB (at most 7)" in noise
+    assert "(stretch)" in line_of(text, "noise_figure_stretch")
+
+
+def test_new_project_rows_are_in_the_datasheet_table(run_folder):
+    text = datasheet.datasheet_table("a test run", [(CONFIG, run_folder)])
+    for row in NEW_ROWS:
+        line_of(text, row)
+    assert line_of(text, "package_s11").startswith("| `package_s11` | at most -10 dB | -12 | -12 | -9.5 | dB |")
+
+    # Two supplies at tt leave no single typical figure
+    assert line_of(text, "supply_rejection").startswith("| `supply_rejection` | at least 25 dB | 25.8 |  | 27.5 |")
+
+
+# What must fail
+def test_a_row_missing_from_the_report_fails(run_folder):
+    path = run_folder / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"] if item["name"] != "cg_gm_min"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(SystemExit, match="cg_gm_min"):
+        results(run_folder)
+
+
+def test_a_reported_row_outside_the_configuration_fails(run_folder):
+    path = run_folder / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].append({"name": "decap_area", "status": "pass", "text": "1 um2"})
+    path.write_text(json.dumps(report))
+    with pytest.raises(SystemExit, match="decap_area"):
+        results(run_folder)
+
+
+def test_a_row_without_figures_fails(run_folder):
+    path = run_folder / "spec" / "values.csv"
+    with path.open() as handle:
+        entries = [entry for entry in csv.DictReader(handle) if entry["row"] != "supply_rejection"]
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["row", "where", "value", "unit", "netlist"])
+        writer.writeheader()
+        writer.writerows(entries)
+    with pytest.raises(SystemExit, match="supply_rejection"):
+        datasheet.datasheet_table("a test run", [(CONFIG, run_folder)])
+
+
+def test_a_report_without_its_spec_check_fails(run_folder):
+    path = run_folder / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["spec"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(SystemExit, match="no spec check"):
+        results(run_folder)
+
+
+def test_an_unread_status_is_printed_as_it_is(run_folder):
+    path = run_folder / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "cg_gm_max":
+            item.update(status="error", text="2 of 2 runs gave no value")
+    path.write_text(json.dumps(report))
+    text, _ = results(run_folder)
+    assert line_of(text, "cg_gm_max").endswith("| error |")
+
+
+# Touchstone files of every corner
+def write_sparam_tables(folder, corners):
+    frequency = np.linspace(0.4e9, 2.4e9, 401)
+    for corner in corners:
+        table = folder / "spec" / "sparam" / corner / "sparam.txt"
+        table.parent.mkdir(parents=True)
+        lines = ["frequency v(RFIN) v(RFIN)"] + [f"{hertz:.9e} 0.5 0.0" for hertz in frequency]
+        table.write_text("\n".join(lines) + "\n")
+
+
+def test_one_touchstone_file_per_corner(run_folder, tmp_path):
+    print("writing the Touchstone files of the test configuration")
+    write_sparam_tables(run_folder, ["tt", "ss_hot"])
+    written = datasheet.touchstone_files("a test run", CONFIG, run_folder, tmp_path / "touchstone")
+    assert sorted(path.name for path in written) == ["balun_ss_hot.s1p", "balun_tt.s1p"]
+    text = (tmp_path / "touchstone" / "balun_ss_hot.s1p").read_text()
+    assert "! Run: a test run" in text
+    assert "VDD 1.62 V, 85 C" in text
+    assert text.splitlines()[-1].split() == ["2400000000", "0.000000000e+00", "0.000000000e+00"]
+
+
+def test_a_corner_without_its_sparam_table_fails(run_folder, tmp_path):
+    write_sparam_tables(run_folder, ["tt"])
+    with pytest.raises(SystemExit, match="ss_hot"):
+        datasheet.touchstone_files("a test run", CONFIG, run_folder, tmp_path / "touchstone")
+    assert not (tmp_path / "touchstone").exists()
