@@ -10,7 +10,7 @@ BENCHES := sparam ac noise p1db power tran startup model
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet clean
+.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet noise-temperature clean
 
 all: benches
 
@@ -70,6 +70,11 @@ sweeps: netlist
 	signoff sim sweeps/balun_sweeps.toml cc_sweep --corner tt
 	@{ echo "# Cc sweep at tt with the ac bench, written by make sweeps"; \
 	   cat build/signoff/balun_sweeps.sim.cc_sweep/spec/cc_sweep/tt/post.log; } > doc/runs/cc_sweep_tt.txt
+
+# Noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core
+# extracted as in sign-off; a failed run is written to the record and fails the target
+noise-temperature: netlist layout
+	$(PYTHON) scripts/noise_temperature.py
 
 # Crossing corners outside sign-off, one run at a time, with the core extracted. P1dB is held
 # at 1.62 V only, and the pair's signal current is worst there. The headroom bench reads device
