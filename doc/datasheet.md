@@ -28,6 +28,18 @@ The mixer pair's tail current flows in through MIXP and MIXN from the quad, so i
 
 PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time, and the `function` rows are measured from the release of PD with the supply up.
 
+## Package assumed
+
+This section will give the package model that the package rows are measured with, the bond wire inductance and resistance of RFIN, VDD and VSS, and the ground that the source and the mixer's quad sit on.
+
+## ESD protection
+
+This section will describe the ESD devices at RFIN, their capacitance at the corners, the DC level that they give RFIN, the clamp between VDD and VSS that they rely on and the HBM level that is estimated for them.
+
+## Decoupling
+
+This section will give the on-chip decoupling between VDD and VSS, its damping and area, and the supply rejection that the IP reaches with it.
+
 ## Results
 
 Each figure below comes from a sign-off run and says where it came from:
@@ -117,6 +129,20 @@ The plots are drawn by `doc/datasheet.py` from the tables of the same sign-off r
 | ![Compression](plots/compression.png) | gain change of the gate voltage and of the pair's differential drain current against input power at 1 GHz and 1.62 V |
 | ![Layout](balun_core_layout.png) | layout of `balun_core` |
 
+## Input S-parameters for board design
+
+`make datasheet` writes the input's reflection as a Touchstone v1 file for each corner of the results table, `doc/touchstone/balun_CORNER.s1p` (for example `balun_ss_hot.s1p`). Each file holds S11 at 101 points from 0.4 to 2.4 GHz, every 20 MHz, as real and imaginary parts against 50 ohm (`# HZ S RI R 50`). The reference plane is the RFIN pad of the bare die: everything on the die behind the pad is included, and the bond wire, the package and the board are not, so you add your own package model between the file and your board.
+
+The files are written by `measure/touchstone.py` from the `sparam` bench tables of the same sign-off run as the results above, with S11 = 2 v(RFIN) - 1 for a 1 V source through 50 ohm. Each point is a point of the bench's 401-point sweep, so nothing is interpolated, and a table that lacks one of them stops `make datasheet`. The comment lines at the top of each file name the run, the table, and the corner's process, resistor and capacitor corners, supply and temperature.
+
+## Noise figure over temperature
+
+The five sign-off corners give the noise figure at 27 C for typical transistors and at -40 and 85 C for slow and fast ones. `make noise-temperature` runs the noise bench at 1 GHz at -40, 0, 27, 60 and 85 C for typical and slow transistors (slow with resistors and capacitors high, as at the slow sign-off corners) on 1.62 and 1.8 V, with `balun_core` extracted as in sign-off. Its configuration is `sweeps/balun_noise_temperature.toml`, and it writes every command, its output and the table to `doc/runs/noise_temperature.txt`. The plot below is from `make noise-temperature` on commit 2ad63d9.
+
+![Noise figure over temperature](plots/noise_temperature.png)
+
+The noise figure rises almost linearly with temperature on every set. It crosses the 7 dB limit between 60 and 85 C on all four, including typical transistors on 1.8 V, which the five sign-off corners do not show. At -40 C it is at least 1.4 dB below the limit.
+
 ## The model
 
 `model/` computes the balun's two outputs from the nodal equations of its drain and source, with the device's gm, gmb, gds and capacitances, RD, RS, Cc, the junction and wiring capacitance of each output, and the load of the coupling capacitor, rebias resistor and follower. At low frequency the drain gain reduces to K = -gm RD / (1 + (gm + gmb) RS) and the source gain to gm RS / (1 + (gm + gmb) RS). The model prints the Miller split of Cgd at the gate and drain and of Cgs at the gate and source, sweeps Cc from 0 to 400 fF, finds the Cc that balances the phase at 2.4 GHz, and adds a noise-figure budget at 1 GHz.
@@ -133,4 +159,4 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 ## Known limits
 
-The noise figure misses the specification's 7 dB at the hot corners. Its attempts and the analysis of why no sizing within this architecture reaches 7 dB with margin are in `doc/notes/noise-figure-at-85c.md`. The mixer pair's compression at one crossing corner is also open. Both stay in `signoff/pending` with their figures.
+The noise figure misses the specification's 7 dB at the hot corners, and the plot of the noise figure over temperature shows where. The locked `noise_figure` row is marked out of reach: it names three recorded attempts, `doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md` and `doc/notes/noise-figure-3.md`, and stays in the results as missed with the design's figure of 7.34 dB at ss_hot. The analysis of why no sizing within this architecture reaches 7 dB with margin is in `doc/notes/noise-figure-at-85c.md`. The mixer pair's compression at one crossing corner is also open. Both stay in `signoff/pending` with their figures.
