@@ -12,7 +12,7 @@ vpd PD 0 0
 vrf rfsrc 0 dc 0 ac 1
 rsrc rfsrc RFIN 50
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
-xinput RFIN IN 0 rf_input
+xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB VDD 0 balun_core
 

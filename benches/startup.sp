@@ -13,7 +13,7 @@ vpd pdsrc 0 0
 
 * The top level, block by block
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
-xinput RFIN IN 0 rf_input
+xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 balun_core
 xcouple OUTD OUTS GP0 GN0 VBF 0 ac_couple

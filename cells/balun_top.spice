@@ -5,7 +5,7 @@
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
 
 * Input match and split
-xinput RFIN IN VSS rf_input
+xinput RFIN IN VDD VSS rf_input
 xgate VBCG CGG VSS cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB VDD VSS balun_core
 

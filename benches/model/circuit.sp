@@ -10,7 +10,7 @@ vpd pdsrc 0 0
 
 * The top level of balun_top, with ammeters into each coupling capacitor and follower
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
-xinput RFIN IN 0 rf_input
+xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB VDD 0 balun_core
 vloadd OUTD LOADD 0
