@@ -254,6 +254,77 @@ def startup(folder):
     emit("settle_us", worst * 1e6)
 
 
+def same_sweep(frequency, other, what):
+    """Refuse a second run whose band points differ from the first run's."""
+    if len(other) != len(frequency) or np.any(np.abs(other / frequency - 1) > EDGE_TOLERANCE):
+        raise BenchError(f"the {what} sweep has other points than the signal sweep")
+
+
+def supply(folder):
+    signal = read_table(folder / "supply_rf.txt")
+    frequency, v_pin, v_p, v_n = band_only(
+        increasing(signal, "frequency"),
+        column(signal, "v(rfin)"),
+        column(signal, "v(xdut.gp)"),
+        column(signal, "v(xdut.gn)"),
+    )
+    ripple = read_table(folder / "supply_ripple.txt")
+    ripple_frequency, v_supply, ripple_p, ripple_n = band_only(
+        increasing(ripple, "frequency"),
+        column(ripple, "v(vdd)"),
+        column(ripple, "v(xdut.gp)"),
+        column(ripple, "v(xdut.gn)"),
+    )
+    same_sweep(frequency, ripple_frequency, "ripple")
+
+    rejection = rf.supply_rejection_db(v_p - v_n, v_pin, ripple_p - ripple_n, v_supply)
+    index = int(np.argmin(rejection))
+    emit("rejection_db", rejection[index])
+    emit("rejection_worst_ghz", frequency[index] / 1e9)
+    emit("rejection_2g4_db", rejection[-1])
+
+
+def package(folder):
+    signal = read_table(folder / "package_rf.txt")
+    frequency, v_board, v_p, v_n, v_vss = band_only(
+        increasing(signal, "frequency"),
+        column(signal, "v(rfin)"),
+        column(signal, "v(xdut.gp)"),
+        column(signal, "v(xdut.gn)"),
+        column(signal, "v(vss_die)"),
+    )
+    s11 = rf.s11_db(v_board)
+    index = int(np.argmax(s11))
+    emit("s11_max_db", s11[index])
+    emit("s11_worst_ghz", frequency[index] / 1e9)
+
+    # The pair's gates are read against the die's own VSS, which is their reference
+    phase, phase_index, amplitude = band_balance(v_p - v_vss, v_n - v_vss)
+    emit("phase_error_deg", phase)
+    emit("phase_worst_ghz", frequency[phase_index] / 1e9)
+    emit("amplitude_error_db", amplitude)
+
+    ripple = read_table(folder / "package_ripple.txt")
+    ripple_frequency, v_supply, ripple_p, ripple_n, ripple_vss = band_only(
+        increasing(ripple, "frequency"),
+        column(ripple, "v(vdd)"),
+        column(ripple, "v(xdut.gp)"),
+        column(ripple, "v(xdut.gn)"),
+        column(ripple, "v(vss_die)"),
+    )
+    same_sweep(frequency, ripple_frequency, "ripple")
+
+    # Figures of the package: die VSS bounce per volt of board ripple, and rejection against the board
+    bounce = np.abs(ripple_vss / v_supply)
+    index = int(np.argmax(bounce))
+    emit("vss_bounce", bounce[index])
+    emit("vss_bounce_worst_ghz", frequency[index] / 1e9)
+    rejection = rf.supply_rejection_db(v_p - v_n, v_board, ripple_p - ripple_n, v_supply)
+    index = int(np.argmin(rejection))
+    emit("board_rejection_db", rejection[index])
+    emit("board_rejection_worst_ghz", frequency[index] / 1e9)
+
+
 def cc_sweep(folder):
     for path in stepped_tables(folder, "cc", "Cc"):
         table = read_table(path)
@@ -265,7 +336,7 @@ def cc_sweep(folder):
         emit(f"amplitude_error_cc{cc:03d}_db", amplitude)
 
 
-BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "cc_sweep": cc_sweep}
+BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "cc_sweep": cc_sweep, "supply": supply, "package": package}
 
 
 def main(argv):

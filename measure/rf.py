@@ -36,6 +36,13 @@ def worst(values):
     return abs(float(values[index])), index
 
 
+def supply_rejection_db(signal_out, signal_in, ripple_out, ripple_in):
+    """Gain from the signal input over the gain from the supply ripple, in dB."""
+    signal_gain = np.asarray(signal_out) / np.asarray(signal_in)
+    ripple_gain = np.asarray(ripple_out) / np.asarray(ripple_in)
+    return db20(signal_gain / ripple_gain)
+
+
 def gain_db_at(frequency, v_out, v_in, at):
     """Gain in dB interpolated at one frequency."""
     gain = db20(np.asarray(v_out) / np.asarray(v_in))
