@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := sparam ac noise p1db power tran startup model
+BENCHES := sparam ac noise p1db power tran startup model supply package
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -75,7 +75,7 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 
 | Port | Direction | Function |
 |---|---|---|
-| RFIN | input | antenna pin, 50 ohm; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
+| RFIN | input | antenna pin, 50 ohm, with ESD diodes to VDD and VSS and 18 kohm to VSS; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.63 V or more |
 | VDD | supply | 1.62 to 1.98 V |
@@ -90,7 +90,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | Cell | Contents |
 |---|---|
 | `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
-| `rf_input` | input capacitor Cin, 30 pF, with the pad and route estimates |
+| `rf_input` | ESD diodes at RFIN, one stripe to each rail, an 18 kohm DC return to VSS, input capacitor Cin, 30 pF, and the pad and route estimates |
 | `cg_gate` | bypass capacitor on the CG gate and a 6 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
@@ -135,10 +135,28 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
 | `model` | command bench `python3 -m model.bench`: the whole circuit (operating point, AC, Cc steps, noise) and the blocks at their ports, then the model | phase error at 2 GHz of the model and of the transistors and their difference, the Cc that balances 2.4 GHz for both, the model's parameters and noise budget |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
+| `supply` | AC as `sparam`, once from the source and once from ripple on VDD, bare die | supply rejection: gain from RFIN over gain from VDD to the pair gates, band worst |
+| `package` | AC as `supply`, the die behind `benches/fixture/package.spice`, source and ripple on the board | S11 from the board, balance at the pair gates against the die's VSS, die VSS bounce per volt of board ripple, rejection against the board |
 
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
 The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
+
+## ESD, package and pad ring
+
+RFIN carries one stripe of diodes per polarity, each 50 x 1 um as in the PDK's minimum-ESD analog pad (`sky130_ef_io__analog_minesd_pad`): `diode_pd2nw_05v5` from RFIN to VDD and `diode_pw2nd_05v5_nvt` from VSS to RFIN. The plain P-well diode, `diode_pw2nd_05v5`, is not used because its model aborts the P1dB transient (`doc/notes/rf_input-esd-device.md`). A `res_high_po` of about 18 kohm holds RFIN at VSS when the board blocks DC, and costs about 0.01 dB of noise figure.
+
+| Load on RFIN at rest | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `diode_pw2nd_05v5_nvt`, 0 V | 50 fF | 60 fF | 40 fF |
+| `diode_pd2nw_05v5`, VDD reverse | 30 fF | 34 fF | 27 fF |
+| pad and route estimate | 35 fF | 35 fF | 35 fF |
+
+The diode capacitances are the models' own `cd` at rest, from `signoff sim sweeps/balun_sweeps.toml esd_load --corner CORNER`. The row `s11_esd_margin` holds S11 to -10.5 dB at the corners and at the crossings, so you can add no more capacitance at RFIN without giving up that margin.
+
+The diodes only steer a discharge into a rail. The IP contains no VDD-to-VSS clamp, so the pad ring must place one between the IP's VDD and VSS, such as the rail clamp of the PDK's `sky130_fd_io__top_power_lvc_wpad` on VDD with `sky130_fd_io__top_ground_lvc_wpad` on VSS. The HBM level is an estimate, because no ESD simulation is run and the PDK gives no ESD rating for its diodes. The HBM source is 100 pF through 1.5 kohm, so the peak current is 0.67 A per kV. At an assumed failure current of 10 mA per um of junction perimeter, a stripe of 102 um carries about 1.0 A, which is 1.5 kV, and about 1 kV (class 1C) can be claimed with margin. The estimate counts the diodes alone. During a positive zap, IN follows RFIN through Cin while the CG device is off, so the CG device's gate oxide sees the pad voltage against VSS. That voltage is set by the diode drop and the pad ring's clamp.
+
+The package of the benches has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm. The die's VSS is its only ground: the CG gate bypass, the CG sink, the VSS-side diode, RS and the mixer pair's tail all return through the exposed pad. The source, the static quad and its load supply sit on the board's ground, so the die's VSS moves against them. The package rows read the balance at the pair gates against the die's VSS (`vss_die` in `benches/package.sp`), which is the reference of the mixer pair. The IP has no decoupling of its own. A decap behind the shared VSS bond lifts the die's VSS further and lowers the rejection against the board, and every row is met without one. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built.
 
 ## Model
 
