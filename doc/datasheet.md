@@ -30,15 +30,27 @@ PD is a static pin. Transistor switches in the bias generator pull every bias li
 
 ## Package assumed
 
-This section will give the package model that the package rows are measured with, the bond wire inductance and resistance of RFIN, VDD and VSS, and the ground that the source and the mixer's quad sit on.
+The package rows are measured with the die behind a named package model, `benches/fixture/package.spice`. It has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm in series. The 50 ohm source, the supply and the bench's switching quad with its load supply sit on the board's ground, so the die's VSS moves against them.
+
+The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side ESD diode, RS and the mixer pair's tail all return through the exposed pad. The balance rows with the package read the pair's gates against the die's VSS, which is the reference of the mixer pair, and S11 with the package is seen from the board. The die's VSS bounce per volt of board ripple and the rejection of board ripple are printed by the `package` bench as figures of this package, with no row. If your package has more inductance on VSS than 0.3 nH, simulate it again with your own values.
 
 ## ESD protection
 
-This section will describe the ESD devices at RFIN, their capacitance at the corners, the DC level that they give RFIN, the clamp between VDD and VSS that they rely on and the HBM level that is estimated for them.
+RFIN carries one stripe of kit diodes to each rail, each 50 x 1 um as in the PDK's minimum-ESD analog pad: `diode_pd2nw_05v5` from RFIN to VDD and `diode_pw2nd_05v5_nvt` from VSS to RFIN. A `res_high_po` of about 18 kohm holds RFIN at VSS when your board blocks DC. The table gives the load on RFIN at rest (`signoff sim sweeps/balun_sweeps.toml esd_load --corner CORNER` on commit 48521d8).
+
+| Load on RFIN at rest | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `diode_pw2nd_05v5_nvt` at 0 V | 50 fF | 60 fF | 40 fF |
+| `diode_pd2nw_05v5` at VDD reverse | 30 fF | 34 fF | 27 fF |
+| pad and route estimate | 35 fF | 35 fF | 35 fF |
+
+The diodes only steer a discharge into a rail. The IP contains no clamp between VDD and VSS, so your pad ring must place one between the IP's VDD and VSS (the rail clamp of the PDK's power pad cell, for example). No ESD simulation is run here and the PDK gives no ESD rating for its diodes, so the HBM level is an estimate. The HBM source drives 0.67 A per kV. At an assumed failure current of 10 mA per um of junction perimeter, a stripe of 102 um carries about 1.0 A, or 1.5 kV, and about 1 kV (class 1C) is claimed with margin. The estimate counts the diodes alone. During a positive zap the CG device's gate follows RFIN through Cin, so its oxide sees the pad voltage that the diode and your clamp leave.
+
+The row `s11_esd_margin` holds S11 to -10.5 dB at every corner and at the crossings, so the diodes cannot grow without giving up that margin.
 
 ## Decoupling
 
-This section will give the on-chip decoupling between VDD and VSS, its damping and area, and the supply rejection that the IP reaches with it.
+The IP has no decoupling capacitor of its own, because every row, supply rejection on the bare die and the package rows included, is met without one. A decap behind the shared VSS bond would lift the die's VSS further and lower the rejection of board ripple. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built. Supply rejection is measured between the die's VDD and VSS with the source referred to the die's VSS (row `supply_rejection`).
 
 ## Results
 
