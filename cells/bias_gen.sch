@@ -439,7 +439,329 @@ C {devices/lab_pin.sym} 2420 870 0 1 {name=l88 lab=VBM}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l89 lab=PDX}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=l91 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 900 0 0 {name=MP3
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MX11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {PD pull-down of NCG} 3060 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 870 0 1 {name=l92 lab=NCG}
+C {devices/lab_pin.sym} 2980 900 0 0 {name=l93 lab=PDX}
+C {devices/lab_pin.sym} 3020 930 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 3020 900 0 1 {name=l95 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MP10
+W=1360
+L=4
+nf=272
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {loop mirror, one CG finger's current, at the density of the core mirror} 60 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l96 lab=VBQ}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=VBQ}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MP4
+W=1360
+L=4
+nf=272
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {loop mirror into the replica's diode} 660 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l100 lab=NCG}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l101 lab=VBQ}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l103 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MK1
+W=60
+L=0.15
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {cascode, holds the replica's VDS at its VGS less this device's} 1260 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l104 lab=NCG}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l105 lab=NCG}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l106 lab=NCD1}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l107 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MR1
+W=5
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {CG replica, one finger of the CG device, source at the level of IN} 1860 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l108 lab=NCD1}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l109 lab=NCG}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l110 lab=NCA}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MK2
+W=60
+L=0.15
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {cascode, copy of MK1, so MR2 sees the VDS of MR1 less I RR} 2460 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l112 lab=VBQ}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l113 lab=NCG}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l114 lab=NCD2}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l115 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=MR2
+W=20
+L=0.18
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {CG fingers at a lower density} 3060 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 1170 0 1 {name=l116 lab=NCD2}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=l117 lab=NCG}
+C {devices/lab_pin.sym} 3020 1230 0 1 {name=l118 lab=NCB}
+C {devices/lab_pin.sym} 3020 1200 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RR W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
+T {sets gm + gmb of each CG finger, and so of the CG device, at a constant over this resistor} 60 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 1470 0 1 {name=l120 lab=NCB}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l121 lab=NCA}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RA W=1.41 L=9.3 model=res_high_po spiceprefix=X mult=1}
+T {carries both branches, lifts the replica's source to IN} 660 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 1470 0 1 {name=l123 lab=NCA}
+C {devices/lab_pin.sym} 600 1530 0 1 {name=l124 lab=VSS}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l125 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CCG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {decoupling of the loop node} 1260 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1470 0 1 {name=l126 lab=NCG}
+C {devices/lab_pin.sym} 1200 1530 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=RG W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
+T {filter, 100 kohm into the 3 pF of cg_gate, keeps the loop's noise off the CG gate} 1860 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 1470 0 1 {name=l128 lab=NCG}
+C {devices/lab_pin.sym} 1800 1530 0 1 {name=l129 lab=VBCG}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l130 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=MS5
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {weak pull-up, as MS1} 2460 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 1530 0 1 {name=l131 lab=ST2}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l132 lab=PDX}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 2420 1500 0 1 {name=l134 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=MS6
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {holds ST2 low once the loop runs} 3060 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 1470 0 1 {name=l135 lab=ST2}
+C {devices/lab_pin.sym} 2980 1500 0 0 {name=l136 lab=NCG}
+C {devices/lab_pin.sym} 3020 1530 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 3020 1500 0 1 {name=l138 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MS7
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {pulls VBQ down while the loop carries no current} 60 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l139 lab=VBQ}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l140 lab=ST2}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l142 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MS8
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {holds the start-up off in PD} 660 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l143 lab=ST2}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l144 lab=PDX}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l146 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MX12
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {PD pull-up of the loop's PMOS gate line} 1260 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l147 lab=VBQ}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l148 lab=PDB}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l150 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MP3
+W=1360
+L=4
+nf=272
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {loop mirror, one CG finger's current} 1860 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 1830 0 1 {name=l151 lab=VBCSR}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l152 lab=VBQ}
+C {devices/lab_pin.sym} 1820 1770 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1820 1800 0 1 {name=l154 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MC1
+W=5
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {CG replica, one finger, holds XIN at the level of IN} 2460 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l155 lab=VBCSR}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l156 lab=NCG}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l157 lab=XIN}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l158 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=MC2
+W=4.17
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {CG sink reference 1/24, its VDS copied from IN} 3060 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 1770 0 1 {name=l159 lab=XIN}
+C {devices/lab_pin.sym} 2980 1800 0 0 {name=l160 lab=VBCSR}
+C {devices/lab_pin.sym} 3020 1830 0 1 {name=l161 lab=NCS}
+C {devices/lab_pin.sym} 3020 1800 0 1 {name=l162 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=RCS W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+T {24 x the sink's 95 ohm} 60 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 2070 0 1 {name=l163 lab=NCS}
+C {devices/lab_pin.sym} 0 2130 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l165 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 2100 0 0 {name=RF W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
+T {filter, 100 kohm} 660 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 2070 0 1 {name=l166 lab=VBCSR}
+C {devices/lab_pin.sym} 600 2130 0 1 {name=l167 lab=VBCS}
+C {devices/lab_pin.sym} 580 2100 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us} 1260 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 2070 0 1 {name=l169 lab=VBCS}
+C {devices/lab_pin.sym} 1200 2130 0 1 {name=l170 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2100 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {filter} 1860 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 2070 0 1 {name=l171 lab=VBCS}
+C {devices/lab_pin.sym} 1800 2130 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2100 0 0 {name=MP5
 W=400
 L=1
 nf=80
@@ -453,134 +775,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {10 x core, 0.1 mA} 3060 940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 930 0 1 {name=l92 lab=VBCSR}
-C {devices/lab_pin.sym} 2980 900 0 0 {name=l93 lab=VBP}
-C {devices/lab_pin.sym} 3020 870 0 1 {name=l94 lab=VDD}
-C {devices/lab_pin.sym} 3020 900 0 1 {name=l95 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC1
-W=6
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {CG replica 1/20, holds XIN at the level of IN} 60 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l96 lab=VBCSR}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=VBCG}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l98 lab=XIN}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MC2
-W=5.0
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {CG sink reference 1/20, its VDS copied from IN} 660 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l100 lab=XIN}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l101 lab=VBCSR}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l102 lab=NCS}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RCS W=1.41 L=7.43 model=res_high_po spiceprefix=X mult=1}
-T {1.9 kohm, 20 x the sink's 95 ohm} 1260 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=l104 lab=NCS}
-C {devices/lab_pin.sym} 1200 1230 0 1 {name=l105 lab=VSS}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RF W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
-T {filter, 100 kohm} 1860 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 1170 0 1 {name=l107 lab=VBCSR}
-C {devices/lab_pin.sym} 1800 1230 0 1 {name=l108 lab=VBCS}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us} 2460 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 1170 0 1 {name=l110 lab=VBCS}
-C {devices/lab_pin.sym} 2400 1230 0 1 {name=l111 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {filter} 3060 1240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 1170 0 1 {name=l112 lab=VBCS}
-C {devices/lab_pin.sym} 3000 1230 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MP4
-W=200
-L=1
-nf=40
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {5 x core, 0.05 mA} 60 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l114 lab=VBCG}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=VBP}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l116 lab=VDD}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l117 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MC3
-W=3
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {CG replica 1/40 at the CG current density} 660 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1470 0 1 {name=l118 lab=VBCG}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l119 lab=VBCG}
-C {devices/lab_pin.sym} 620 1530 0 1 {name=l120 lab=NCG}
-C {devices/lab_pin.sym} 620 1500 0 1 {name=l121 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=RCG W=1.41 L=48.8 model=res_high_po spiceprefix=X mult=1}
-T {11.6 kohm, puts IN near 0.55 V} 1260 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l122 lab=NCG}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1500 0 0 {name=CCG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {decoupling} 1860 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 1470 0 1 {name=l125 lab=VBCG}
-C {devices/lab_pin.sym} 1800 1530 0 1 {name=l126 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1500 0 0 {name=MP5
-W=400
-L=1
-nf=80
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {10 x core, 0.1 mA} 2460 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2420 1530 0 1 {name=l127 lab=VBB}
-C {devices/lab_pin.sym} 2380 1500 0 0 {name=l128 lab=VBP}
-C {devices/lab_pin.sym} 2420 1470 0 1 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 2420 1500 0 1 {name=l130 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=MB1
+T {10 x core, 0.1 mA} 2460 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 2130 0 1 {name=l173 lab=VBB}
+C {devices/lab_pin.sym} 2380 2100 0 0 {name=l174 lab=VBP}
+C {devices/lab_pin.sym} 2420 2070 0 1 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} 2420 2100 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2100 0 0 {name=MB1
 W=3.75
 L=0.15
 nf=1
@@ -594,21 +794,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {balun replica 1/20} 3060 1540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 1470 0 1 {name=l131 lab=VBB}
-C {devices/lab_pin.sym} 2980 1500 0 0 {name=l132 lab=VBB}
-C {devices/lab_pin.sym} 3020 1530 0 1 {name=l133 lab=NBB}
-C {devices/lab_pin.sym} 3020 1500 0 1 {name=l134 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RBB W=1.41 L=16.16 model=res_high_po spiceprefix=X mult=1}
-T {4.0 kohm, 20 x RS} 60 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l135 lab=NBB}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l136 lab=VSS}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CBB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {decoupling, holds the Rbb end at AC ground} 660 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 1770 0 1 {name=l138 lab=VBB}
-C {devices/lab_pin.sym} 600 1830 0 1 {name=l139 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MP6
+T {balun replica 1/20} 3060 2140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 2070 0 1 {name=l177 lab=VBB}
+C {devices/lab_pin.sym} 2980 2100 0 0 {name=l178 lab=VBB}
+C {devices/lab_pin.sym} 3020 2130 0 1 {name=l179 lab=NBB}
+C {devices/lab_pin.sym} 3020 2100 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RBB W=1.41 L=16.16 model=res_high_po spiceprefix=X mult=1}
+T {4.0 kohm, 20 x RS} 60 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l181 lab=NBB}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l183 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=CBB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {decoupling, holds the Rbb end at AC ground} 660 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 2370 0 1 {name=l184 lab=VBB}
+C {devices/lab_pin.sym} 600 2430 0 1 {name=l185 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MP6
 W=400
 L=1
 nf=80
@@ -622,12 +822,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {10 x core, 0.1 mA} 1260 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 1830 0 1 {name=l140 lab=VBN}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l141 lab=VBP}
-C {devices/lab_pin.sym} 1220 1770 0 1 {name=l142 lab=VDD}
-C {devices/lab_pin.sym} 1220 1800 0 1 {name=l143 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MN3
+T {10 x core, 0.1 mA} 1260 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=l186 lab=VBN}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l187 lab=VBP}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=l188 lab=VDD}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=l189 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=MN3
 W=4.3
 L=0.5
 nf=1
@@ -641,16 +841,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {follower sink reference, 1/20 of each sink} 1860 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 1770 0 1 {name=l144 lab=VBN}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l145 lab=VBN}
-C {devices/lab_pin.sym} 1820 1830 0 1 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 1820 1800 0 1 {name=l147 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1800 0 0 {name=CBN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {decoupling} 2460 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 1770 0 1 {name=l148 lab=VBN}
-C {devices/lab_pin.sym} 2400 1830 0 1 {name=l149 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1800 0 0 {name=MP7
+T {follower sink reference, 1/20 of each sink} 1860 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l190 lab=VBN}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l191 lab=VBN}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l193 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2400 0 0 {name=CBN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {decoupling} 2460 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 2370 0 1 {name=l194 lab=VBN}
+C {devices/lab_pin.sym} 2400 2430 0 1 {name=l195 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2400 0 0 {name=MP7
 W=400
 L=1
 nf=80
@@ -664,12 +864,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {10 x core, 0.1 mA} 3060 1840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 1830 0 1 {name=l150 lab=VBT}
-C {devices/lab_pin.sym} 2980 1800 0 0 {name=l151 lab=VBP}
-C {devices/lab_pin.sym} 3020 1770 0 1 {name=l152 lab=VDD}
-C {devices/lab_pin.sym} 3020 1800 0 1 {name=l153 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MN4
+T {10 x core, 0.1 mA} 3060 2440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 2430 0 1 {name=l196 lab=VBT}
+C {devices/lab_pin.sym} 2980 2400 0 0 {name=l197 lab=VBP}
+C {devices/lab_pin.sym} 3020 2370 0 1 {name=l198 lab=VDD}
+C {devices/lab_pin.sym} 3020 2400 0 1 {name=l199 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MN4
 W=18
 L=0.5
 nf=2
@@ -683,16 +883,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {mixer tail reference 1/12, 9 um fingers as the tail} 60 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 2070 0 1 {name=l154 lab=VBT}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l155 lab=VBT}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l156 lab=VSS}
-C {devices/lab_pin.sym} 20 2100 0 1 {name=l157 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2100 0 0 {name=CBT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {decoupling} 660 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 2070 0 1 {name=l158 lab=VBT}
-C {devices/lab_pin.sym} 600 2130 0 1 {name=l159 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MP8
+T {mixer tail reference 1/12, 9 um fingers as the tail} 60 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l200 lab=VBT}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l201 lab=VBT}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2700 0 0 {name=CBT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {decoupling} 660 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 2670 0 1 {name=l204 lab=VBT}
+C {devices/lab_pin.sym} 600 2730 0 1 {name=l205 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2700 0 0 {name=MP8
 W=200
 L=1
 nf=40
@@ -706,12 +906,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {5 x core, 0.05 mA} 1260 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 2130 0 1 {name=l160 lab=VBF}
-C {devices/lab_pin.sym} 1180 2100 0 0 {name=l161 lab=VBP}
-C {devices/lab_pin.sym} 1220 2070 0 1 {name=l162 lab=VDD}
-C {devices/lab_pin.sym} 1220 2100 0 1 {name=l163 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2100 0 0 {name=MF1
+T {5 x core, 0.05 mA} 1260 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l206 lab=VBF}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l207 lab=VBP}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l209 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2700 0 0 {name=MF1
 W=3
 L=0.15
 nf=1
@@ -725,21 +925,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {follower replica 1/40, body tied to source} 1860 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 2070 0 1 {name=l164 lab=VBF}
-C {devices/lab_pin.sym} 1780 2100 0 0 {name=l165 lab=VBF}
-C {devices/lab_pin.sym} 1820 2130 0 1 {name=l166 lab=NFS}
-C {devices/lab_pin.sym} 1820 2100 0 1 {name=l167 lab=NFS}
-C {sky130_fd_pr/res_high_po.sym} 2400 2100 0 0 {name=RFS W=1.41 L=43.0 model=res_high_po spiceprefix=X mult=1}
-T {10 kohm, stands in for the follower sink at 0.5 V of VDS} 2460 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2400 2070 0 1 {name=l168 lab=NFS}
-C {devices/lab_pin.sym} 2400 2130 0 1 {name=l169 lab=VSS}
-C {devices/lab_pin.sym} 2380 2100 0 0 {name=l170 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2100 0 0 {name=CBF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {decoupling, common point of the follower Rreb pair} 3060 2140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 2070 0 1 {name=l171 lab=VBF}
-C {devices/lab_pin.sym} 3000 2130 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MP9
+T {follower replica 1/40, body tied to source} 1860 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l210 lab=VBF}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l211 lab=VBF}
+C {devices/lab_pin.sym} 1820 2730 0 1 {name=l212 lab=NFS}
+C {devices/lab_pin.sym} 1820 2700 0 1 {name=l213 lab=NFS}
+C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=RFS W=1.41 L=43.0 model=res_high_po spiceprefix=X mult=1}
+T {10 kohm, stands in for the follower sink at 0.5 V of VDS} 2460 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 2670 0 1 {name=l214 lab=NFS}
+C {devices/lab_pin.sym} 2400 2730 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2700 0 0 {name=CBF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {decoupling, common point of the follower Rreb pair} 3060 2740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3000 2670 0 1 {name=l217 lab=VBF}
+C {devices/lab_pin.sym} 3000 2730 0 1 {name=l218 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=MP9
 W=200
 L=1
 nf=40
@@ -753,12 +953,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {5 x core, 0.05 mA} 60 2440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l173 lab=VBM}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l174 lab=VBP}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l175 lab=VDD}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l176 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2400 0 0 {name=MF2
+T {5 x core, 0.05 mA} 60 3040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l219 lab=VBM}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l220 lab=VBP}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l222 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3000 0 0 {name=MF2
 W=2.5
 L=0.15
 nf=1
@@ -772,17 +972,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {pair device replica 1/12} 660 2440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 2370 0 1 {name=l177 lab=VBM}
-C {devices/lab_pin.sym} 580 2400 0 0 {name=l178 lab=VBM}
-C {devices/lab_pin.sym} 620 2430 0 1 {name=l179 lab=NFT}
-C {devices/lab_pin.sym} 620 2400 0 1 {name=l180 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RFT W=1.41 L=24.3 model=res_high_po spiceprefix=X mult=1}
-T {5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains} 1260 2440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1200 2370 0 1 {name=l181 lab=NFT}
-C {devices/lab_pin.sym} 1200 2430 0 1 {name=l182 lab=VSS}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l183 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2400 0 0 {name=CBM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {decoupling, common point of the pair Rreb pair} 1860 2440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 2370 0 1 {name=l184 lab=VBM}
-C {devices/lab_pin.sym} 1800 2430 0 1 {name=l185 lab=VSS}
+T {pair device replica 1/12} 660 3040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2970 0 1 {name=l223 lab=VBM}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l224 lab=VBM}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=l225 lab=NFT}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=RFT W=1.41 L=24.3 model=res_high_po spiceprefix=X mult=1}
+T {5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains} 1260 3040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 2970 0 1 {name=l227 lab=NFT}
+C {devices/lab_pin.sym} 1200 3030 0 1 {name=l228 lab=VSS}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3000 0 0 {name=CBM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {decoupling, common point of the pair Rreb pair} 1860 3040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 2970 0 1 {name=l230 lab=VBM}
+C {devices/lab_pin.sym} 1800 3030 0 1 {name=l231 lab=VSS}

@@ -10,8 +10,8 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=7.43, RCG_L=48.8, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
-              SU_L=10, MN2_W=40, MN2_NF=8, MC1_W=6, MC3_W=3))
+P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=9.3, MPQ_W=1360, MPQ_L=4, MPQ_NF=272, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
+              SU_L=10, MN2_W=40, MN2_NF=8))
 for a in sys.argv[1:]:
     k, v = a.split("=")
     P[k] = float(v) if "." in v else int(v)
@@ -44,20 +44,33 @@ mos("n", "MS3", "VBP", "ST", "VSS", "VSS", 2, 0.5, 1, "pulls VBP down while the 
 mos("n", "MS4", "ST", "PDX", "VSS", "VSS", 0.42, 0.15, 1, "holds the start-up off in PD")
 # PD clamps
 mos("p", "MX1", "VBP", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the PMOS gate line")
-for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM"]):
+for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM", "NCG"]):
     mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
-# VBCS and VBCG: sink reference with CG replica stacked on it
-mos("p", "MP3", "VBCSR", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
-mos("n", "MC1", "VBCSR", "VBCG", "XIN", "VSS", P["MC1_W"], 0.18, 1, "CG replica 1/20, holds XIN at the level of IN")
-mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", 5.0, 0.18, 1, "CG sink reference 1/20, its VDS copied from IN")
-res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "1.9 kohm, 20 x the sink's 95 ohm")
+# CG bias loop: beta multiplier on a CG finger, its sources lifted to the level of IN
+mos("p", "MP10", "VBQ", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current, at the density of the core mirror", LV)
+mos("p", "MP4", "NCG", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror into the replica's diode", LV)
+mos("n", "MK1", "NCG", "NCG", "NCD1", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, holds the replica's VDS at its VGS less this device's", "nfet_01v8_lvt")
+mos("n", "MR1", "NCD1", "NCG", "NCA", "VSS", 5, 0.18, 1, "CG replica, one finger of the CG device, source at the level of IN")
+mos("n", "MK2", "VBQ", "NCG", "NCD2", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, copy of MK1, so MR2 sees the VDS of MR1 less I RR", "nfet_01v8_lvt")
+mos("n", "MR2", "NCD2", "NCG", "NCB", "VSS", 5 * P["MR2_NF"], 0.18, P["MR2_NF"], "CG fingers at a lower density")
+res("RR", "NCB", "NCA", 1.41, P["RR_L"], "sets gm + gmb of each CG finger, and so of the CG device, at a constant over this resistor")
+res("RA", "NCA", "VSS", 1.41, P["RA_L"], "carries both branches, lifts the replica's source to IN")
+cap("CCG", "NCG", "VSS", 20, 20, "decoupling of the loop node")
+res("RG", "NCG", "VBCG", 0.35, P["RF_L"], "filter, 100 kohm into the 3 pF of cg_gate, keeps the loop's noise off the CG gate")
+# CG loop start-up
+mos("p", "MS5", "ST2", "PDX", "VDD", "VDD", 0.42, P["SU_L"], 1, "weak pull-up, as MS1")
+mos("n", "MS6", "ST2", "NCG", "VSS", "VSS", 0.42, 1, 1, "holds ST2 low once the loop runs")
+mos("n", "MS7", "VBQ", "ST2", "VSS", "VSS", 2, 0.5, 1, "pulls VBQ down while the loop carries no current")
+mos("n", "MS8", "ST2", "PDX", "VSS", "VSS", 0.42, 0.15, 1, "holds the start-up off in PD")
+mos("p", "MX12", "VBQ", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the loop's PMOS gate line")
+# VBCS: sink reference with a CG replica stacked on it
+mos("p", "MP3", "VBCSR", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current", LV)
+mos("n", "MC1", "VBCSR", "NCG", "XIN", "VSS", 5, 0.18, 1, "CG replica, one finger, holds XIN at the level of IN")
+mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", P["MC2_W"], 0.18, 1, "CG sink reference 1/24, its VDS copied from IN")
+res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "24 x the sink's 95 ohm")
 res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
 cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
 cap("CF2", "VBCS", "VSS", 30, 30, "filter")
-mos("p", "MP4", "VBCG", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
-mos("n", "MC3", "VBCG", "VBCG", "NCG", "VSS", P["MC3_W"], 0.18, 1, "CG replica 1/40 at the CG current density")
-res("RCG", "NCG", "VSS", 1.41, P["RCG_L"], "11.6 kohm, puts IN near 0.55 V")
-cap("CCG", "VBCG", "VSS", 20, 20, "decoupling")
 # VBB
 mos("p", "MP5", "VBB", "VBP", "VDD", "VDD", 400, 1, 80, "10 x core, 0.1 mA", LV)
 mos("n", "MB1", "VBB", "VBB", "NBB", "VSS", 3.75, 0.15, 1, "balun replica 1/20")
