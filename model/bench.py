@@ -74,9 +74,12 @@ def simulate(name, folder):
         raise BenchError(f"ngspice {name} failed ({result.returncode}): {errors[:1] or 'see ' + log.name}")
 
 
-def operating_point(folder):
+def operating_point(folder, instance=""):
+    """Block port voltages of op.txt as parameters, nodes under instance if given."""
     table = read_table(folder / "op.txt")
-    lines = [f".param {name}={float(column(table, node, 'op.txt')[0].real):.9g}" for name, node in OPERATING_POINT.items()]
+    prefix = f"{instance}." if instance else ""
+    nodes = {name: f"v({prefix}{node[2:]}" for name, node in OPERATING_POINT.items()}
+    lines = [f".param {name}={float(column(table, node, 'op.txt')[0].real):.9g}" for name, node in nodes.items()]
     (folder / "op.spice").write_text("\n".join(lines) + "\n")
 
 

@@ -30,6 +30,15 @@ def port_admittances(folder, block, copy, ports):
     return frequency, admittance
 
 
+def cg_transconductances(y, ports=CORE_PORTS):
+    """gm and gm + gmb of the CG device from the core's IN, CG drain and VBCG ports."""
+    index = {port: ports.index(port) for port in ("in", "cgdrain", "vbcg")}
+    through = -y[index["cgdrain"], index["in"]].real
+    gds = -y[index["in"], index["cgdrain"]].real
+    gm = y[index["cgdrain"], index["vbcg"]].real
+    return gm, through - gds
+
+
 def device(y, omega):
     """Balun device from the core's gate, drain, source and bulk ports."""
     gate, drain, source, bulk = (CORE_PORTS.index(port) for port in ("gate", "drain", "source", "bulk"))
@@ -83,8 +92,7 @@ def chain(model, y_core, y_follower, port_noise, z_input, temperature, omega):
     """
     index = {port: CORE_PORTS.index(port) for port in CORE_PORTS}
     y = lambda a, b: y_core[index[a], index[b]]
-    gm_through = -y("cgdrain", "in").real
-    gm_cg = y("cgdrain", "vbcg").real
+    gm_cg, gms_cg = cg_transconductances(y_core)
     gds_cg = -y("in", "cgdrain").real
     cb = -y("cgdrain", "gate").imag / omega
     device = model.device
@@ -96,11 +104,11 @@ def chain(model, y_core, y_follower, port_noise, z_input, temperature, omega):
         balun=model,
         z_input=z_input,
         gm_cg=gm_cg,
-        gmb_cg=gm_through - gm_cg - gds_cg,
+        gmb_cg=gms_cg - gm_cg,
         gds_cg=gds_cg,
         c_in=(y("in", "in") + y("in", "cgdrain")).imag / omega,
         c_in_drain=-y("in", "cgdrain").imag / omega,
-        g_sink=y("in", "in").real - gm_through,
+        g_sink=y("in", "in").real - gms_cg - gds_cg,
         rl=rl,
         c_cg_drain=(y("cgdrain", "cgdrain") + y("cgdrain", "in")).imag / omega - cb,
         cb=cb,
