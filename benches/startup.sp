@@ -1,7 +1,7 @@
 Balun bias start-up from zero volts
 .include $ROOT/benches/fixture/harness.spice
 .param rf_ac=0 rf_amp=0 rf_freq=1e9 rf_delay=0
-.param ramp=1u
+.param ramp=1u pd_on=0
 
 * Supply ramp, with an ammeter on each block's supply
 vsup VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -9,7 +9,7 @@ vbias VDD vdd_bias 0
 vcore VDD vdd_core 0
 vfollowp VDD vdd_followp 0
 vfollown VDD vdd_follown 0
-vpd pdsrc 0 0
+vpd pdsrc 0 {pd_on * vdd}
 
 * The top level, block by block
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
@@ -26,22 +26,29 @@ xpair GP GN MIXP MIXN VBT 0 mixer_pair
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-save v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+save v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VBCS) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 
 * Operating point at full supply
 op
-wrdata startup_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Fast ramp, 1 us
 tran 1n 31u 0 10n
-wrdata startup_fast.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_fast.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Slow ramp, 10 ms, kept from just before its end
 alterparam ramp = 10m
 reset
 tran 1u 10.03m 9.99m 0.2u
-wrdata startup_slow.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_slow.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+destroy
+
+* Power-down at full supply, every bias line at its off rail
+alterparam pd_on = 1
+reset
+op
+wrdata startup_pd.txt v(vdd_bias) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg)
 .endc
 .end

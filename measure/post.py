@@ -17,10 +17,16 @@ TONE = 1e9
 EDGE_TOLERANCE = 1e-6
 LARGEST_STEP = 10 ** (1 / 100)
 
+# Power-down: how far a bias line may rest from its off rail
+OFF_RAIL = 0.05
+LINES_TO_VSS = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.ncg)")
+LINES_TO_VDD = ("v(xbias.vbp)", "v(xbias.vbq)")
+
 # Operating-point ranges that a started bias must reach at any corner, half to
 # twice the typical values, so a dead or runaway bias fails the bench
 STARTUP_RANGES = {
     "i(vbias)": (0.28e-3, 1.15e-3),
+    "v(vbcg)": (0.68, 2.7),
     "i(vcore)": (2.0e-3, 8.0e-3),
     "cg_drop": (0.3, 1.2),
     "v(outs)": (0.2, 0.8),
@@ -221,7 +227,7 @@ def tran(folder):
 
 
 def startup_signals(table):
-    signals = {name: column(table, name) for name in ("i(vbias)", "i(vcore)", "v(outs)", "i(vfollowp)", "i(vfollown)")}
+    signals = {name: column(table, name) for name in ("i(vbias)", "i(vcore)", "v(outs)", "v(vbcg)", "i(vfollowp)", "i(vfollown)")}
     drains = [name for name in table if name.startswith("v(xcore.")]
     if len(drains) != 1:
         raise BenchError("expected one CG drain column")
@@ -252,6 +258,16 @@ def startup(folder):
         emit(f"settle_{ramp}_us", times[slowest] * 1e6)
         worst = max(worst, times[slowest])
     emit("settle_us", worst * 1e6)
+
+    # Every line at its off rail in power-down
+    table = read_table(folder / "startup_pd.txt")
+    supply = float(column(table, "v(vdd_bias)")[0])
+    offsets = {name: abs(float(column(table, name)[0])) for name in LINES_TO_VSS}
+    offsets.update({name: abs(supply - float(column(table, name)[0])) for name in LINES_TO_VDD})
+    farthest = max(offsets, key=offsets.get)
+    if offsets[farthest] > OFF_RAIL:
+        raise BenchError(f"in power-down {farthest} rests {offsets[farthest] * 1e3:.3g} mV from its off rail")
+    emit("pd_line_offset_mv", offsets[farthest] * 1e3)
 
 
 def cc_sweep(folder):

@@ -192,10 +192,15 @@ def test_mixer_polarity_is_taken_against_the_pin(tmp_path, monkeypatch, capsys, 
     assert figures_of(capsys)["mix_polarity"] == pytest.approx(1, abs=0.01)
 
 
+PD_LINES = ["v(vdd_bias)", "v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)"]
+PD_LEVELS = [1.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0]
+
+
 def write_startup(folder, scale, tau):
-    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = np.array([1.8, 1.2, 0.4, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1] + [scale] * 6)
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = np.array([1.8, 1.2, 0.4, 1.35, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1, 1] + [scale] * 6)
     write_table(folder / "startup_op.txt", ["time"] + names, [[0.0] + list(final)])
+    write_table(folder / "startup_pd.txt", ["rfsrc"] + PD_LINES, [[0.0] + PD_LEVELS])
     for ramp, end in (("fast", 1e-6), ("slow", 10e-3)):
         time = end + np.linspace(-1e-6, 30e-6, 3101)
         growth = np.where(time > end, 1 - np.exp(-(time - end) / tau), 0.0)
@@ -307,8 +312,8 @@ def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg):
 
 def startup_tables(fast_taus, slow_taus):
     """Op point and both ramps; each signal settles as 1 - exp(-t / tau) from the ramp's end."""
-    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = dict(zip(names, [1.8, 1.2, 0.4, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = dict(zip(names, [1.8, 1.2, 0.4, 1.35, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
     # The operating point's table leads with an unused scale, as ngspice writes it
     tables = {"startup_op.txt": {"vdd_core": np.array([1.8]), **{name: np.array([value]) for name, value in final.items()}}}
     for ramp, end, taus in (("fast", 1e-6, fast_taus), ("slow", 10e-3, slow_taus)):
@@ -319,11 +324,12 @@ def startup_tables(fast_taus, slow_taus):
 
         columns = {"time": time, "v(vdd_core)": np.full(time.shape, final["v(vdd_core)"])}
         columns["v(xcore.cg_drain)"] = final["v(vdd_core)"] - (final["v(vdd_core)"] - final["v(xcore.cg_drain)"]) * growth("cg_drop")
-        for name in names[2:7]:
+        for name in names[2:8]:
             columns[name] = final[name] * growth(name)
         columns["i(vmixp)"] = final["i(vmixp)"] * growth("tail")
         columns["i(vmixn)"] = final["i(vmixn)"] * growth("tail")
         tables[f"startup_{ramp}.txt"] = columns
+    tables["startup_pd.txt"] = {"rfsrc": np.array([0.0]), **{name: np.array([level]) for name, level in zip(PD_LINES, PD_LEVELS)}}
     return tables
 
 
@@ -494,6 +500,24 @@ def test_startup_takes_the_slowest_signal_and_worse_ramp(tmp_path, monkeypatch, 
         assert figures["settle_us"] == pytest.approx(np.log(100) * max(fast_tau, slow_tau) * 1e6, rel=0.01)
 
 
+@pytest.mark.parametrize("line, level", [("v(vbcg)", 0.08), ("v(xbias.vbq)", 1.7), ("v(xbias.ncg)", 1.2)])
+def test_a_line_off_its_rail_in_power_down_fails(tmp_path, monkeypatch, line, level):
+    tables = startup_tables({}, {})
+    pd = tables["startup_pd.txt"]
+    pd[line] = np.array([level])
+    write_bench(tmp_path, "startup", **tables)
+    assert run_bench(tmp_path, monkeypatch, "startup") == 1
+
+
+def test_startup_reports_the_line_farthest_from_its_rail(tmp_path, monkeypatch, capsys):
+    tables = startup_tables({}, {})
+    tables["startup_pd.txt"]["v(xbias.vbp)"] = np.array([1.78])
+    tables["startup_pd.txt"]["v(vbt)"] = np.array([0.01])
+    write_bench(tmp_path, "startup", **tables)
+    assert run_bench(tmp_path, monkeypatch, "startup") == 0
+    assert figures_of(capsys)["pd_line_offset_mv"] == pytest.approx(20, rel=1e-6)
+
+
 def test_startup_that_never_settles_fails(tmp_path, monkeypatch):
     write_bench(tmp_path, "startup", **startup_tables({}, {"i(vfollown)": 20e-6}))
     assert run_bench(tmp_path, monkeypatch, "startup") == 1
@@ -506,7 +530,7 @@ BENCH_TABLES = {
     "noise": ["noise.txt"],
     "power": ["power.txt"],
     "tran": ["tran.txt"],
-    "startup": ["startup_op.txt", "startup_fast.txt", "startup_slow.txt"],
+    "startup": ["startup_op.txt", "startup_pd.txt", "startup_fast.txt", "startup_slow.txt"],
 }
 
 
@@ -514,7 +538,7 @@ def every_column():
     for bench, names in BENCH_TABLES.items():
         for name in names:
             for column_name in bench_tables(bench)[name]:
-                if column_name != "vdd_core":
+                if column_name not in ("vdd_core", "rfsrc"):
                     yield bench, name, column_name
 
 
