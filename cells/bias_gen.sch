@@ -577,7 +577,7 @@ T {sets gm + gmb of each CG finger, and so of the CG device, at a constant over 
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l120 lab=NCB}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l121 lab=NCA}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RA W=1.41 L=9.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RA W=1.41 L=11.0 model=res_high_po spiceprefix=X mult=1}
 T {carries both branches, lifts the replica's source to IN} 660 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l123 lab=NCA}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l124 lab=VSS}

@@ -26,6 +26,12 @@ let margin = 1000 * (abs(@m.xdut.xbias.xmp8.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 echo "margin_bias_mp8_mv = $&margin"
 let margin = 1000 * (abs(@m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp9.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_bias_mp9_mv = $&margin"
+let margin = 1000 * (abs(@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_bias_mr1_mv = $&margin"
+let margin = 1000 * (abs(@m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_bias_mr2_mv = $&margin"
+let margin = 1000 * (abs(@m.xdut.xbias.xmk2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmk2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_bias_mk2_mv = $&margin"
 let margin = 1000 * (abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_core_cg_mv = $&margin"
 let margin = 1000 * (abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
