@@ -459,9 +459,9 @@ C {devices/lab_pin.sym} 2980 900 0 0 {name=l93 lab=PDX}
 C {devices/lab_pin.sym} 3020 930 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 3020 900 0 1 {name=l95 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MP10
-W=1360
-L=4
-nf=272
+W=2040
+L=3
+nf=408
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -478,9 +478,9 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 lab=VBQ}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=MP4
-W=1360
-L=4
-nf=272
+W=2040
+L=3
+nf=408
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -687,9 +687,9 @@ C {devices/lab_pin.sym} 1180 1800 0 0 {name=l148 lab=PDB}
 C {devices/lab_pin.sym} 1220 1770 0 1 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 1220 1800 0 1 {name=l150 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MP3
-W=1360
-L=4
-nf=272
+W=2040
+L=3
+nf=408
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

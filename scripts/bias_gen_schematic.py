@@ -10,7 +10,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=1360, MPQ_L=4, MPQ_NF=272, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
+P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=2040, MPQ_L=3, MPQ_NF=408, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
               SU_L=10, MN2_W=40, MN2_NF=8))
 for a in sys.argv[1:]:
     k, v = a.split("=")
