@@ -77,7 +77,7 @@ sweeps: netlist
 # leaves the operating point as it is.
 CROSSINGS_LOW := ss_cold_1v62 ff_hot_1v62 ss_lowrc_cold_1v62 ss_lowrc_hot_1v62 ff_highrc_cold_1v62 ff_highrc_hot_1v62
 CROSSINGS_HIGH := ss_cold_1v98 ss_lowrc_cold_1v98 ss_lowrc_hot_1v98 ff_highrc_cold_1v98 ff_highrc_hot_1v98
-CROSSING_BENCHES := sparam ac noise power startup headroom model
+CROSSING_BENCHES := sparam ac noise power startup headroom cg model
 CROSSINGS_RECORD := build/crossings.txt
 
 # signoff sim exits non-zero on a missed row as on a failed run, so every run's status is

@@ -89,7 +89,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 
 | Cell | Contents |
 |---|---|
-| `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBCS (filtered), VBCG, VBB, VBF, VBM, VBN and VBT |
+| `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBB, VBF, VBM, VBN and VBT; a second, cascoded beta multiplier on fingers of the CG device with its own start-up, which gives VBCG (filtered) and the CG sink's VBCS (filtered) |
 | `rf_input` | input capacitor Cin, 30 pF, with the pad and route estimates |
 | `cg_gate` | bypass capacitor on the CG gate and a 6 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
@@ -132,7 +132,8 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `p1db` | transients at 1 GHz from -30 to -5 dBm, DFT over 10 cycles | input P1dB at 1.62 V, of the gate voltage and of the pair's differential drain current |
 | `power` | transient, PD low then high | supply power, tail current, power-down current, tail current with PD asserted |
 | `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
-| `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C | time for every stage current to settle within 1 % of its operating point |
+| `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C, then an operating point with PD asserted | time for every stage current and VBCG to settle within 1 % of its operating point; the largest distance of a bias line from its off rail in power-down |
+| `cg` | command bench `python3 -m model.cg`: operating point of the whole circuit, then the core's Y parameters at IN, the CG drain and VBCG at 1 MHz | gm and gm + gmb of the CG device |
 | `model` | command bench `python3 -m model.bench`: the whole circuit (operating point, AC, Cc steps, noise) and the blocks at their ports, then the model | phase error at 2 GHz of the model and of the transistors and their difference, the Cc that balances 2.4 GHz for both, the model's parameters and noise budget |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
 

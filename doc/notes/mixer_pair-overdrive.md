@@ -32,3 +32,8 @@ New project row `mixer_p1db`: the 1 dB compression point of the pair's different
 The constant-gm bias moves the tail by 2.3 times from ss_cold to ff_hot, and the pair's VDSAT and its degeneration drop grow with it. The pair went to 30 um (VDSAT 0.20 V against 0.24 V at ss, low resistors, 85 C), the tail reference to 1/12 (1.30 mA at tt, 0.82 mA at ss_cold, 1.92 mA at ff_hot), and the VBM replica to a tail VDS of 0.2 V instead of 0.27 V, which hands 70 mV to the pair. The shunt arm went to 64 fF to keep the divider near 0.70 with the larger Cgs.
 
 Runs on commit dc2ecec with the core extracted, one bench at one corner each: `mixer_current` 125 uA at ss_hot, 147 uA at tt, 105 uA at ff, 85 C, 1.62 V; `mixer_p1db` -14.83 dBm at ss_hot and -15.29 dBm at ss_cold; tail 0.82 to 1.92 mA. At ff with high resistors, 85 C and 1.62 V, `mixer_p1db` stays at -16.09 dBm: there the gate voltage itself compresses by 1 dB at -15.49 dBm (-14.57 dBm even on 1.8 V), so the pair's share there is 0.6 dB; attenuating its gates further to take that back would cost mixer_current at ff, 85 C, 1.62 V, which has 105 uA against 100. A stage-by-stage transient at that crossing (a scratch deck, not committed) put the compression in the CG stage: at -14 dBm against -30 dBm, IN rose by 0.8 dB and cg_drain fell by 1.2 dB, and the later stages added 0.15 dB. The CG device there keeps 185 mV of saturation margin against a drain-source swing near 0.3 V peak. That crossing stands in `signoff/pending`.
+
+## Mended by the CG loop
+
+With the constant-gm loop on a CG finger (`doc/notes/bias_gen-cg-loop.md`), the CG device draws less current at ff with high resistors and capacitors, 85 C and 1.62 V, so RL drops less and the CG device keeps 265 mV of saturation margin. `signoff sim sweeps/balun_crossings.toml p1db --corner ff_highrc_hot_1v62` on commit 6af1fe8 gives `mix_p1db_dbm` -14.64 dBm (gate voltage -13.78 dBm), and `tran` there gives 116 uA of mixer current. The crossing has left `signoff/pending`.
+
