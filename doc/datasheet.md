@@ -149,11 +149,11 @@ The files are written by `measure/touchstone.py` from the `sparam` bench tables 
 
 ## Noise figure over temperature
 
-The five sign-off corners give the noise figure at 27 C for typical transistors and at -40 and 85 C for slow and fast ones. `make noise-temperature` runs the noise bench at 1 GHz at -40, 0, 27, 60 and 85 C for typical and slow transistors (slow with resistors and capacitors high, as at the slow sign-off corners) on 1.62 and 1.8 V, with `balun_core` extracted as in sign-off. Its configuration is `sweeps/balun_noise_temperature.toml`, and it writes every command, its output and the table to `doc/runs/noise_temperature.txt`. The plot below is from `make noise-temperature` on commit 2ad63d9.
+The five sign-off corners give the noise figure at 27 C for typical transistors and at -40 and 85 C for slow and fast ones. `make noise-temperature` runs the noise bench at 1 GHz at -40, 0, 27, 60 and 85 C for typical and slow transistors (slow with resistors and capacitors high, as at the slow sign-off corners) on 1.62 and 1.8 V, with `balun_core` extracted as in sign-off. Its configuration is `sweeps/balun_noise_temperature.toml`, and it writes every command, its output and the table to `doc/runs/noise_temperature.txt`. The plot below is from `make noise-temperature` on commit a8f9d7c.
 
 ![Noise figure over temperature](plots/noise_temperature.png)
 
-The noise figure rises almost linearly with temperature on every set. It crosses the 7 dB limit between 60 and 85 C on all four, including typical transistors on 1.8 V, which the five sign-off corners do not show. At -40 C it is at least 1.4 dB below the limit.
+The noise figure rises almost linearly with temperature on every set. It is over the 7 dB limit at 85 C on all four sets, including typical transistors on 1.8 V, which the five sign-off corners do not show, and slow transistors on 1.62 V pass it just below 60 C. At -40 C it is at least 1.4 dB below the limit.
 
 ## The model
 
