@@ -4,6 +4,7 @@
 # Types out cells/bias_gen.sch and cells/bias_gen.sym from the device table below.
 # Edit the table here and run the script again; never edit the two outputs.
 import sys
+import textwrap
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -95,37 +96,184 @@ mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2.5, 0.15, 1, "pair device replica 1
 res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains")
 cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
 
-PIN = {"n": dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
-       "p": dict(D=(20, 30), G=(-20, 0), S=(20, -30), B=(20, 0)),
-       "r": dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
-       "c": dict(c0=(0, -30), c1=(0, 30))}
-MOSP = '''ad="'int((nf+1)/2) * W/nf * 0.29'"
+# Schematic grid
+# Each group starts at the device named here and runs to the next one in the table.
+GROUPS = {"MPD1P": "PD inverters", "MP1": "Beta multiplier and start-up", "MX1": "PD clamps",
+          "MP10": "CG bias loop and start-up", "MP3": "VBCS", "MP5": "VBB", "MP6": "VBN", "MP7": "VBT",
+          "MP8": "VBF", "MP9": "VBM"}
+TOP = dict(n="D", p="S", r="P", c="c0")
+BOTTOM = dict(n="S", p="D", r="M", c="c1")
+PITCH, GAP, TRACK = 440, 160, 20
+
+# The start-up bench probes these three by name (xbias.vbp), so they keep a label on their bus.
+# Other internal nets take the names xschem gives them.
+BIAS_LINES = ("VBP", "VBQ", "NCG")
+
+MOSP = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0'''
+sa=0 sb=0 sd=0"""
+
+# Stack devices into branches
+# A device hangs below the branch whose bottom pin is on its top net, else it starts a branch:
+# PMOS on row 0, NMOS and resistors on row 1, capacitors on the group's bottom row.
+groups = []
+for d in devs:
+    if d["name"] in GROUPS:
+        groups.append(dict(title=GROUPS[d["name"]], columns=[]))
+    columns = groups[-1]["columns"]
+    above = [c for c in columns if c[-1]["pins"][BOTTOM[c[-1]["kind"]]] == d["pins"][TOP[d["kind"]]]]
+    if above:
+        d["row"] = above[0][-1]["row"] + 1
+        above[0].append(d)
+    else:
+        d["row"] = dict(p=0, n=1, r=1, c=None)[d["kind"]]
+        columns.append([d])
+
+# Place branches left to right
+x = 0
+for g in groups:
+    g["depth"] = 1 + max(d["row"] or 0 for c in g["columns"] for d in c)
+    g["left"] = x - 220
+    for c in g["columns"]:
+        for d in c:
+            d["x"] = x
+            d["row"] = g["depth"] - 1 if d["row"] is None else d["row"]
+        x += PITCH
+    g["right"] = x - PITCH + 40
+    x += GAP
+
+# Every row turns its gate stub at its own x, so that a riser never ends on another row's stub.
+def riser(d):
+    return d["x"] - 60 - 20 * d["row"]
+
+# Collect the pins that join each net
+# Ports are labelled in every group that uses them, internal nets run as wires across groups.
+nets = {}
+def tap(group, net, x, how, row):
+    if net not in ("VDD", "VSS"):
+        nets.setdefault((group if net in PORTS else "shared", net), []).append((x, how, row))
+
+for i, g in enumerate(groups):
+    for c in g["columns"]:
+        for k, d in enumerate(c):
+            if k == 0:
+                tap(i, d["pins"][TOP[d["kind"]]], d["x"], "top", d["row"])
+            tap(i, d["pins"][BOTTOM[d["kind"]]], d["x"], "chain" if k + 1 < len(c) else "bottom", d["row"])
+            if d["kind"] in "np":
+                tap(i, d["pins"]["G"], riser(d), "gate", d["row"])
+
+# Give each net a track in the channel below its chain, or below its lowest bottom pin
+tracks = {}
+for key, taps in nets.items():
+    if len(taps) == 1 and key[0] == "shared":
+        continue
+    chains = {row for x, how, row in taps if how == "chain"}
+    channel = chains.pop() if chains else max([0] + [row for x, how, row in taps if how == "bottom"])
+    assert not chains and all(channel < row for x, how, row in taps if how == "top"), key
+    labelled = key[0] != "shared" or key[1] in BIAS_LINES
+    xs = sorted({x for x, how, row in taps} | ({min(x for x, how, row in taps) - 50} if labelled else set()))
+    tracks[key] = dict(channel=channel, xs=xs, labelled=labelled)
+
+# Stack tracks that overlap onto separate levels
+levels = {}
+for key, t in sorted(tracks.items(), key=lambda item: item[1]["xs"][0]):
+    ends = levels.setdefault(t["channel"], [])
+    t["level"] = next((n for n, end in enumerate(ends) if end + 40 < t["xs"][0]), len(ends))
+    ends[t["level"]:t["level"] + 1] = [t["xs"][-1]]
+
+# Space the rows to fit the tracks
+row_y = [0]
+for r in range(max(g["depth"] for g in groups)):
+    row_y.append(row_y[r] + 60 + max(140, TRACK * (len(levels.get(r, [])) + 1)))
+
+def track_y(key):
+    return row_y[tracks[key]["channel"]] + 30 + TRACK * (tracks[key]["level"] + 1)
 
 out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-       "T {Bias generator} -400 -160 0 0 0.5 0.5 {}",
-       "T {Typed out by scripts/bias_gen_schematic.py; edit the script, not this file} -400 -100 0 0 0.25 0.25 {}"]
+       "T {Bias generator} -400 -460 0 0 0.5 0.5 {}",
+       "T {Typed out by scripts/bias_gen_schematic.py; edit the script, not this file} -400 -400 0 0 0.25 0.25 {}"]
 for i, p in enumerate(PORTS):
-    out.append(f"C {{devices/iopin.sym}} -400 {i*40} 0 0 {{name=p{i+1} lab={p}}}")
-lab = 0
-for k, d in enumerate(devs):
-    x, y = 600 * (k % 6), 300 * (k // 6)
-    if d["kind"] in "np":
-        out.append(f"C {{sky130_fd_pr/{d['model']}.sym}} {x} {y} 0 0 {{name={d['name']}\nW={d['W']}\nL={d['L']}\nnf={d['nf']}\nmult=1\n{MOSP}\nmodel={d['model']}\nspiceprefix=X\n}}")
-    elif d["kind"] == "r":
-        out.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={d['name']} W={d['W']} L={d['L']} model=res_high_po spiceprefix=X mult=1}}")
-    else:
-        out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={d['name']} model=cap_mim_m3_1 W={d['W']} L={d['L']} MF=1 spiceprefix=X}}")
-    out.append(f"T {{{d['note']}}} {x+60} {y+40} 0 0 0.2 0.2 {{}}")
-    for pin, net in d["pins"].items():
-        dx, dy = PIN[d["kind"]][pin]
-        lab += 1
-        flip = "0 0" if dx < 0 else "0 1"
-        out.append(f"C {{devices/lab_pin.sym}} {x+dx} {y+dy} {flip} {{name=l{lab} lab={net}}}")
+    out.append(f"C {{devices/iopin.sym}} -400 {i*40 - 300} 0 0 {{name=p{i+1} lab={p}}}")
+def wire(x1, y1, x2, y2, net):
+    out.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+def run(xs, y, net):
+    for x1, x2 in zip(xs, xs[1:]):
+        wire(x1, y, x2, y, net)
+labels = 0
+def label(x, y, net):
+    global labels
+    labels += 1
+    out.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} lab={net}}}")
+
+# Draw devices, their notes and the wires of each branch
+for i, g in enumerate(groups):
+    top, bottom = row_y[0] - 80, row_y[g["depth"]] - 30
+    rails = {"VDD": [g["left"]], "VSS": [g["left"]]}
+    out.append(f"T {{{g['title']}}} {g['left']} {top - 80} 0 0 0.4 0.4 {{}}")
+    for c in g["columns"]:
+        body = bottom
+        for k, d in reversed(list(enumerate(c))):
+            x, y = d["x"], row_y[d["row"]]
+            pins = d["pins"]
+            if d["kind"] in "np":
+                out.append(f"C {{sky130_fd_pr/{d['model']}.sym}} {x - 20} {y} 0 0 {{name={d['name']}\nW={d['W']}\nL={d['L']}\nnf={d['nf']}\nmult=1\n{MOSP}\nmodel={d['model']}\nspiceprefix=X\n}}")
+            elif d["kind"] == "r":
+                out.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={d['name']} W={d['W']} L={d['L']} model=res_high_po spiceprefix=X mult=1}}")
+            else:
+                out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={d['name']} model=cap_mim_m3_1 W={d['W']} L={d['L']} MF=1 spiceprefix=X}}")
+            note = textwrap.fill(d["note"], 36)
+            out.append(f"T {{{note}}} {x + 130} {y - 30} 0 0 0.2 0.2 {{}}")
+
+            # Join the branch and drop it onto the rails
+            upper, lower = pins[TOP[d["kind"]]], pins[BOTTOM[d["kind"]]]
+            if k + 1 < len(c):
+                wire(x, y + 30, x, row_y[d["row"] + 1] - 30, lower)
+            elif lower == "VSS":
+                wire(x, y + 30, x, bottom, "VSS")
+                rails["VSS"].append(x)
+            if upper == "VDD":
+                wire(x, y - 30, x, top, "VDD")
+                rails["VDD"].append(x)
+
+            # Tie gates and bodies
+            if d["kind"] in "np":
+                wire(x - 40, y, riser(d), y, pins["G"])
+                if pins["B"] == pins["S"]:
+                    source = y + 30 if d["kind"] == "n" else y - 30
+                    for x1, y1, x2, y2 in [(x, y, x + 20, y), (x + 20, y, x + 20, source), (x + 20, source, x, source)]:
+                        wire(x1, y1, x2, y2, pins["B"])
+                else:
+                    wire(x, y, x + 20, y, "VSS")
+                    wire(x + 20, y, x + 20, body, "VSS")
+                    if body == bottom:
+                        rails["VSS"].append(x + 20)
+                    body = y
+            elif d["kind"] == "r":
+                wire(x - 20, y, riser(d), y, "VSS")
+                wire(riser(d), y, riser(d), bottom, "VSS")
+                rails["VSS"].append(riser(d))
+
+    # Draw the rails
+    for net, y in (("VDD", top), ("VSS", bottom)):
+        run(sorted(set(rails[net] + [g["right"]])), y, net)
+        label(g["left"], y, net)
+
+# Draw the tracks and the risers onto them
+for key, t in tracks.items():
+    net, y = key[1], track_y(key)
+    run(t["xs"], y, net)
+    if t["labelled"]:
+        label(t["xs"][0], y, net)
+    for x, how, row in nets[key]:
+        if how == "gate":
+            wire(x, row_y[row], x, y, net)
+        elif how == "top":
+            wire(x, row_y[row] - 30, x, y, net)
+        elif how == "bottom":
+            wire(x, row_y[row] + 30, x, y, net)
 (CELLS / "bias_gen.sch").open("w").write("\n".join(out) + "\n")
 
 sym = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {type=subcircuit', 'format="@name @pinlist @symname"',
@@ -144,4 +292,4 @@ for i, p in enumerate(PORTS):
                 f"T {{{p}}} 75 {yy-5} 0 1 0.2 0.2 {{}}"]
 sym += [f"T {{@symname}} -70 {h+5} 0 0 0.25 0.25 {{}}", f"T {{@name}} -70 {-h-25} 0 0 0.25 0.25 {{}}"]
 (CELLS / "bias_gen.sym").open("w").write("\n".join(sym) + "\n")
-print(len(devs), "devices")
+print(len(devs), "devices,", sum(line.startswith("N ") for line in out), "wires,", labels, "labels")
