@@ -69,7 +69,7 @@ make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
 ```
 
-`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, and its plots from the folders that the last `make check` left in `build/signoff/`; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 20 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, and its plots from the folders that the last `make check` left in `build/signoff/`; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -81,7 +81,7 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
-The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. The benches' static quad holds its gates at VDD - 0.04 V, which puts the drains at 0.632 V at their lowest (ss with low resistors and capacitors, -40 C, 1.62 V); the pair's least saturation margin at rest is 99 mV, at the same crossing at 85 C, with the drains at 0.638 V (headroom bench, `doc/runs/crossings.txt`). At ss_cold and ss_hot the drains sit at 0.650 and 0.662 V (an operating-point run of the whole circuit with `--schematic` on commit dc2ecec). The rows on the pair hold at that level, apart from the one crossing in `signoff/pending` where the gate voltage itself compresses first, so 0.63 V is what the mixer's quad must leave on MIXP and MIXN.
+The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. The benches' static quad holds its gates at VDD - 0.04 V, which puts the drains at 0.632 V at their lowest (ss with low resistors and capacitors, -40 C, 1.62 V); the pair's least saturation margin at rest is 99 mV, at the same crossing at 85 C, with the drains at 0.638 V (headroom bench, `doc/runs/crossings.txt`). At ss_cold and ss_hot the drains sit at 0.650 and 0.662 V (an operating-point run of the whole circuit with `--schematic` on commit dc2ecec). The rows on the pair hold at that level at every crossing, so 0.63 V is what the mixer's quad must leave on MIXP and MIXN.
 
 ## Blocks
 
