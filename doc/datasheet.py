@@ -134,11 +134,18 @@ def table(run, pairs, pending_path=ROOT / "signoff" / "pending"):
         lines.append("")
         lines.append("| Row | Limit | Result | Status |")
         lines.append("|---|---|---|---|")
+        # Take signoff's own check of the corners out of the rows, and refuse it unless it passed
+        corner_checks = [item for item in spec["items"] if item["name"] == "corners" and "corners" not in rows]
+        for item in corner_checks:
+            if item.get("status") != "pass":
+                raise SystemExit(f"{report_path}: the corner check did not pass: {item.get('text', '')}")
+        spec_items = [item for item in spec["items"] if item not in corner_checks]
+
         # Refuse items of no configured row; a ROW/schematic item stays in the report alone
-        strays = [item["name"] for item in spec["items"] if item["name"].split("/")[0] not in rows]
+        strays = [item["name"] for item in spec_items if item["name"].split("/")[0] not in rows]
         if strays:
             raise SystemExit(f"{report_path}: rows {', '.join(strays)} are in no configuration")
-        items = [item for item in spec["items"] if item["name"] in rows]
+        items = [item for item in spec_items if item["name"] in rows]
         if not items:
             raise SystemExit(f"{report_path} has no rows in its spec check")
         # Stretch rows gate nothing, and signoff reports them among the notes

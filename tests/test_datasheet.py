@@ -112,6 +112,26 @@ def test_a_report_without_its_spec_check_fails(run_folder):
         results(run_folder)
 
 
+def add_corner_check(folder, status):
+    path = folder / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].append({"name": "corners", "status": status, "text": "tt, ss_hot, ff_cold"})
+    path.write_text(json.dumps(report))
+
+
+def test_the_corner_check_of_an_analog_report_is_no_row(run_folder):
+    add_corner_check(run_folder, "pass")
+    text, substitutions = results(run_folder)
+    assert not [line for line in text.splitlines() if line.startswith("| `corners`")]
+    assert not [line for line in substitutions if "|row_corners|" in line]
+
+
+def test_a_failed_corner_check_fails(run_folder):
+    add_corner_check(run_folder, "fail")
+    with pytest.raises(SystemExit, match="corner check"):
+        results(run_folder)
+
+
 def test_an_unread_status_is_printed_as_it_is(run_folder):
     path = run_folder / "report.json"
     report = json.loads(path.read_text())
