@@ -18,42 +18,49 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -11.5354 dB (at most -10) at ff_cold; 5 values from -13.069 to -11.535 | met |
-| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.44902 deg (at most 8) at ff_hot; 5 values from 0.5454 to 2.449 | met |
-| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.1437 deg (at most 8) at tt sample 4; 30 values from 0.22789 to 1.1437 | met |
-| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.657218 dB (at most 1.5) at ss_hot; 5 values from 0.10484 to 0.65722 | met |
-| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.7973 dB (at least 8) at ff_hot; 5 values from 14.797 to 17.55 | met |
-| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.34261 dB (at most 7) at ss_hot; 5 values from 5.101 to 7.3426, 2 outside | missed, pending |
-| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -13.6025 dBm (at least -16) at ff_hot vdd=1.62; 5 values from -13.602 to -10.418 | met |
-| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.1917 mW (at most 20) at tt | met |
-| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6938 dB (at least 8) at tt | met |
-| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.61029 deg (at most 8) at ss_cold; 5 values from 0.15928 to 1.6103 | met |
-| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.53483 us (at most 10) at ss_cold temp=-40; 10 values from 1.335 to 2.5348 | met |
-| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0535074 deg (at most 2) at ss_cold; 5 values from 0.0062605 to 0.053507 | met |
-| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.71039 uA (at most 10) at ff_hot; 5 values from 0.00013562 to 4.7104 | met |
+| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -10.8482 dB (at most -10) at ss_hot; 5 values from -12.025 to -10.848 | met |
+| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.44931 deg (at most 8) at ff_hot; 5 values from 0.54523 to 2.4493 | met |
+| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.10127 deg (at most 8) at tt sample 10; 30 values from 0.2391 to 1.1013 | met |
+| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.657202 dB (at most 1.5) at ss_hot; 5 values from 0.10483 to 0.6572 | met |
+| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.8702 dB (at least 8) at ff_hot; 5 values from 14.87 to 17.238 | met |
+| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.41235 dB (at most 7) at ss_hot; 5 values from 5.1993 to 7.4123, 2 outside | missed, pending, out of reach (`doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md`, `doc/notes/noise-figure-3.md`) |
+| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -13.2853 dBm (at least -16) at ss_hot vdd=1.62; 5 values from -13.285 to -10.299 | met |
+| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.4077 mW (at most 20) at tt | met |
+| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6434 dB (at least 8) at tt | met |
+| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.61009 deg (at most 8) at ss_cold; 5 values from 0.15933 to 1.6101 | met |
+| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.695 us (at most 10) at ss_cold temp=-40; 10 values from 1.495 to 2.695 | met |
+| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0534932 deg (at most 2) at ss_cold; 5 values from 0.0062224 to 0.053493 | met |
+| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.83939 uA (at most 10) at ff_hot; 5 values from 0.00019853 to 4.8394 | met |
 | `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
 | `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
-| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 125.085 uA (at least 100) at ss_hot; 5 values from 125.08 to 167.56 | met |
-| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.930189 (at least 0.5) at ss_hot; 5 values from 0.93019 to 0.98716 | met |
-| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.515647 dB (at most 1.5) at tt sample 15; 30 values from 0.21179 to 0.51565 | met |
-| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.3138 dB (at least 8) at tt sample 10; 30 values from 16.314 to 16.846 | met |
-| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383247 uA (at most 1) at ss_hot; 5 values from 0.00023056 to 0.00038325 | met |
+| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 123.748 uA (at least 100) at ss_hot; 5 values from 123.75 to 164.25 | met |
+| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.930643 (at least 0.5) at ss_hot; 5 values from 0.93064 to 0.98624 | met |
+| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.555296 dB (at most 1.5) at tt sample 13; 30 values from 0.21362 to 0.5553 | met |
+| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.1991 dB (at least 8) at tt sample 10; 30 values from 16.199 to 16.794 | met |
+| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383404 uA (at most 1) at ss_hot; 5 values from 0.00023045 to 0.0003834 | met |
 | `source_temperature`: Noise temperature of the 50 ohm source in the noise bench, read back from its own term | at least 289 K, at most 291 K | 290 K (at least 289, at most 291) at tt; 5 values from 290 to 290 | met |
-| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.2897 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.29 to -12.566 | met |
-| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.44902 deg (at most 5) at ff_hot; 5 values from 0.5454 to 2.449 | met |
-| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.34261 dB (at most 5.5) at ss_hot; 5 values from 5.101 to 7.3426, 4 outside | missed |
+| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.1417 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.142 to -12.459 | met |
+| `s11_esd_margin`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes, 0.5 dB inside the s11 row | at most -10.5 dB | -10.8482 dB (at most -10.5) at ss_hot; 5 values from -12.025 to -10.848 | met |
+| `package_s11`: Worst S11 from 0.4 to 2.4 GHz seen from the board, through the package | at most -10 dB | -12.7419 dB (at most -10) at ff_cold; 5 values from -17.862 to -12.742 | met |
+| `package_phase_balance`: Phase balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 8 deg | 3.83265 deg (at most 8) at ss_cold; 5 values from 0.93819 to 3.8327 | met |
+| `package_amplitude_balance`: Amplitude balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1.5 dB | 0.551579 dB (at most 1.5) at ss_cold; 5 values from 0.040715 to 0.55158 | met |
+| `supply_rejection`: Gain from RFIN over gain from VDD ripple to the pair gates, bare die, worst from 0.4 to 2.4 GHz | at least 25 dB | 26.9015 dB (at least 25) at ff_hot; 5 values from 26.901 to 27.294 | met |
+| `cg_gm_min`: CG device gm + gmb, from the core's Y parameters; below 20 mS the input conductance leaves S11 at ss_hot (2.4 GHz) too little margin for the ESD's 100 fF | at least 20 mS | 23.5396 mS (at least 20) at ss_hot; 5 values from 23.54 to 35.925 | met |
+| `cg_gm_max`: CG device gm + gmb, from the core's Y parameters; above 40 mS S11 at ff_cold nears -11 dB and leaves too little margin for the ESD's 100 fF | at most 40 mS | 35.9247 mS (at most 40) at ff_cold; 5 values from 23.54 to 35.925 | met |
+| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.44931 deg (at most 5) at ff_hot; 5 values from 0.54523 to 2.4493 | met |
+| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.41235 dB (at most 5.5) at ss_hot; 5 values from 5.1993 to 7.4123, 4 outside | missed |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47077 deg (at most 5) at ff_hot; 5 values from 0.54755 to 2.4708 | met |
+| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47082 deg (at most 5) at ff_hot; 5 values from 0.54753 to 2.4708 | met |
 
 Layout figures: `balun_core.area_um2` = 3139.8.
 

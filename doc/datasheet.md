@@ -66,34 +66,41 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69.
+From `signoff run signoff/balun.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| `s11` | at most -10 dB | -13.07 | -13.02 | -11.54 | dB | extraction |
-| `phase_balance` | at most 8 deg | 0.5454 | 0.5454 | 2.449 | deg | extraction |
-| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.2279 |  | 1.144 | deg | extraction |
+| `s11` | at most -10 dB | -12.03 | -12.03 | -10.85 | dB | extraction |
+| `phase_balance` | at most 8 deg | 0.5452 | 0.5452 | 2.449 | deg | extraction |
+| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.2391 |  | 1.101 | deg | extraction |
 | `amplitude_balance` | at most 1.5 dB | 0.1048 | 0.3445 | 0.6572 | dB | extraction |
-| `gain` | at least 8 dB | 14.8 | 16.71 | 17.55 | dB | extraction |
-| `noise_figure` | at most 7 dB | 5.101 | 6.263 | 7.343 | dB | extraction |
-| `p1db` | at least -16 dBm | -13.6 | -11.37 | -10.42 | dBm | extraction |
-| `power` | at most 20 mW | 17.19 | 17.19 | 17.19 | mW | extraction |
-| `phase_balance_stretch` | at most 5 deg (stretch) | 0.5454 | 0.5454 | 2.449 | deg | extraction |
-| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.101 | 6.263 | 7.343 | dB | extraction |
-| `function_tt` | at least 8 dB | 16.69 | 16.69 | 16.69 | dB | extraction |
-| `function` | at most 8 deg | 0.1593 | 0.4461 | 1.61 | deg | extraction |
-| `startup` | at most 10 us | 1.335 |  | 2.535 | us | extraction |
-| `model_agreement` | at most 2 deg | 0.00626 | 0.03087 | 0.05351 | deg | model and extraction |
-| `power_down_current` | at most 10 uA | 0.0001356 | 0.01705 | 4.71 | uA | extraction |
+| `gain` | at least 8 dB | 14.87 | 16.66 | 17.24 | dB | extraction |
+| `noise_figure` | at most 7 dB | 5.199 | 6.306 | 7.412 | dB | extraction |
+| `p1db` | at least -16 dBm | -13.29 | -11.25 | -10.3 | dBm | extraction |
+| `power` | at most 20 mW | 17.41 | 17.41 | 17.41 | mW | extraction |
+| `phase_balance_stretch` | at most 5 deg (stretch) | 0.5452 | 0.5452 | 2.449 | deg | extraction |
+| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.199 | 6.306 | 7.412 | dB | extraction |
+| `function_tt` | at least 8 dB | 16.64 | 16.64 | 16.64 | dB | extraction |
+| `function` | at most 8 deg | 0.1593 | 0.446 | 1.61 | deg | extraction |
+| `startup` | at most 10 us | 1.495 |  | 2.695 | us | extraction |
+| `model_agreement` | at most 2 deg | 0.006222 | 0.03085 | 0.05349 | deg | model and extraction |
+| `power_down_current` | at most 10 uA | 0.0001985 | 0.01833 | 4.839 | uA | extraction |
 | `tail_current_min` | at least 0.5 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
 | `tail_current_max` | at most 2 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
-| `mixer_current` | at least 100 uA | 125.1 | 147.4 | 167.6 | uA | extraction |
-| `mixer_polarity` | at least 0.5 | 0.9302 | 0.9602 | 0.9872 |  | extraction |
-| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.2118 |  | 0.5156 | dB | extraction |
-| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.31 |  | 16.85 | dB | extraction |
-| `power_down_tail` | at most 1 uA | 0.0002306 | 0.0003061 | 0.0003832 | uA | extraction |
+| `mixer_current` | at least 100 uA | 123.7 | 146.3 | 164.3 | uA | extraction |
+| `mixer_polarity` | at least 0.5 | 0.9306 | 0.9606 | 0.9862 |  | extraction |
+| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.2136 |  | 0.5553 | dB | extraction |
+| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.2 |  | 16.79 | dB | extraction |
+| `power_down_tail` | at most 1 uA | 0.0002305 | 0.000306 | 0.0003834 | uA | extraction |
 | `source_temperature` | at least 289 K, at most 291 K | 290 | 290 | 290 | K | extraction |
-| `mixer_p1db` | at least -16 dBm | -15.29 | -13.08 | -12.57 | dBm | extraction |
+| `mixer_p1db` | at least -16 dBm | -15.14 | -12.98 | -12.46 | dBm | extraction |
+| `s11_esd_margin` | at most -10.5 dB | -12.03 | -12.03 | -10.85 | dB | extraction |
+| `package_s11` | at most -10 dB | -17.86 | -16.53 | -12.74 | dB | extraction |
+| `package_phase_balance` | at most 8 deg | 0.9382 | 2.107 | 3.833 | deg | extraction |
+| `package_amplitude_balance` | at most 1.5 dB | 0.04072 | 0.2365 | 0.5516 | dB | extraction |
+| `supply_rejection` | at least 25 dB | 26.9 | 27.24 | 27.29 | dB | extraction |
+| `cg_gm_min` | at least 20 mS | 23.54 | 29.09 | 35.92 | mS | extraction |
+| `cg_gm_max` | at most 40 mS | 23.54 | 29.09 | 35.92 | mS | extraction |
 
 The model bench at each corner, with the model's figure first and the transistors' second:
 
@@ -101,26 +108,26 @@ The model bench at each corner, with the model's figure first and the transistor
 |---|---|---|---|---|---|---|
 | Phase error at 2 GHz | deg | 0.4643 / 0.4951 | 2.283 / 2.337 | 2.052 / 2.105 | -0.4524 / -0.4422 | -2.009 / -2.002 |
 | Amplitude error at 2 GHz | dB | 0.2436 / 0.2511 | 0.4564 / 0.4766 | 0.4675 / 0.4895 | 0.09627 / 0.09772 | 0.07456 / 0.07486 |
-| Cc that balances the phase at 2.4 GHz | fF | 62.86 / 62.66 | 59.44 / 59.32 | 61.81 / 61.78 | 60.87 / 60.77 | 74.99 / 74.77 |
-| Noise figure at 1 GHz | dB | 5.956 / 6.263 | 5.295 / 5.546 | 7.061 / 7.343 | 4.786 / 5.101 | 6.691 / 7.055 |
+| Cc that balances the phase at 2.4 GHz | fF | 62.86 / 62.66 | 59.44 / 59.32 | 61.81 / 61.79 | 60.87 / 60.77 | 74.99 / 74.77 |
+| Noise figure at 1 GHz | dB | 5.941 / 6.306 | 5.212 / 5.524 | 7.055 / 7.412 | 4.845 / 5.199 | 6.664 / 7.086 |
 
 The model's noise budget at 1 GHz, each term's share of the noise factor against a 290 K source:
 
 | Term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CG device | 1.173 | 1.001 | 1.774 | 0.684 | 1.272 |
-| RL | 0.490 | 0.385 | 0.599 | 0.374 | 0.619 |
-| CG sink and its resistor | 0.440 | 0.301 | 0.457 | 0.401 | 0.596 |
-| balun device | 0.244 | 0.213 | 0.368 | 0.175 | 0.337 |
-| RD | 0.210 | 0.179 | 0.303 | 0.132 | 0.270 |
-| RS | 0.085 | 0.071 | 0.122 | 0.064 | 0.102 |
-| followers and their sinks | 0.287 | 0.225 | 0.443 | 0.169 | 0.454 |
+| CG device | 1.174 | 0.971 | 1.778 | 0.714 | 1.281 |
+| RL | 0.488 | 0.372 | 0.597 | 0.384 | 0.617 |
+| CG sink and its resistor | 0.436 | 0.301 | 0.454 | 0.395 | 0.592 |
+| balun device | 0.241 | 0.207 | 0.367 | 0.178 | 0.328 |
+| RD | 0.207 | 0.174 | 0.302 | 0.134 | 0.263 |
+| RS | 0.084 | 0.069 | 0.121 | 0.064 | 0.099 |
+| followers and their sinks | 0.283 | 0.218 | 0.441 | 0.172 | 0.442 |
 | Rbb | 0.009 | 0.007 | 0.011 | 0.007 | 0.011 |
 | rebias resistors | 0.004 | 0.003 | 0.005 | 0.003 | 0.006 |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, `make check` run by `.ci/run` in a clean clone with an empty HOME on 2026-12-24, on commit 9b66d69.
+From `signoff run signoff/balun_core.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
