@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := sparam ac noise p1db power tran startup model supply package
+BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -58,17 +58,20 @@ check: netlist layout test signoff
 clean:
 	rm -rf build
 
-# Write the results and plots of the README and the datasheet from the last make check
+# Write the results and plots of the README and the datasheet from the last make check; the
+# area table reads the leaf netlists too
 RUN ?= make check on this checkout
-datasheet:
+datasheet: netlist
 	$(PYTHON) doc/datasheet.py "$(RUN)" signoff/balun.toml build/signoff/balun signoff/balun_core.toml build/signoff/balun_core
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plot_layout.py
 
-# Record the design sweeps outside sign-off
+# Record the design sweeps outside sign-off. The deck alters the schematic's Cc instance, which
+# an extracted core does not have, so the sweep runs on the schematic of balun_core.
 sweeps: netlist
 	@mkdir -p doc/runs
 	signoff sim sweeps/balun_sweeps.toml cc_sweep --corner tt
-	@{ echo "# Cc sweep at tt with the ac bench, written by make sweeps"; \
+	@{ echo "# Cc sweep at tt with the ac bench on the schematic of balun_core, written by make sweeps on commit $$(git rev-parse --short HEAD)"; \
+	   echo "# Run: signoff sim sweeps/balun_sweeps.toml cc_sweep --corner tt"; \
 	   cat build/signoff/balun_sweeps.sim.cc_sweep/spec/cc_sweep/tt/post.log; } > doc/runs/cc_sweep_tt.txt
 
 # Noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core

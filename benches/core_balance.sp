@@ -14,7 +14,20 @@ rsrc rfsrc RFIN 50
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
-xcore IN OUTD OUTS VBCS CGG VBB VDD 0 balun_core
+xcore IN OUTD OUTS VBCS CGG VBB VDD 0 CC0 CC1 CC2 CC3 CC4 balun_core
+
+* Cc bank code, held at the reset code through 10 kohm from the bench supply
+.param cc_code=7
+vcc0 ccsrc0 0 {vdd*(cc_code - 2*floor(cc_code/2))}
+vcc1 ccsrc1 0 {vdd*(floor(cc_code/2) - 2*floor(cc_code/4))}
+vcc2 ccsrc2 0 {vdd*(floor(cc_code/4) - 2*floor(cc_code/8))}
+vcc3 ccsrc3 0 {vdd*(floor(cc_code/8) - 2*floor(cc_code/16))}
+vcc4 ccsrc4 0 {vdd*(floor(cc_code/16) - 2*floor(cc_code/32))}
+rcc0 ccsrc0 CC0 10k
+rcc1 ccsrc1 CC1 10k
+rcc2 ccsrc2 CC2 10k
+rcc3 ccsrc3 CC3 10k
+rcc4 ccsrc4 CC4 10k
 
 * Next stages as in the top level, mixer drains held at the supply
 xcouple OUTD OUTS GP0 GN0 VBF 0 ac_couple

@@ -15,7 +15,7 @@ vpd pdsrc 0 {pd_on * vdd}
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
-xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 balun_core
+xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 CC0 CC1 CC2 CC3 CC4 balun_core
 xcouple OUTD OUTS GP0 GN0 VBF 0 ac_couple
 xfollowp GP0 FP PD VBN vdd_followp 0 follower
 xfollown GN0 FN PD VBN vdd_follown 0 follower

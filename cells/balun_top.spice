@@ -1,5 +1,5 @@
 * Balun top level
-.subckt balun_top RFIN PD MIXP MIXN VDD VSS
+.subckt balun_top RFIN PD MIXP MIXN VDD VSS CC0 CC1 CC2 CC3 CC4
 
 * Bias
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
@@ -7,7 +7,7 @@ xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
 * Input match and split
 xinput RFIN IN VDD VSS rf_input
 xgate VBCG CGG VSS cg_gate
-xcore IN OUTD OUTS VBCS CGG VBB VDD VSS balun_core
+xcore IN OUTD OUTS VBCS CGG VBB VDD VSS CC0 CC1 CC2 CC3 CC4 balun_core
 
 * Followers, AC coupled on both sides so the pair and tail stack stays off the follower
 xcouple OUTD OUTS GP0 GN0 VBF VSS ac_couple

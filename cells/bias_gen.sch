@@ -590,9 +590,9 @@ N 8360 220 8320 220 {lab=NCG}
 N 8400 220 8420 220 {lab=VSS}
 N 8420 220 8420 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8380 0 0 0 {name=MP10
-W=2040
-L=3
-nf=408
+W=1020
+L=1.5
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -603,9 +603,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {loop mirror, one CG finger's
-current, at the density of the core
-mirror} 8530 -30 0 0 0.2 0.2 {}
+T {loop mirror, one CG finger's current
+at half the core mirror's density
+for a low VDSAT. L 1.5 keeps the
+gate area small, in fingers of about
+40 um} 8530 -30 0 0 0.2 0.2 {}
 N 8400 30 8400 190 {lab=VBQ}
 N 8400 -30 8400 -80 {lab=VDD}
 N 8360 0 8340 0 {lab=VBQ}
@@ -652,9 +654,9 @@ N 8800 220 8760 220 {lab=NCG}
 N 8840 220 8860 220 {lab=VSS}
 N 8860 220 8860 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8820 0 0 0 {name=MP4
-W=2040
-L=3
-nf=408
+W=1020
+L=1.5
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -665,7 +667,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {loop mirror into the replica's diode} 8970 -30 0 0 0.2 0.2 {}
+T {loop mirror into the replica's
+diode, copy of MP10} 8970 -30 0 0 0.2 0.2 {}
 N 8840 30 8840 190 {lab=NCG}
 N 8840 -30 8840 -80 {lab=VDD}
 N 8800 0 8780 0 {lab=VBQ}
@@ -849,9 +852,9 @@ N 12040 220 12000 220 {lab=NCG}
 N 12080 220 12100 220 {lab=VSS}
 N 12100 220 12100 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 12060 0 0 0 {name=MP3
-W=2040
-L=3
-nf=408
+W=1020
+L=1.5
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -862,7 +865,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {loop mirror, one CG finger's current} 12210 -30 0 0 0.2 0.2 {}
+T {loop mirror, one CG finger's
+current, copy of MP10} 12210 -30 0 0 0.2 0.2 {}
 N 12080 30 12080 190 {lab=VBCSR}
 N 12080 -30 12080 -80 {lab=VDD}
 N 12040 0 12020 0 {lab=VBQ}

@@ -4,42 +4,109 @@ K {}
 V {}
 S {}
 E {}
-T {Mixer input pair} 0 -720 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=GP}
-C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=GN}
-C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=MIXP}
-C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=MIXN}
-C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=VBT}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-T {Gate divider} 120 -630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -540 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {206 fF series arm, divides the gate drive to 0.70 at tt} 240 -600 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 -570 0 1 {name=l1 lab=GP}
-C {devices/lab_pin.sym} 200 -510 0 1 {name=l2 lab=G1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -540 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {matches C1} 640 -600 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 -570 0 1 {name=l3 lab=GN}
-C {devices/lab_pin.sym} 600 -510 0 1 {name=l4 lab=G2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -420 0 0 {name=C3 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {64 fF shunt arm, with the device Cgs sets the ratio} 240 -480 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 -450 0 1 {name=l5 lab=G1}
-C {devices/lab_pin.sym} 200 -390 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -420 0 0 {name=C4 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {matches C3} 640 -480 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 -450 0 1 {name=l7 lab=G2}
-C {devices/lab_pin.sym} 600 -390 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -540 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-T {21 kohm carries VBM to the gate, corner near 25 MHz} 1040 -600 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -570 0 1 {name=l9 lab=GP}
-C {devices/lab_pin.sym} 1000 -510 0 1 {name=l10 lab=G1}
-C {devices/lab_pin.sym} 980 -540 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1400 -540 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-T {matches R1} 1440 -600 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 -570 0 1 {name=l12 lab=GN}
-C {devices/lab_pin.sym} 1400 -510 0 1 {name=l13 lab=G2}
-C {devices/lab_pin.sym} 1380 -540 0 0 {name=l14 lab=VSS}
-T {Input pair} 120 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -240 0 0 {name=M1
+T {Mixer input pair} -500 -800 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -500 -440 0 1 {name=p1 lab=GP}
+C {devices/iopin.sym} 1700 -440 0 0 {name=p2 lab=GN}
+C {devices/iopin.sym} 200 -520 0 1 {name=p3 lab=MIXP}
+C {devices/iopin.sym} 1000 -520 0 0 {name=p4 lab=MIXN}
+C {devices/iopin.sym} 480 60 0 1 {name=p5 lab=VBT}
+C {devices/iopin.sym} -500 260 0 1 {name=p6 lab=VSS}
+N -500 -440 -400 -440 {lab=GP}
+N -400 -440 -280 -440 {lab=GP}
+N -280 -440 -80 -440 {lab=GP}
+N -400 -440 -400 -410 {lab=GP}
+N -280 -440 -280 -410 {lab=GP}
+N -80 -440 -80 -410 {lab=GP}
+N -400 -350 -400 260 {lab=VSS}
+N -300 -380 -340 -380 {lab=VSS}
+N -340 -380 -340 260 {lab=VSS}
+N -280 -350 -280 -300 {lab=G1}
+N -280 -300 -80 -300 {lab=G1}
+N -80 -350 -80 -300 {lab=G1}
+N -80 -300 80 -300 {lab=G1}
+N 80 -300 80 -270 {lab=G1}
+N 80 -300 200 -300 {lab=G1}
+N 200 -300 200 -240 {lab=G1}
+N 200 -240 280 -240 {lab=G1}
+N 80 -210 80 260 {lab=VSS}
+N 320 -270 320 -460 {lab=MIXP}
+N 320 -460 320 -520 {lab=MIXP}
+N 320 -520 200 -520 {lab=MIXP}
+N 320 -460 400 -460 {lab=MIXP}
+N 400 -460 400 -430 {lab=MIXP}
+N 400 -370 400 -340 {lab=VSS}
+N 320 -240 400 -240 {lab=VSS}
+N 320 -210 320 -150 {lab=SP}
+N 300 -120 260 -120 {lab=VSS}
+N 260 -120 260 260 {lab=VSS}
+N 320 -90 320 -40 {lab=TAIL}
+N 1700 -440 1600 -440 {lab=GN}
+N 1600 -440 1480 -440 {lab=GN}
+N 1480 -440 1280 -440 {lab=GN}
+N 1600 -440 1600 -410 {lab=GN}
+N 1480 -440 1480 -410 {lab=GN}
+N 1280 -440 1280 -410 {lab=GN}
+N 1600 -350 1600 260 {lab=VSS}
+N 1500 -380 1540 -380 {lab=VSS}
+N 1540 -380 1540 260 {lab=VSS}
+N 1480 -350 1480 -300 {lab=G2}
+N 1480 -300 1280 -300 {lab=G2}
+N 1280 -350 1280 -300 {lab=G2}
+N 1280 -300 1120 -300 {lab=G2}
+N 1120 -300 1120 -270 {lab=G2}
+N 1120 -300 1000 -300 {lab=G2}
+N 1000 -300 1000 -240 {lab=G2}
+N 1000 -240 920 -240 {lab=G2}
+N 1120 -210 1120 260 {lab=VSS}
+N 880 -270 880 -460 {lab=MIXN}
+N 880 -460 880 -520 {lab=MIXN}
+N 880 -520 1000 -520 {lab=MIXN}
+N 880 -460 800 -460 {lab=MIXN}
+N 800 -460 800 -430 {lab=MIXN}
+N 800 -370 800 -340 {lab=VSS}
+N 880 -240 800 -240 {lab=VSS}
+N 880 -210 880 -150 {lab=SN}
+N 900 -120 940 -120 {lab=VSS}
+N 940 -120 940 260 {lab=VSS}
+N 880 -90 880 -40 {lab=TAIL}
+N 320 -40 600 -40 {lab=TAIL}
+N 600 -40 720 -40 {lab=TAIL}
+N 720 -40 880 -40 {lab=TAIL}
+N 600 -40 600 30 {lab=TAIL}
+N 720 -40 720 -10 {lab=TAIL}
+N 480 60 560 60 {lab=VBT}
+N 600 90 600 260 {lab=VSS}
+N 600 60 660 60 {lab=VSS}
+N 660 60 660 260 {lab=VSS}
+N 720 50 720 260 {lab=VSS}
+N -500 260 -400 260 {lab=VSS}
+N -400 260 -340 260 {lab=VSS}
+N -340 260 80 260 {lab=VSS}
+N 80 260 260 260 {lab=VSS}
+N 260 260 600 260 {lab=VSS}
+N 600 260 660 260 {lab=VSS}
+N 660 260 720 260 {lab=VSS}
+N 720 260 940 260 {lab=VSS}
+N 940 260 1120 260 {lab=VSS}
+N 1120 260 1540 260 {lab=VSS}
+N 1540 260 1600 260 {lab=VSS}
+T {Gate divider} -320 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -380 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {206 fF series arm, divides the gate drive to 0.70 at tt} -320 -210 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 140 -300 0 1 {name=l2 lab=G1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -380 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {matches C1} 1160 -210 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1060 -300 0 1 {name=l4 lab=G2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -240 0 0 {name=C3 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {64 fF shunt arm, with the device Cgs sets the ratio} -320 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -240 0 0 {name=C4 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {matches C3} 1160 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -280 -380 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {21 kohm carries VBM to the gate, corner near 25 MHz} -320 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 -380 0 1 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {matches R1} 1160 -160 0 0 0.2 0.2 {}
+T {Input pair} 200 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1
 W=30
 L=0.15
 nf=3
@@ -53,12 +120,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {0.65 mA each at tt, LVT so the gates sit near 1.1 V. 30 um keeps VDSAT near 0.2 V at the hot corners on 1.62 V, where 20 um left the pair in triode. 10 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 240 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l15 lab=MIXP}
-C {devices/lab_pin.sym} 180 -240 0 0 {name=l16 lab=G1}
-C {devices/lab_pin.sym} 220 -210 0 1 {name=l17 lab=SP}
-C {devices/lab_pin.sym} 220 -240 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -240 0 0 {name=M2
+T {0.65 mA each at tt, LVT so the gates sit near 1.1 V. 30 um keeps VDSAT near 0.2 V at the hot corners on 1.62 V,
+where 20 um left the pair in triode. 10 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 200 -680 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 320 -180 0 1 {name=l17 lab=SP}
+C {devices/lab_pin.sym} 400 -240 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -240 0 1 {name=M2
 W=30
 L=0.15
 nf=3
@@ -72,23 +138,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {matches M1} 640 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l19 lab=MIXN}
-C {devices/lab_pin.sym} 580 -240 0 0 {name=l20 lab=G2}
-C {devices/lab_pin.sym} 620 -210 0 1 {name=l21 lab=SN}
-C {devices/lab_pin.sym} 620 -240 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -120 0 0 {name=R3 W=5.73 L=1.35 model=res_high_po spiceprefix=X mult=1}
-T {150 ohm degeneration, sets the linear range against the tail} 240 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 -150 0 1 {name=l23 lab=SP}
-C {devices/lab_pin.sym} 200 -90 0 1 {name=l24 lab=TAIL}
-C {devices/lab_pin.sym} 180 -120 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 -120 0 0 {name=R4 W=5.73 L=1.35 model=res_high_po spiceprefix=X mult=1}
-T {matches R3} 640 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 -150 0 1 {name=l26 lab=SN}
-C {devices/lab_pin.sym} 600 -90 0 1 {name=l27 lab=TAIL}
-C {devices/lab_pin.sym} 580 -120 0 0 {name=l28 lab=VSS}
-T {Tail} 120 -30 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=M3
+T {matches M1} 930 -225 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 880 -180 0 1 {name=l21 lab=SN}
+C {devices/lab_pin.sym} 800 -240 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 320 -120 0 0 {name=R3 W=5.73 L=1.35 model=res_high_po spiceprefix=X mult=1}
+T {150 ohm degeneration, sets the
+linear range against the tail} 410 -135 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 460 -40 0 1 {name=l24 lab=TAIL}
+C {sky130_fd_pr/res_high_po.sym} 880 -120 0 1 {name=R4 W=5.73 L=1.35 model=res_high_po spiceprefix=X mult=1}
+T {matches R3} 960 -135 0 0 0.2 0.2 {}
+T {Tail} 480 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 60 0 0 {name=M3
 W=216
 L=0.5
 nf=24
@@ -102,29 +162,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1.3 mA at tt, 12 x the VBT reference: 0.82 mA at ss_cold keeps the pair out of clipping at -16 dBm, and 1.92 mA at ff_hot stays under the 2 mA of the tail row} 240 0 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l29 lab=TAIL}
-C {devices/lab_pin.sym} 180 60 0 0 {name=l30 lab=VBT}
-C {devices/lab_pin.sym} 220 90 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 220 60 0 1 {name=l32 lab=VSS}
-T {Wire loads} 1000 -330 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1000 -240 0 0 {name=Cwire_gp value=3f}
-T {gate strap and 10 um of M2} 1040 -300 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -270 0 1 {name=l33 lab=GP}
-C {devices/lab_pin.sym} 1000 -210 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 1000 -120 0 0 {name=Cwire_gn value=3f}
-T {gate strap and 10 um of M2} 1040 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -150 0 1 {name=l35 lab=GN}
-C {devices/lab_pin.sym} 1000 -90 0 1 {name=l36 lab=VSS}
-C {devices/capa.sym} 1000 0 0 0 {name=Cwire_mixp value=10f}
-T {100 um of M3 to the switching quad} 1040 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l37 lab=MIXP}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l38 lab=VSS}
-C {devices/capa.sym} 1000 120 0 0 {name=Cwire_mixn value=10f}
-T {100 um of M3 to the switching quad} 1040 60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 90 0 1 {name=l39 lab=MIXN}
-C {devices/lab_pin.sym} 1000 150 0 1 {name=l40 lab=VSS}
-C {devices/capa.sym} 1000 240 0 0 {name=Cwire_tail value=5f}
-T {common source strap, carries the second harmonic} 1040 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 210 0 1 {name=l41 lab=TAIL}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l42 lab=VSS}
+T {1.3 mA at tt, 12 x the VBT reference: 0.82 mA at ss_cold keeps the pair out of clipping at -16 dBm,
+and 1.92 mA at ff_hot stays under the 2 mA of the tail row} 480 340 0 0 0.2 0.2 {}
+T {Wire loads} -680 -330 0 0 0.3 0.3 {}
+C {devices/capa.sym} -400 -380 0 0 {name=Cwire_gp value=3f}
+T {gate strap and
+10 um of M2} -680 -290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -340 0 1 {name=l34 lab=VSS}
+C {devices/capa.sym} 1600 -380 0 0 {name=Cwire_gn value=3f}
+T {gate strap and
+10 um of M2} 1670 -395 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -340 0 0 {name=l36 lab=VSS}
+C {devices/capa.sym} 400 -400 0 0 {name=Cwire_mixp value=10f}
+T {100 um of M3 to
+the switching quad} 410 -530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -400 0 1 {name=Cwire_mixn value=10f}
+T {100 um of M3 to
+the switching quad} 700 -530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 20 0 0 {name=Cwire_tail value=5f}
+T {common source strap,
+carries the second harmonic} 790 0 0 0 0.2 0.2 {}

@@ -7,10 +7,12 @@ RUN says which run made the folders, for instance "make check in a clean clone o
 `signoff run CONFIG` filled (build/signoff/NAME), with its report.json, spec/values.csv
 and the tables of every bench run. The README's results go between its results
 markers, doc/results.rst gets one reStructuredText substitution per row, |row_NAME|,
-which the design review uses, doc/datasheet.md gets its results table, the plots
-go to doc/plots/ and the input's Touchstone files, one per corner of the first
-configuration, to doc/touchstone/. Nothing here is typed by hand: the rows, their
-limits and texts come from the configurations, the reports and the tables.
+and one per package figure, |package_NAME|, which the design review uses,
+doc/datasheet.md gets its results table, the package figures of the first
+configuration at each corner and the area table of the leaves, the plots go to doc/plots/ and the input's Touchstone files, one per corner of the
+first configuration, to doc/touchstone/. Nothing here is typed by hand: the rows, their
+limits and texts come from the configurations, the reports and the tables, and the
+area estimates from the leaf netlists in build/netlist/.
 """
 
 import csv
@@ -29,19 +31,35 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import post, rf, touchstone  # noqa: E402
+from measure import area, post, rf, tables, touchstone  # noqa: E402
 from measure.tables import TableError, column, read_table  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 TOUCHSTONE = ROOT / "doc" / "touchstone"
 DATASHEET_BEGIN = "<!-- datasheet results: written by doc/datasheet.py, do not edit -->"
 DATASHEET_END = "<!-- end of datasheet results -->"
+PACKAGE_BEGIN = "<!-- package figures: written by doc/datasheet.py, do not edit -->"
+PACKAGE_END = "<!-- end of package figures -->"
+TRIM_BEGIN = "<!-- trim: written by doc/datasheet.py, do not edit -->"
+TRIM_END = "<!-- end of trim -->"
+AREA_BEGIN = "<!-- area: written by doc/datasheet.py, do not edit -->"
+AREA_END = "<!-- end of area -->"
+NETLISTS = ROOT / "build" / "netlist"
+TOP = ROOT / "cells" / "balun_top.spice"
+
+# Named groups of devices whose gate area the datasheet gives under the area table: (leaf, devices, what they are)
+GATE_GROUPS = [("bias_gen", ("XMP3", "XMP4", "XMP10"), "the CG bias loop's mirror")]
+
 SOURCES = {"configured": "extraction", "layout": "extraction", "schematic": "schematic"}
 MODEL_FIGURES = [
     ("model_phase_2g_deg", "transistor_phase_2g_deg", "Phase error at 2 GHz", "deg"),
     ("model_amplitude_2g_db", "transistor_amplitude_2g_db", "Amplitude error at 2 GHz", "dB"),
     ("model_balance_cc_ff", "transistor_balance_cc_ff", "Cc that balances the phase at 2.4 GHz", "fF"),
     ("model_nf_db", "transistor_nf_db", "Noise figure at 1 GHz", "dB"),
+]
+PACKAGE_FIGURES = [
+    ("vss_bounce", "vss_bounce_worst_ghz", "Die VSS bounce per volt of board ripple", "V/V", "{:.3f}"),
+    ("board_rejection_db", "board_rejection_worst_ghz", "Rejection of board ripple", "dB", "{:.1f}"),
 ]
 NOISE_TERMS = [
     ("cg_device", "CG device"),
@@ -212,6 +230,17 @@ def printed(path):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M)}
 
 
+def printed_figures(path, names):
+    """Figures that a bench printed, refused if one of names is missing or not finite."""
+    figures = printed(path)
+    for name in names:
+        if name not in figures:
+            raise SystemExit(f"{path} has no {name}")
+        if not np.isfinite(figures[name]):
+            raise SystemExit(f"{path}: {name} is {figures[name]}")
+    return figures
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -270,6 +299,165 @@ def datasheet_table(run, pairs):
     return "\n".join(lines)
 
 
+def relative(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+
+
+def package_logs(config_path, folder):
+    """Corner names and the package bench's printed figures at each, refused if one is missing."""
+    _, _, corners = load_config(config_path)
+    names = corner_names(corners)
+    if not names:
+        raise SystemExit(f"{config_path} has no corners")
+    keys = [name for value_name, frequency_name, *_ in PACKAGE_FIGURES for name in (value_name, frequency_name)]
+    logs = {corner: printed_figures(folder / "spec" / "package" / corner / "post.log", keys) for corner in names}
+    return names, logs
+
+
+def package_figures(run, config_path, folder):
+    """Figures of the package bench that no row judges, at every corner of the run."""
+    names, logs = package_logs(config_path, folder)
+    lines = [
+        f"From `signoff run {relative(config_path)}`, {run}. "
+        "Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.",
+        "",
+        "| Figure | Unit | " + " | ".join(names) + " |",
+        "|---|---|" + "---|" * len(names),
+    ]
+    for value_name, frequency_name, text, unit, style in PACKAGE_FIGURES:
+        cells = [f"{style.format(logs[corner][value_name])} at {logs[corner][frequency_name]:g} GHz" for corner in names]
+        lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def package_substitutions(config_path, folder):
+    """One substitution per package figure, |package_NAME|, its range over the corners, for the design review."""
+    names, logs = package_logs(config_path, folder)
+    substitutions = []
+    for value_name, _, text, unit, style in PACKAGE_FIGURES:
+        values = [logs[corner][value_name] for corner in names]
+        low, high = names[int(np.argmin(values))], names[int(np.argmax(values))]
+        substitutions.append(f".. |package_{value_name}| replace:: {style.format(min(values))} {unit} at {low} to "
+                             f"{style.format(max(values))} {unit} at {high} over {len(names)} corners "
+                             f"(``signoff run {relative(config_path)}``, package bench)")
+    return "\n".join(substitutions) + "\n"
+
+
+def drawn_areas(pairs):
+    """Area of every drawn leaf as (um2, figure, configuration), from the figure CELL.area_um2 of a report."""
+    drawn, figures = set(), {}
+    for config_path, folder in pairs:
+        _, cells, _ = load_config(config_path)
+        drawn.update(name for name, _ in cells)
+        report = json.loads((folder / "report.json").read_text())
+        for key, value in report.get("figures", {}).items():
+            if key.endswith(".area_um2"):
+                figures[key.removesuffix(".area_um2")] = (float(value), key, relative(config_path))
+    missing = sorted(drawn - set(figures))
+    if missing:
+        raise SystemExit(f"no area figure for the drawn cells {', '.join(missing)} in the reports")
+    return {name: figures[name] for name in sorted(drawn)}
+
+
+def area_section(run, pairs, netlists=NETLISTS, top=TOP, groups=GATE_GROUPS):
+    """Leaf areas, drawn where a report gives them and estimated from the netlists elsewhere."""
+    drawn = drawn_areas(pairs)
+    try:
+        text, _ = area.table(netlists, top, {name: (value, f"`{key}`") for name, (value, key, _) in drawn.items()})
+        notes = []
+        for name, devices, what in groups:
+            leaf = area.read_leaf(Path(netlists) / f"{name}.spice", name)
+            gate = area.gates(leaf, devices)
+            notes.append(f"Of `{name}`'s other devices, {what} ({', '.join(devices)}) holds {gate:,.0f} um2 of gate, "
+                         "its channels' W x L without their diffusions.")
+    except area.AreaError as error:
+        raise SystemExit(f"no area table: {error}") from None
+    sources = "".join(f" The drawn area of `{name}` is the figure `{key}` of `signoff run {config}`, {run}."
+                      for name, (_, key, config) in drawn.items())
+    lines = [
+        area.RULE,
+        "",
+        f"The estimates are taken from the leaf netlists in `{relative(netlists)}/`, which `make netlist` writes from the schematics.{sources} "
+        "The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.",
+        "",
+        text,
+    ]
+    if notes:
+        lines += ["", " ".join(notes)]
+    return "\n".join(lines) + "\n"
+
+
+# Trim bench figures at each corner: (printed name, text, unit, format)
+TRIM_FIGURES = [
+    ("code", "Code kept by the search", "", "{:.0f}"),
+    ("model_code", "Code predicted by the model", "", "{:.0f}"),
+    ("bank_code_ff", "Cc at the kept code, 27 C", "fF", "{:.1f}"),
+    ("untrimmed_phase_error_test_deg", "Phase error in the package at 27 C, reset code", "deg", "{:.2f}"),
+    ("phase_error_test_deg", "Phase error in the package at 27 C, kept code", "deg", "{:.2f}"),
+    ("untrimmed_phase_error_deg", "Phase error in the package at the corner's temperature, reset code", "deg", "{:.2f}"),
+    ("phase_error_deg", "Phase error in the package at the corner's temperature, kept code", "deg", "{:.2f}"),
+    ("bare_phase_error_deg", "Phase error on the bare die at the corner's temperature, kept code", "deg", "{:.2f}"),
+    ("spare_codes", "Codes spare at the nearer end", "", "{:.0f}"),
+]
+
+
+def trim_logs(folder, runs):
+    """The trim bench's printed figures for each named run, refused if a figure is missing."""
+    keys = [key for key, *_ in TRIM_FIGURES]
+    return {name: printed_figures(folder / "spec" / "trim" / name / "command.log", keys) for name in runs}
+
+
+def trim_section(run, config_path, folder):
+    """The trim at every corner and its spread over the mismatch samples at tt."""
+    _, _, corners = load_config(config_path)
+    names = corner_names(corners)
+    logs = trim_logs(folder, names)
+    lines = [
+        f"From the `trim` bench of `signoff run {relative(config_path)}`, {run}. "
+        "Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.",
+        "",
+        "| Figure | Unit | " + " | ".join(names) + " |",
+        "|---|---|" + "---|" * len(names),
+    ]
+    for key, text, unit, style in TRIM_FIGURES:
+        lines.append(f"| {text} | {unit} | " + " | ".join(style.format(logs[corner][key]) for corner in names) + " |")
+
+    # Spread over the mismatch samples
+    samples = sorted((path.name for path in (folder / "spec" / "trim").glob("tt_sample_*")),
+                     key=lambda name: int(name.rsplit("_", 1)[1]))
+    if not samples:
+        raise SystemExit(f"{folder / 'spec' / 'trim'} holds no mismatch samples")
+    sampled = trim_logs(folder, samples)
+    codes = [sampled[name]["code"] for name in samples]
+    test = [sampled[name]["phase_error_test_deg"] for name in samples]
+    drift = [sampled[name]["untrimmed_phase_error_test_deg"] for name in samples]
+    misses = sum(sampled[name]["code"] != sampled[name]["model_code"] for name in samples)
+    lines += [
+        "",
+        f"Over {len(samples)} fixed-seed mismatch samples at tt, each trimmed on its own, the kept code runs from "
+        f"{min(codes):.0f} to {max(codes):.0f}, the phase error in the package at 27 C from {min(drift):.2f} to "
+        f"{max(drift):.2f} deg at the reset code and from {min(test):.2f} to {max(test):.2f} deg at the kept code, "
+        f"and the model's code differs from the kept one in {misses} of them.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def plot_trim(folder, names):
+    fig, axes = figure(3.4)
+    for index, (corner, path) in enumerate(corner_tables(folder, "trim", names, "trim_band.txt").items()):
+        table = read_table(path)
+        frequency = column(table, "frequency", path).real
+        colour = f"C{index}"
+        axes.plot(frequency / 1e9, column(table, "untrimmed_deg", path).real, color=colour, linestyle="--", label=f"{corner}, reset code")
+        axes.plot(frequency / 1e9, column(table, "trimmed_deg", path).real, color=colour, label=f"{corner}, trimmed")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Phase error in the package (deg)")
+    axes.legend(fontsize=6, ncol=2)
+    save(fig, "trim.png")
+
+
 def corner_tables(folder, bench, names, table_name, suffix=""):
     tables = {}
     for corner in names:
@@ -299,7 +487,7 @@ def plot_s11(folder, names, rows):
     fig, axes = figure()
     for corner, path in corner_tables(folder, "sparam", names, "sparam.txt").items():
         table = read_table(path)
-        frequency, v_pin = post.band_only(post.increasing(table, "frequency"), column(table, "v(rfin)"))
+        frequency, v_pin = tables.band_only(tables.increasing(table, "frequency"), column(table, "v(rfin)"))
         axes.plot(frequency / 1e9, rf.s11_db(v_pin), label=corner)
     axes.axhline(rows["s11"]["max"], color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("Frequency (GHz)")
@@ -312,7 +500,7 @@ def plot_balance(folder, names, rows):
     fig, (phase_axes, amplitude_axes) = plt.subplots(2, 1, figsize=(5.5, 4.8), dpi=100, sharex=True)
     for corner, path in corner_tables(folder, "ac", names, "ac.txt").items():
         table = read_table(path)
-        frequency, v_p, v_n = post.band_only(post.increasing(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
+        frequency, v_p, v_n = tables.band_only(tables.increasing(table, "frequency"), column(table, "v(xdut.gp)"), column(table, "v(xdut.gn)"))
         phase_axes.plot(frequency / 1e9, rf.phase_error_deg(v_p, v_n), label=corner)
         amplitude_axes.plot(frequency / 1e9, rf.amplitude_error_db(v_p, v_n), label=corner)
     bounds = ((phase_axes, rows["phase_balance"]["max"], "Phase error (deg)"), (amplitude_axes, rows["amplitude_balance"]["max"], "Amplitude error (dB)"))
@@ -326,14 +514,14 @@ def plot_balance(folder, names, rows):
     save(fig, "balance.png")
 
 
-def plot_cc_sweep(folder):
+def plot_cc_sweep(folder, view):
     run = folder / "spec" / "model" / "tt"
     model = read_table(run / "model_cc_sweep.txt")
     transistors = read_table(run / "transistor_cc_sweep.txt")
     drawn = printed(run / "command.log")["cc_drawn_ff"]
     fig, axes = figure()
     axes.plot(column(model, "cc_ff"), column(model, "model_phase_deg"), label="model")
-    axes.plot(column(transistors, "cc_ff"), column(transistors, "transistor_phase_deg"), "o", markersize=4, label="transistors")
+    axes.plot(column(transistors, "cc_ff"), column(transistors, "transistor_phase_deg"), "o", markersize=4, label=f"transistors, {view} core")
     axes.axvline(drawn, color="black", linestyle=":", linewidth=1, label=f"drawn, {drawn:.0f} fF")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("Cc (fF)")
@@ -358,12 +546,13 @@ def plot_compression(folder, names, rows):
 
 
 def plots(config_path, folder):
-    rows, _, corners = load_config(config_path)
+    rows, cells, corners = load_config(config_path)
     names = corner_names(corners)
     plot_s11(folder, names, rows)
     plot_balance(folder, names, rows)
-    plot_cc_sweep(folder)
+    plot_cc_sweep(folder, "extracted" if "balun_core" in dict(cells) else "schematic")
     plot_compression(folder, names, rows)
+    plot_trim(folder, names)
 
 
 def touchstone_files(run, config_path, folder, target=TOUCHSTONE):
@@ -378,7 +567,7 @@ def touchstone_files(run, config_path, folder, target=TOUCHSTONE):
         try:
             path = touchstone.write(target / f"{stem}_{corner['name']}.s1p", table_path, run, corner,
                                     source="doc/datasheet.py (measure/touchstone.py)", label=label)
-        except (post.BenchError, TableError) as error:
+        except (tables.BenchError, TableError) as error:
             raise SystemExit(f"no Touchstone file for {corner['name']}: {error}") from None
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
         written.append(path)
@@ -402,10 +591,17 @@ def main(argv):
     text, substitutions = table(run, pairs)
     replace_between(ROOT / "README.md", BEGIN, END, text)
     (ROOT / "doc" / "results.rst").write_text(
-        "..  Written by doc/datasheet.py from the sign-off reports, do not edit.\n\n" + substitutions)
+        "..  Written by doc/datasheet.py from the sign-off reports, do not edit.\n\n" + substitutions
+        + package_substitutions(*pairs[0]))
     print("wrote the README's results and doc/results.rst")
     replace_between(ROOT / "doc" / "datasheet.md", DATASHEET_BEGIN, DATASHEET_END, datasheet_table(run, pairs))
     print("wrote the results of doc/datasheet.md")
+    replace_between(ROOT / "doc" / "datasheet.md", PACKAGE_BEGIN, PACKAGE_END, package_figures(run, *pairs[0]))
+    print("wrote the package figures of doc/datasheet.md")
+    replace_between(ROOT / "doc" / "datasheet.md", TRIM_BEGIN, TRIM_END, trim_section(run, *pairs[0]))
+    print("wrote the trim table of doc/datasheet.md")
+    replace_between(ROOT / "doc" / "datasheet.md", AREA_BEGIN, AREA_END, area_section(run, pairs))
+    print("wrote the area table of doc/datasheet.md")
 
     # Plots and the input's Touchstone files from the run of the whole circuit
     config_path, folder = pairs[0]

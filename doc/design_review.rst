@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn.
 
 The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
 
@@ -143,7 +143,7 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - Every bias mirror four times wider at L 1 (VDSAT 0.145 V at ff_hot), the sink degeneration at 95 ohm (from 120) with RCS scaled. Note on the bias mirror headroom.
      - Rows margin_bias_mp4, sink_swing_margin and the other saturation margins of ``sweeps/balun_crossings.toml``, from the headroom bench in ``make crossings``.
-     - Met at every crossing. With the CG loop of row 28, MP4 gives way and keeps 17.7 mV at the least, and the sink keeps 51.0 mV over the -16 dBm peak on IN at the least, both at ss, low resistors and capacitors, 85 C, 1.62 V (note on the CG headroom).
+     - Met at every crossing. With the CG loop of row 28 and its quarter-area mirror of row 37, MP4 keeps 28.7 mV at the least, and the sink keeps 48.2 mV over the -16 dBm peak on IN at the least, both at ss, low resistors and capacitors, 85 C, 1.62 V (``make crossings`` on commit 409b74a; note on the CG headroom for the loop's first mirror).
    * - 19
      - The CG gate resistance is seen by no check.
      - The models carry none and a capacitance-only extraction adds none; 28 fingers of 5 um at L 0.18 carry about 4 ohm with both ends contacted and 16 ohm from one end, and 16 ohm took the noise figure at ss_hot from 7.21 to 7.44 dB.
@@ -211,9 +211,9 @@ The result column gives today's figure and the run that made it. A result that q
      - The CG bias was not constant-gm, and one bias mirror had no headroom.
      - CG gm + gmb 23.9 mS at ss_hot and 37.8 mS at ff_cold (1.58 : 1); MP4 kept 8 mV of saturation margin at ff_hot on 1.62 V.
      - moderate
-     - A second beta multiplier on fingers of the CG device itself (one and four fingers of W 5 at L 0.18), with its sources lifted by RA to the level of IN and cascoded by LVT devices, so the loop holds gm + gmb of a CG finger over RR. Its mirror is W 2040 at L 3. VBCG is filtered by 100 kohm into the CG gate bypass. The spread is 1.53 : 1 against the 1.39 : 1 of the resistor alone, because MP4 sits near its VDSAT at 1.62 V (note on the CG loop).
+     - A second beta multiplier on fingers of the CG device itself (one and four fingers of W 5 at L 0.18), with its sources lifted by RA to the level of IN and cascoded by LVT devices, so the loop holds gm + gmb of a CG finger over RR. Its mirror was W 2040 at L 3 and is now W 1020 at L 1.5 (row 37). VBCG is filtered by 100 kohm into the CG gate bypass. The spread is 1.53 : 1 against the 1.39 : 1 of the resistor alone, because MP4 sits near its VDSAT at 1.62 V (note on the CG loop).
      - New rows cg_gm_min (20 mS) and cg_gm_max (40 mS) at every corner and crossing, from the ``cg`` bench; the start-up bench watches VBCG and the power-down level of every line; ``tests/test_bias.py``.
-     - |row_cg_gm_min|; |row_cg_gm_max|; |row_startup|. Crossings: 24.41 mS (ff, high resistors and capacitors, 85 C, 1.62 V) to 34.78 mS (ss, low resistors and capacitors, -40 C, 1.98 V); MP4 keeps 17.7 mV and the CG sink 51.0 mV over the -16 dBm peak on IN at the least (ss, low resistors and capacitors, 85 C, 1.62 V), against rows of 10 and 40 mV.
+     - |row_cg_gm_min|; |row_cg_gm_max|; |row_startup|. Crossings: 24.58 mS (ff, high resistors and capacitors, 85 C, 1.62 V) to 34.49 mS (ss, low resistors and capacitors, -40 C, 1.98 V); MP4 keeps 28.7 mV and the CG sink 48.2 mV over the -16 dBm peak on IN at the least (ss, low resistors and capacitors, 85 C, 1.62 V), against rows of 10 and 40 mV (``make crossings`` on commit 409b74a).
    * - 29
      - The noise-figure analysis treated the gm spread as fixed.
      - The CG share falls as 1/(gm + gmb), and about 31 mS at ss_hot was estimated to give about 6.9 dB.
@@ -227,7 +227,7 @@ The result column gives today's figure and the run that made it. A result that q
      - serious
      - Rejection is measured at the die (ripple between the die's VDD and VSS, the source referred to the die's VSS), held to at least 25 dB over the band. The package bench prints the die's VSS bounce per volt of board ripple and the rejection against the board as figures with no row.
      - Row supply_rejection at every corner; the package bench's figures.
-     - |row_supply_rejection|. Without a decap the package bench gives 0.074 to 0.083 V of VSS bounce per volt of board ripple and 21.9 to 23.1 dB against the board (``signoff sim signoff/balun.toml package`` at the five corners on commit 187ec24).
+     - |row_supply_rejection|. Without a decap the die's VSS moves by |package_vss_bounce| per volt of board ripple, and the rejection against the board is |package_board_rejection_db|. The datasheet's package table gives both at every corner, and row 39 traces what the CG loop changed.
    * - 31
      - A constant-gm replica cannot narrow the CG's gm to 1.25 : 1.
      - res_high_po is 1.41 times higher at ss_hot than at ff_cold, and a beta multiplier holds gm times R.
@@ -256,5 +256,61 @@ The result column gives today's figure and the run that made it. A result that q
      - No decap: supply rejection on the bare die and every package row are met without one, and a decap behind the shared VSS bond would lower the rejection against the board. A separate RF ground return is not built. The README states the package's ground connections.
      - Rows package_s11, package_phase_balance, package_amplitude_balance and supply_rejection.
      - |row_package_s11|
+   * - 35
+     - A part is trimmed in its package, but the trim search was planned on the bare die.
+     - ss_cold at 2.4 GHz: 2.23 deg on the bare die and 3.83 deg in the package, read at the pair gates against the die's VSS. 30 samples in the package at ss_cold reach 4.97 deg, so a code picked on the bare die leaves about 1.6 deg of the package's error in place, more than the 1.5 deg that a trimmed row allows.
+     - serious
+     - The trim search and the trimmed rows run with the package fixture, and the bare-die figure after trim is printed beside them.
+     - The ``trim`` bench picks the code in the package at 27 C and judges it there and at the corner's temperature, and it prints the kept code's figure on the bare die beside them. Rows trimmed_phase_balance_test and trimmed_phase_balance at the five corners and over 30 samples at tt, trim_spare_codes and trim_model_code.
+     - |row_trimmed_phase_balance_test|; |row_trimmed_phase_balance_test_mismatch|; |row_trim_spare_codes|
+   * - 36
+     - S11 moves with the mismatch of the CG bias.
+     - 30 fixed-seed samples at ss_hot: S11 from -10.48 to -11.27 dB (0.26 dB standard deviation), and two samples outside the 0.5 dB margin that ``s11_esd_margin`` keeps for the pad route. The loop's replica pair MR1 and MR2 carries most of the spread, then RR and RA and the sink reference MC1 and MC2.
+     - serious
+     - A row holds S11 over the 30 samples at ss_hot to -10.5 dB. The quarter-area loop mirror of row 37 moved the operating point, so the same replica offsets move S11 by 0.79 times as much: -10.68 dB worst and 0.21 dB standard deviation, with no change to the replicas (note on S11 over mismatch).
+     - New row s11_mismatch (sparam bench, 30 samples at ss_hot).
+     - |row_s11_mismatch|
+   * - 37
+     - The CG loop's mirror was half the IP's area, and the datasheet gave the core's area alone.
+     - MP10, MP4 and MP3, pfet_01v8_lvt at W 2040 um and L 3 um: 18,360 um2 of gate and about 150 pF on VBQ, against a drawn core of 3,140 um2.
+     - moderate
+     - The mirror is W 1020 um at L 1.5 um in 26 fingers, the same W/L and a quarter of the gate area, 4,590 um2 (note on the area of the CG loop mirror). The datasheet has an area table per leaf: the drawn core from its layout, and estimates from the devices elsewhere, marked as estimates with their rule.
+     - Rows cg_gm_min, cg_gm_max, p1db and mixer_p1db; the crossing rows margin_bias_mp4 and sink_swing_margin in ``make crossings``; the datasheet's area table.
+     - |row_cg_gm_min|; |row_cg_gm_max|; |row_p1db|; |row_mixer_p1db|. Crossings, from ``make crossings`` on commit 409b74a with the quarter-area mirror: gm + gmb from 24.58 to 34.49 mS, MP4 keeps 28.7 mV and the CG sink 48.2 mV at the least (ss, low resistors and capacitors, 85 C, 1.62 V), and the P1dB rows hold at the 1.62 V crossings, the lowest being mixer_p1db at -15.21 dBm (ss, high resistors and capacitors, -40 C, 1.62 V) against -16 dBm.
+   * - 38
+     - Leaving power-down was not shown.
+     - A duty-cycled receiver leaves power-down far more often than its supply ramps, and only the supply ramp had a bench. With PD released at full supply, bias_gen's supply current read through its ammeter jumps by about 5 % from one time point to the next for milliseconds under trap integration, while its device currents sum to the operating point.
+     - serious
+     - A wake bench releases PD through its series resistor with a 1 ns edge at full supply and integrates with gear. Every bias line and each block's supply current, the mixer tail included, must settle within 1 % of its operating point. The start-up bench was run under trap and under gear at tt, ss_cold and ss_hot at both temperature ends, and its figures differ by at most the 10 ns print step, so it keeps trap (note on the integration method of the start-up and wake benches).
+     - New row wake at every corner, at -40 and 85 C; ``tests/test_wake.py``.
+     - |row_wake|
+   * - 39
+     - The package figures were stale, and the datasheet named them without values.
+     - The review table quoted 21.9 to 23.1 dB of rejection against the board and 0.074 to 0.083 V/V of die VSS bounce from before the CG loop, while the sign-off run of commit 88a37a1 printed 18.6 to 20.5 dB and 0.102 to 0.134 V/V.
+     - minor
+     - ``doc/datasheet.py`` writes both figures at every corner into the datasheet's package section, and their ranges into this table, from the sign-off run. The 3 dB lost with the CG loop comes from the loop mirror's drain capacitance and the loop filter capacitor CCG, which together load the die's VDD to its VSS behind the bonds, and not from the VBCG and VBCS filters. The quarter-area mirror of row 37 gave back about 1 dB, and CCG tied to VDD gave back 1.0 dB more at tt and 1.3 dB at ss_hot in a scratch copy. That change is not built (note on the package's board rejection).
+     - The datasheet generator and ``tests/test_datasheet.py``.
+     - |package_board_rejection_db|; |package_vss_bounce|
+   * - 40
+     - A trim set at 27 C does not hold at ff_hot.
+     - Schematic core in the package with Cc continuous: the best Cc at ff moves from 49.75 fF at 27 C to 61 fF at 85 C, so the 27 C pick leaves 1.65 deg at 85 C before the bank's steps. The best Cc in the package lies 8.5 to 12 fF below the bare die's, under the bottom of the planned bank.
+     - serious
+     - Two trimmed rows: at 27 C in the package (the trim itself, at most 1 deg) and at the corner's own temperature (the trim after drift, at most 2.5 deg). The bank's range covers the best Cc in the package and on the bare die at every corner and both temperature ends, plus mismatch, with two codes spare.
+     - Rows trimmed_phase_balance_test, trimmed_phase_balance and trim_spare_codes, at the five corners and over 30 samples at tt.
+     - |row_trimmed_phase_balance|; |row_trimmed_phase_balance_mismatch|. The bank's range falls one code short at the slow corners, see row 42.
+   * - 41
+     - The model's extraction and some measurements had no known answer.
+     - One-line slips applied to a copy and run against pytest: most slips in ``model/extract.py`` survived (signs, real for imaginary parts, times for over omega), and in ``measure/post.py`` the die VSS bounce multiplied by the bench's 1 V ripple instead of divided, the power-down offsets without their absolute value, and a complex table read by its imaginary part.
+     - moderate
+     - Known-answer tests: ``tests/test_extract.py`` builds the port admittances of a known small-signal core, coupling pair and follower at 1 and 2.4 GHz, with charges that are not reciprocal as in the kit, and gets every parameter and each noise term back within 1 % from tables written in the bench's port order and in a shuffled one. Tables with a missing column or shifted, reversed or repeated frequencies are refused. The post-processors are tested with ripple amplitudes of 0.5 and 2 V at a phase, with bias lines beyond their off rails, and with complex scales that carry an imaginary part (``tests/test_post_slips.py``).
+     - pytest in ``make check``.
+     - Five one-line slips in the post-processors, each applied alone to a copy of commit 6955867 and run against the whole of pytest: the die VSS bounce multiplied by the ripple, the VSS-side and the VDD-side power-down offsets without their absolute value, and a frequency scale and the cc_ff figure read by their imaginary part. Each makes pytest fail. Of 152 one-line slips in ``model/extract.py`` (signs, real for imaginary parts, times for over omega, indices, noise terms), each applied alone to a copy of commit 7a4b186 and run against ``tests/test_extract.py`` and ``tests/test_model.py``, 150 make pytest fail. The two that survive swap the indices of a MIM capacitor's admittance, which is the same either way round.
+   * - 42
+     - The drawn Cc bank sits too high at code 0 and steps coarsely at its carries.
+     - Extracted core at tt: the bank acts as about 45 fF at code 0, because each off unit stays in series with its switch's drain, its bottom plate's capacitance to the substrate and its wiring. The best Cc in the package at the slow corners is then one code above the floor, so one code is spare where two are asked. Each small group keeps a fixed share of wiring and pull-down capacitance that the large groups spread over more units, so the step at a carry reaches 1.26 deg at 2.4 GHz at tt against the 1 deg asked of the bank.
+     - serious
+     - Open. The fixed MIM was left out and the pull-downs split into eight segments, which lowered the floor (note on the Cc bank). A lower floor needs fewer units that stay in series with a parasitic when off. Both figures stand in ``signoff/pending``.
+     - Rows trim_spare_codes and trim_monotonic (which prints the largest step).
+     - |row_trim_spare_codes|; |row_trim_monotonic|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its only misses are the noise figure at four crossings (up to 7.71 dB, pending with the row); every other row and saturation margin holds.

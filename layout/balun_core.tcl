@@ -9,7 +9,17 @@ set rsink {w 10   l 1.8}
 set rbias {w 1    l 60.4 segments 4}
 set rload {w 5.73 l 2.25}
 set cb    {w 31.5 l 31.5}
-set cc    {w 5.55 l 5.55}
+set unit  {w 2    l 2}
+set pull  {w 0.35 l 12.5}
+
+# Cc bank switches, LSB first, in 0.8 um fingers but for the LSB
+set switches {
+    {w 1    l 0.15 nf 1}
+    {w 1.6  l 0.15 nf 2}
+    {w 3.2  l 0.15 nf 4}
+    {w 6.4  l 0.15 nf 8}
+    {w 12.8 l 0.15 nf 16}
+}
 
 # Height of the metal 2 bars that collect the drain and source fingers
 set bar 1.2
@@ -88,7 +98,9 @@ proc mos {name x y size {dummies 0}} {
                 lappend heads [gate $device $j]
             }
         }
-        rect metal1 [expr {[lindex $heads 0] - 0.145}] $y1 [expr {[lindex $heads end] + 0.145}] [expr {$y1 + 0.23}]
+        if {[llength $heads]} {
+            rect metal1 [expr {[lindex $heads 0] - 0.145}] $y1 [expr {[lindex $heads end] + 0.145}] [expr {$y1 + 0.23}]
+        }
     }
     return $device
 }
@@ -153,12 +165,18 @@ proc pad {resistor k end} {
     return [lrange $centres 2 3]
 }
 
-# MIM capacitor with the lower left corner of its metal 3 at (x, y)
+# MIM capacitor with the lower left corner of its metal 3 at (x, y); the outline
+# gives its metal 3 and its top plate on metal 4
+proc outline {x y size} {
+    dict with size {}
+    return [dict create x $x y $y right [expr {$x + $w + 1.86}] top [expr {$y + $l + 0.4}] \
+        plate [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]]]
+}
+
 proc capacitor {name x y size} {
     dict with size {}
     place sky130_fd_pr__cap_mim_m3_1 $name $x $y [list w $w l $l wmax $w lmax $l]
-    return [dict create x $x y $y right [expr {$x + $w + 1.86}] top [expr {$y + $l + 0.4}] \
-        plate [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]]]
+    return [outline $x $y $size]
 }
 
 load balun_core -silent
@@ -171,7 +189,7 @@ set m2 [mos xm2 0 0 $sink]
 set m1 [mos xm1 0 [expr {[dict get $m2 top] + 1.93}] $cg]
 set r1 [resistor xr1 0 [expr {[dict get $m1 top] + 1.93}] $rl]
 
-# Place Cb, Rbb and the balun group: RD and RS between dummies, the balun device below them, Cc beside it
+# Place Cb, Rbb and the balun group: RD and RS between dummies, the balun device below them
 set c2 [capacitor xc2 [expr {max([dict get $m1 right], [dict get $m2 right]) + 3.9}] $bottom $cb]
 set r3 [resistor xr3 [expr {[dict get $c2 right] + 0.5}] $bottom $rbias]
 set loadx [expr {[dict get $r3 x] + 1.5}]
@@ -180,7 +198,6 @@ set centre [expr {$loadx + 0.565 + 2.0 * [dict get $rload w] + 1.5 * 0.48}]
 set m3x [expr {$centre - 0.57 - 0.5 * ([dict get $balun nf] + 2) * $pitch}]
 set m3 [mos xm3 $m3x 5 $balun 1]
 set loads [resistor xr45 $loadx [expr {[dict get $m3 top] + 1.43}] $rload 4]
-set c3 [capacitor xc3 [expr {[dict get $m3 right] + 1.0}] 5.5 $cc]
 
 # Sink: drain bar to IN, source bar down to the sink resistor
 set inx [expr {[dict get $m2 right] + 0.8}]
@@ -262,11 +279,12 @@ foreach {k bar name} [list 1 $outd OUTD 2 $outs OUTS] {
     pin $name metal3 [expr {$px - 0.5}] [lindex $outs 0] [expr {$px + 0.5}] [expr {$py + 0.5}]
 }
 
-# Cc top plate from the OUTS column on metal 4
+# OUTS column out to the Cc bank on metal 4, past the balun device
 lassign [pad $loads 2 bottom] px py
 set ccy [expr {[lindex $outs 0] + 0.1}]
+set via4x [expr {[dict get $m3 right] + 0.6}]
 rect via3 [expr {$px - 0.5}] $ccy [expr {$px + 0.5}] [expr {$ccy + 1.0}]
-rect metal4 [expr {$px - 0.5}] $ccy [expr {[lindex [dict get $c3 plate] 0] + 1.0}] [expr {$ccy + 1.0}]
+rect metal4 [expr {$px - 0.5}] $ccy [expr {$via4x + 1.3}] [expr {$ccy + 1.0}]
 
 # Supply rails: VDD along the top, VSS along the bottom and up the right side
 set railtop [expr {max([dict get $r1 top], [dict get $c2 top], [dict get $loads top]) + 1.0}]
@@ -303,11 +321,6 @@ foreach {k side} {0 -1 3 1} {
     }
 }
 
-# Cc bottom plate to the right rail
-set cy [expr {[dict get $c3 y] + 1.0}]
-rect metal3 [expr {[dict get $c3 right] - 1.0}] $cy [expr {$railright + 1.0}] [expr {$cy + 1.0}]
-rect via2 $railright $cy [expr {$railright + 1.0}] [expr {$cy + 1.0}]
-
 # Guard rings to VSS: the CG column from the left, the rest from the bottom rail and the RS strap
 rect metal2 -3.0 $railbottom -2.0 [expr {[dict get $r1 y] + 0.2}]
 foreach device [list $m2 $m1 $r1] {
@@ -325,6 +338,186 @@ foreach {resistor x} [list $r2 [expr {[lindex [pad $r2 0 bottom] 0] + 1.25}] $r3
 }
 lassign [pad $loads 3 top] px py
 rect via1 [expr {$px - 0.4}] [expr {$py - 0.5}] [expr {$px + 0.4}] [expr {$py + 0.5}]
+
+# Cc bank below the VSS rail: a MIM array in a ring of dummies, each group's switch
+# under its columns, the pulldowns below the array. Metal 3 of one net keeps 1.2 um
+# from the bottom plate of another, so the plates reach the switches on metal 4.
+set unitpitch 5.1
+set arrayx 20.0
+set banktop [expr {$railbottom - 1.5}]
+set yd1 [expr {$banktop - 2.4}]
+set ya [expr {$yd1 - 4.8}]
+set yb [expr {$ya - 3.6}]
+set ys [expr {$yb - 5.0}]
+set yvss [expr {$ys - 1.0}]
+set yd2 [expr {$yvss - 2.7}]
+set yjog [expr {$yd2 - 0.7}]
+set ynode [expr {$yb - 1.6}]
+proc column {col} {
+    return [expr {$::arrayx + $col * $::unitpitch}]
+}
+
+# Columns: the LSB (unit a over unit b), CC1 under a dummy on OUTS, CC2, CC3, CC4
+set widths {1 1 1 2 4}
+set columns {}
+set first {}
+set col 1
+foreach group {0 1 2 3 4} count $widths {
+    dict set first $group $col
+    for {set k 0} {$k < $count} {incr k} {
+        dict set columns $col $group
+        incr col
+    }
+}
+
+# Place the units, and the dummies with their plates joined on metal 4
+set index 6
+for {set col 0} {$col <= 10} {incr col} {
+    set x [column $col]
+    foreach row {d1 a b d2} y [list $yd1 $ya $yb $yd2] {
+        set ring [expr {$col == 0 || $col == 10 || $row eq "d1" || $row eq "d2"}]
+        if {$ring || ($row eq "a" && [dict get $columns $col] == 1)} {
+            capacitor xd$col$row $x $y $unit
+            rect metal4 [expr {$x + 1.9}] [expr {$y + 0.8}] [expr {$x + 3.5}] [expr {$y + 1.6}]
+        } else {
+            capacitor xc$index $x $y $unit
+            incr index
+        }
+    }
+}
+# Join the dummy ring on metal 4, but not across channel A at the right, where
+# OUTS runs, and tie it up to the VSS rail at two columns
+for {set col 0} {$col < 10} {incr col} {
+    set x [column $col]
+    foreach y [list $yd1 $yd2] {
+        rect metal4 [expr {$x + 3.36}] [expr {$y + 0.8}] [expr {$x + $unitpitch + 0.6}] [expr {$y + 1.6}]
+    }
+}
+set x [column 0]
+rect metal4 [expr {$x + 0.6}] [expr {$yd2 + 1.0}] [expr {$x + 1.8}] [expr {$yd1 + 1.0}]
+set x [column 10]
+rect metal4 [expr {$x + 0.6}] [expr {$yd2 + 1.0}] [expr {$x + 1.8}] [expr {$ya + 1.0}]
+foreach col {0 5} {
+    set x [expr {[column $col] + 1.2}]
+    rect metal4 [expr {$x - 0.6}] [expr {$yd1 + 1.0}] [expr {$x + 0.6}] [expr {$railbottom + 0.6}]
+    stack $x [expr {$railbottom + 0.6}] 2 4
+}
+
+# Top plates on metal 4 up to the OUTS bus in channel A
+for {set col 1} {$col <= 9} {incr col} {
+    set x [column $col]
+    set low [expr {$col == 1 ? $ya : $yb}]
+    rect metal4 [expr {$x + 0.6}] [expr {$low + 0.395}] [expr {$x + 1.8}] [expr {$ya + 3.65}]
+}
+set outsy [expr {$ya + 3.4}]
+rect metal4 [expr {[column 1] + 0.6}] [expr {$outsy - 0.25}] [expr {$via4x + 1.3}] [expr {$outsy + 0.25}]
+rect metal4 [expr {$via4x - 0.1}] [expr {$outsy - 0.6}] [expr {$via4x + 1.3}] [expr {$outsy + 0.6}]
+
+# OUTS on metal 5 from the strip off the OUTS column down to the bus
+rect metal4 [expr {$via4x - 0.1}] [expr {$ccy - 0.2}] [expr {$via4x + 1.3}] [expr {$ccy + 1.2}]
+rect via4 $via4x [expr {$ccy - 0.1}] [expr {$via4x + 1.2}] [expr {$ccy + 1.1}]
+rect metal5 [expr {$via4x - 0.2}] [expr {$outsy - 0.8}] [expr {$via4x + 1.4}] [expr {$ccy + 1.3}]
+rect via4 $via4x [expr {$outsy - 0.6}] [expr {$via4x + 1.2}] [expr {$outsy + 0.6}]
+
+# Bottom plates: each column's strips joined through the row gap and down to channel B
+for {set col 1} {$col <= 9} {incr col} {
+    set x [column $col]
+    set top [expr {$col <= 2 ? $yb + 0.5 : $ya + 2.34}]
+    rect metal4 [expr {$x + 3.36}] [expr {$ynode - 0.3}] [expr {$x + 3.84}] $top
+    stack [expr {$x + 3.6}] $ynode 2 4 0.2
+}
+
+# LSB middle node: unit a's strip across the row gap to unit b's top plate, and down the column gap
+set x [column 1]
+set gap [expr {$ya - 0.6}]
+rect metal4 [expr {$x + 3.36}] [expr {$gap - 0.3}] [expr {$x + 3.84}] [expr {$ya + 0.5}]
+rect metal4 [expr {$x - 0.9}] [expr {$gap - 0.3}] [expr {$x + 3.84}] [expr {$gap + 0.3}]
+rect metal4 [expr {$x + 0.6}] [expr {$yb + 1.5}] [expr {$x + 1.8}] $gap
+rect metal4 [expr {$x - 0.9}] [expr {$ynode - 0.3}] [expr {$x - 0.4}] $gap
+set middle [expr {$x - 0.65}]
+stack $middle $ynode 1 4 0.2
+
+# Switches in channel B: gate pin at the left, source and ring down to the VSS line,
+# drain out to the right under the group's node line
+set drops [dict create mid $middle]
+set draintops {}
+foreach bit {0 1 2 3 4} {
+    set size [lindex $switches $bit]
+    set nf [dict get $size nf]
+    set xs [expr {[column [dict get $first $bit]] + ($bit == 0 ? 2.3 : 2.0)}]
+    set device [mos xm[expr {$bit + 4}] $xs $ys $size]
+    set finger [dict get $device finger]
+    set right [expr {[dict get $device right] + 0.6}]
+    dict set drops $bit $right
+
+    rect metal1 [expr {$xs - 1.0}] [expr {$ys + 0.395}] [expr {[gate $device 0] - 0.145}] [expr {$ys + 0.625}]
+    pin CC$bit metal1 [expr {$xs - 1.0}] [expr {$ys + 0.395}] [expr {$xs - 0.7}] [expr {$ys + 0.625}]
+
+    # widen the stripes round the short vias, and the gate heads at the top
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [stripe $device $i]
+        rect metal1 [expr {$x - 0.16}] [expr {$ys + 0.785}] [expr {$x + 0.16}] [expr {$ys + 0.785 + $finger}]
+    }
+    set head [expr {$ys + $finger + 0.945}]
+    rect metal1 [expr {[gate $device 0] - 0.3}] $head [expr {[gate $device [expr {$nf - 1}]] + 0.3}] [expr {$head + 0.23}]
+
+    if {$nf == 1} {
+        set low [expr {$ys + 1.125}]
+        set high [expr {$ys + 1.445}]
+        foreach i {0 1} {
+            set x [stripe $device $i]
+            rect via1 [expr {$x - 0.13}] [expr {$ys + 1.155}] [expr {$x + 0.13}] [expr {$ys + 1.415}]
+        }
+        rect metal2 [expr {$xs - 0.6}] $low [expr {[stripe $device 0] + 0.13}] $high
+        rect metal2 [expr {[stripe $device 1] - 0.13}] $low [expr {$right + 0.2}] $high
+        set sourcetop $high
+    } else {
+        set sourcetop [lindex [sdbar $device [stripes $device 0] 0.06 0.26 [expr {$xs - 0.6}] [expr {[stripe $device $nf] + 0.2}]] 1]
+        lassign [sdbar $device [stripes $device 1] 0.48 0.26 [expr {[stripe $device 1] - 0.2}] [expr {$right + 0.2}]] low high
+    }
+    rect metal2 [expr {$xs - 0.6}] [expr {$yvss - 0.3}] [expr {$xs - 0.2}] $sourcetop
+    stack [expr {$xs + 0.4}] [expr {$ys - 0.1}] 1 2 0.2
+    rect metal2 [expr {$xs - 0.6}] [expr {$ys - 0.5}] [expr {$xs + 0.6}] [expr {$ys + 0.2}]
+
+    # node line from the group's stacks down to the drain, and the drop to the pulldown
+    set last [expr {[column [expr {[dict get $first $bit] + [lindex $widths $bit] - 1}]] + 3.6}]
+    rect metal2 [expr {[column [dict get $first $bit]] + 3.3}] [expr {$ynode - 0.15}] [expr {max($last + 0.3, $right + 0.15)}] [expr {$ynode + 0.15}]
+    rect metal2 [expr {$right - 0.15}] $low [expr {$right + 0.15}] $ynode
+    rect via1 [expr {$right - 0.13}] $low [expr {$right + 0.13}] $high
+    rect metal1 [expr {$right - 0.23}] [expr {$low - 0.1}] [expr {$right + 0.23}] [expr {$high + 0.1}]
+    dict set draintops $bit $high
+}
+
+# VSS line under the switches, up the left of the array to the rail
+rect metal2 [expr {$arrayx - 2.0}] [expr {$yvss - 0.3}] [expr {[column 10] + 3.86}] [expr {$yvss + 0.3}]
+rect metal2 [expr {$arrayx - 2.0}] [expr {$yvss - 0.3}] [expr {$arrayx - 1.0}] [expr {$railbottom + 0.5}]
+
+# Pulldown strings below the array, eight segments each with both ends at the top
+foreach net {mid 0 1 2 3 4} k {0 1 2 3 4 5} {
+    set string [resistor xr[expr {6 + 8 * $k}] [expr {$arrayx + 1.0 + 8.4 * $k}] [expr {$yd2 - 1.6 - 17.8}] $pull 8]
+    foreach {a end} {0 bottom 1 top 2 bottom 3 top 4 bottom 5 top 6 bottom} {
+        lassign [pad $string $a $end] ax ay
+        lassign [pad $string [expr {$a + 1}] $end] bx
+        rect metal1 [expr {$ax - 0.125}] [expr {$ay - 0.3}] [expr {$bx + 0.125}] [expr {$ay + 0.3}]
+    }
+
+    # VSS end up to the VSS line, joining the string's guard ring on the way
+    lassign [pad $string 7 top] cx cy
+    rect metal1 [expr {$cx - 0.2}] [expr {$cy - 0.3}] [expr {$cx + 0.2}] [expr {$yvss + 0.2}]
+    rect via1 [expr {$cx - 0.13}] [expr {$yvss - 0.13}] [expr {$cx + 0.13}] [expr {$yvss + 0.13}]
+
+    # node end: the drop on metal 1 from the switch, then across on metal 2 below the dummies
+    lassign [pad $string 0 top] cx cy
+    set drop [dict get $drops $net]
+    rect metal1 [expr {$cx - 0.2}] [expr {$cy - 0.3}] [expr {$cx + 0.2}] [expr {$cy + 0.3}]
+    rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
+    rect metal2 [expr {$cx - 0.15}] [expr {$cy - 0.2}] [expr {$cx + 0.15}] [expr {$yjog + 0.15}]
+    rect metal2 [expr {min($cx, $drop) - 0.2}] [expr {$yjog - 0.15}] [expr {max($cx, $drop) + 0.2}] [expr {$yjog + 0.15}]
+    rect via1 [expr {$drop - 0.13}] [expr {$yjog - 0.13}] [expr {$drop + 0.13}] [expr {$yjog + 0.13}]
+    rect metal1 [expr {$drop - 0.23}] [expr {$yjog - 0.23}] [expr {$drop + 0.23}] [expr {$yjog + 0.23}]
+    set top [expr {$net eq "mid" ? $ynode : [dict get $draintops $net]}]
+    rect metal1 [expr {$drop - 0.15}] $yjog [expr {$drop + 0.15}] $top
+}
 
 # Write the layout
 select top cell

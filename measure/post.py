@@ -1,6 +1,5 @@
 """Bench figures from the tables that each deck writes"""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,19 +7,31 @@ from pathlib import Path
 import numpy as np
 
 from measure import rf, timedomain
-from measure.tables import TableError, column, read_table
-
-BAND = (0.4e9, 2.4e9)
-TONE = 1e9
-
-# Band edges must be simulated points, and the sweep no coarser than 100 points a decade
-EDGE_TOLERANCE = 1e-6
-LARGEST_STEP = 10 ** (1 / 100)
+from measure.tables import (
+    TONE,
+    BenchError,
+    TableError,
+    at_tone,
+    band_balance,
+    band_only,
+    column,
+    emit,
+    increasing,
+    pin_current,
+    read_table,
+    same_sweep,
+    stepped_tables,
+    window_mean,
+)
 
 # Power-down: how far a bias line may rest from its off rail
 OFF_RAIL = 0.05
 LINES_TO_VSS = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.ncg)")
 LINES_TO_VDD = ("v(xbias.vbp)", "v(xbias.vbq)")
+
+# Wake-up from power-down: every bias line and each block's supply current
+BIAS_LINES = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)")
+BLOCK_SUPPLIES = ("i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)")
 
 # Operating-point ranges that a started bias must reach at any corner, half to
 # twice the typical values, so a dead or runaway bias fails the bench
@@ -34,81 +45,6 @@ STARTUP_RANGES = {
     "i(vfollown)": (1.0e-3, 4.0e-3),
     "tail": (0.5e-3, 2.0e-3),
 }
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def emit(name, value):
-    if np.iscomplexobj(value):
-        raise BenchError(f"{name} is complex: {value}")
-    number = float(value)
-    if not math.isfinite(number):
-        raise BenchError(f"{name} is not finite: {number}")
-    print(f"{name} = {number:.6g}")
-
-
-def refuse_unsorted(values, name):
-    """Refuse a scale that does not strictly increase."""
-    if np.any(np.diff(values) <= 0):
-        raise BenchError(f"{name} does not increase from row to row")
-
-
-def increasing(table, name):
-    """Scale column of a table, refused unless strictly increasing."""
-    values = column(table, name)
-    if np.iscomplexobj(values):
-        values = values.real
-    refuse_unsorted(values, name)
-    return values
-
-
-def pin_current(table, pin):
-    """Current from the bench into a pin of the IP, through the ammeter vPIN."""
-    return -column(table, f"i(v{pin})")
-
-
-def band_only(frequency, *vectors):
-    """Points from 0.4 to 2.4 GHz, refused unless both edges are points of the sweep."""
-    low, high = BAND
-    refuse_unsorted(frequency, "frequency")
-    for edge in BAND:
-        if not np.any(np.abs(frequency / edge - 1) <= EDGE_TOLERANCE):
-            raise BenchError(
-                f"the sweep from {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz has no point at {edge / 1e9:g} GHz"
-            )
-    keep = (frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE))
-    if np.count_nonzero(keep) < 20:
-        raise BenchError("fewer than 20 points in the band")
-    band = frequency[keep]
-    step = float(np.max(band[1:] / band[:-1]))
-    if step > LARGEST_STEP * (1 + EDGE_TOLERANCE):
-        raise BenchError(f"a step of {100 * (step - 1):.3g} % is coarser than 100 points a decade")
-    return [band] + [vector[keep] for vector in vectors]
-
-
-def at_tone(frequency, what, tone=TONE):
-    """Index of the row at the tone, 1 GHz unless given."""
-    match = np.nonzero(np.abs(frequency / tone - 1) <= EDGE_TOLERANCE)[0]
-    if len(match) != 1:
-        raise BenchError(f"the {what} table has no single row at {tone / 1e9:g} GHz")
-    return int(match[0])
-
-
-def band_balance(v_p, v_n):
-    """Band worst phase error with its index, and band worst amplitude error."""
-    phase, index = rf.worst(rf.phase_error_deg(v_p, v_n))
-    amplitude, _ = rf.worst(rf.amplitude_error_db(v_p, v_n))
-    return phase, index, amplitude
-
-
-def stepped_tables(folder, prefix, what):
-    """Tables PREFIX_0.txt, PREFIX_1.txt, ... of a stepped run, in step order."""
-    tables = sorted(folder.glob(f"{prefix}_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
-    if len(tables) < 2:
-        raise BenchError(f"fewer than two {what} steps were written")
-    return tables
 
 
 def sparam(folder):
@@ -184,16 +120,6 @@ def p1db(folder):
         emit("mix_compression_16dbm_db", reference - mixer_gains[powers.index(-16)])
 
 
-def window_mean(time, value, start, stop):
-    """Time average of value from start to stop, refused unless the record spans it."""
-    if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"the record from {time[0]:g} to {time[-1]:g} s does not span {start:g} to {stop:g} s")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise BenchError(f"fewer than 10 points from {start:g} to {stop:g} s")
-    return np.trapezoid(value[keep], time[keep]) / np.ptp(time[keep])
-
-
 def power(folder):
     table = read_table(folder / "power.txt")
     time = increasing(table, "time")
@@ -236,11 +162,17 @@ def startup_signals(table):
     return signals
 
 
-def startup(folder):
-    reference = {name: float(value[0]) for name, value in startup_signals(read_table(folder / "startup_op.txt")).items()}
+def started_bias(table):
+    """Operating point of the start-up signals, refused unless every one is in its range."""
+    reference = {name: float(value[0]) for name, value in startup_signals(table).items()}
     for name, (low, high) in STARTUP_RANGES.items():
         if not low <= reference[name] <= high:
             raise BenchError(f"operating point {name} = {reference[name]:.4g} is outside {low:g} to {high:g}")
+    return reference
+
+
+def startup(folder):
+    reference = started_bias(read_table(folder / "startup_op.txt"))
 
     worst = 0.0
     for ramp, ramp_end in (("fast", 1e-6), ("slow", 10e-3)):
@@ -270,10 +202,43 @@ def startup(folder):
     emit("pd_line_offset_mv", offsets[farthest] * 1e3)
 
 
-def same_sweep(frequency, other, what):
-    """Refuse a second run whose band points differ from the first run's."""
-    if len(other) != len(frequency) or np.any(np.abs(other / frequency - 1) > EDGE_TOLERANCE):
-        raise BenchError(f"the {what} sweep has other points than the signal sweep")
+def wake_signals(table):
+    signals = {name: column(table, name) for name in BIAS_LINES + BLOCK_SUPPLIES}
+    signals["tail"] = pin_current(table, "mixp") + pin_current(table, "mixn")
+    return signals
+
+
+def release_time(time, pd_source):
+    """Time of the one falling edge of the PD source through half its asserted level."""
+    level = pd_source[0]
+    if level <= 0:
+        raise BenchError("PD is not asserted at the start of the record")
+    below = pd_source < level / 2
+    edges = np.nonzero(below[1:] & ~below[:-1])[0]
+    if len(edges) != 1 or np.any(np.diff(below.astype(int)) < 0):
+        raise BenchError(f"PD falls {len(edges)} times and must be released exactly once")
+    index = edges[0]
+    fraction = (pd_source[index] - level / 2) / (pd_source[index] - pd_source[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def wake(folder):
+    operating_point = read_table(folder / "wake_op.txt")
+    started_bias(operating_point)
+    reference = {name: float(value[0]) for name, value in wake_signals(operating_point).items()}
+
+    table = read_table(folder / "wake.txt")
+    time = increasing(table, "time")
+    release = release_time(time, column(table, "v(pdsrc)"))
+    times = {}
+    for name, value in wake_signals(table).items():
+        settled = timedomain.settle_time(time, value, reference[name], 0.01, release)
+        if settled is None:
+            raise BenchError(f"{name} ends at {value[-1]:.4g}, not within 1% of {reference[name]:.4g}")
+        times[name] = settled
+    slowest = max(times, key=times.get)
+    print(f"released at {release * 1e6:.5g} us: slowest {slowest} settles in {times[slowest] * 1e6:.3g} us")
+    emit("wake_us", times[slowest] * 1e6)
 
 
 def supply(folder):
@@ -352,7 +317,7 @@ def cc_sweep(folder):
         emit(f"amplitude_error_cc{cc:03d}_db", amplitude)
 
 
-BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "cc_sweep": cc_sweep, "supply": supply, "package": package}
+BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "wake": wake, "cc_sweep": cc_sweep, "supply": supply, "package": package}
 
 
 def main(argv):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import post, rf
+from measure import rf, tables
 from measure.tables import column, read_table
 
 REFERENCE_OHM = 50.0
@@ -23,7 +23,7 @@ def conditions(corner):
     """Process, supply and temperature of a configuration's corner, in words."""
     missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
     if missing:
-        raise post.BenchError(f"corner {corner.get('name', '?')} has no {', '.join(missing)}")
+        raise tables.BenchError(f"corner {corner.get('name', '?')} has no {', '.join(missing)}")
     return (f"process {corner['process']}, resistors {corner.get('res', 'typical')}, "
             f"capacitors {corner.get('cap', 'typical')}, VDD {corner['vdd']:g} V, {corner['temp']:g} C")
 
@@ -34,12 +34,12 @@ def input_reflection(table_path):
     Every point must be a point of the sweep, so nothing is interpolated.
     """
     table = read_table(table_path)
-    frequency = post.increasing(table, "frequency")
+    frequency = tables.increasing(table, "frequency")
     v_pin = column(table, "v(rfin)", str(table_path))
     if not np.iscomplexobj(v_pin):
-        raise post.BenchError(f"{table_path}: v(rfin) has no imaginary part")
+        raise tables.BenchError(f"{table_path}: v(rfin) has no imaginary part")
     targets = frequencies()
-    rows = [post.at_tone(frequency, "sparam", target) for target in targets]
+    rows = [tables.at_tone(frequency, "sparam", target) for target in targets]
     return targets, rf.s11(v_pin[rows])
 
 

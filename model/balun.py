@@ -45,7 +45,10 @@ class Output:
 
 @dataclass(frozen=True)
 class Balun:
-    """Balun device with RD, RS, Cc, the junction and wiring capacitance of each output, and the loads."""
+    """Balun device with RD, RS, Cc, the junction and wiring capacitance of each output, and the loads.
+
+    g_cc is the loss of the Cc bank through its switches and pull-downs, across RS.
+    """
 
     device: Device
     rd: float
@@ -54,6 +57,7 @@ class Balun:
     c_drain: float
     c_source: float
     output: Output
+    g_cc: float = 0.0
 
 
 def low_frequency_determinant(gm, gmb, gds, rd, rs):
@@ -83,8 +87,8 @@ def drain_load(balun, omega):
 
 
 def source_load(balun, omega):
-    """RS in parallel with Cc, the source's junctions and the output load."""
-    return 1 / balun.rs + 1j * omega * (balun.cc + balun.c_source) + output_load(balun.output, omega)
+    """RS in parallel with Cc and its loss, the source's junctions and the output load."""
+    return 1 / balun.rs + balun.g_cc + 1j * omega * (balun.cc + balun.c_source) + output_load(balun.output, omega)
 
 
 def gains(balun, omega):

@@ -4,14 +4,15 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from measure import rf
-from measure.post import BenchError, at_tone, emit, increasing
+from measure.tables import BenchError, at_tone, emit, increasing
 from measure.tables import TableError, column, read_table
-from model import balun, extract, netlist, noise
+from model import balun, bank, extract, netlist, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -54,24 +55,30 @@ def environment(name):
     return value
 
 
-def write_deck(name, folder):
-    """Copy a deck into the run folder with the corner's header and netlist."""
-    text = (DECKS / name).read_text()
+def write_deck(name, folder, decks=DECKS, values=None, target=None):
+    """Copy a deck into the run folder with the corner's header and netlist, and any other values."""
+    text = (decks / name).read_text()
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         text = text.replace(f"${key}", environment(key))
     text = text.replace("$ROOT", str(ROOT))
-    (folder / name).write_text(text)
+    for key, value in (values or {}).items():
+        text = text.replace(f"${key}", str(value))
+    left = re.findall(r"\$[A-Z][A-Z_]*", text)
+    if left:
+        raise BenchError(f"{name}: no value for {', '.join(sorted(set(left)))}")
+    (folder / (target or name)).write_text(text)
 
 
-def simulate(name, folder):
-    write_deck(name, folder)
-    log = folder / f"{Path(name).stem}.log"
+def simulate(name, folder, decks=DECKS, values=None, target=None):
+    target = target or name
+    write_deck(name, folder, decks, values, target)
+    log = folder / f"{Path(target).stem}.log"
     with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", target], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text()
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice {name} failed ({result.returncode}): {errors[:1] or 'see ' + log.name}")
+        raise BenchError(f"ngspice {target} failed ({result.returncode}): {errors[:1] or 'see ' + log.name}")
 
 
 def operating_point(folder, instance=""):
@@ -84,9 +91,9 @@ def operating_point(folder, instance=""):
 
 
 def drawn_cc(folder):
-    """Cc as the netlist holds it, between the balun source and VSS."""
-    instances = netlist.capacitors_between(environment("SIGNOFF_NETLIST"), "balun_core", "sky130_fd_pr__cap_mim_m3_1", "OUTS", "VSS")
-    (folder / "cc.spice").write_text(netlist.element_subcircuit("cc_drawn", instances, "OUTS", "VSS"))
+    """Cc as the netlist holds it: the bank between the balun source and VSS at the benches' code."""
+    layout = bank.read_layout(environment("SIGNOFF_NETLIST"))
+    (folder / "cc.spice").write_text(bank.drawn_subcircuit(layout, bank.reset_code()))
 
 
 def transistor_sweep(folder, cc_drawn):
@@ -147,10 +154,13 @@ def run(folder):
     # Parameters at 1 GHz, with the follower input as the circuit loads it
     v_drain, v_source = column(circuit, "v(outd)"), column(circuit, "v(outs)")
     follower_in = column(circuit, "i(vfollowp)") / column(circuit, "v(gp0)")
-    cc_drawn = (-column(cc_table, "i(vcc)")).imag / omega
+    y_cc = -column(cc_table, "i(vcc)")
+    cc_drawn, g_cc = y_cc.imag / omega, y_cc.real
     middle = at_tone(frequency, "circuit", EXTRACTION)
-    part = extract.balun(y_core[middle], y_couple[middle], follower_in[middle], cc_drawn[middle], omega[middle])
-    model_gains = np.array([balun.gains(part, value) for value in omega])
+    part = extract.balun(y_core[middle], y_couple[middle], follower_in[middle], cc_drawn[middle], omega[middle], g_cc[middle])
+
+    # Take the bank's capacitance and loss at each frequency, because its switches and pull-downs make both move
+    model_gains = np.array([balun.gains(replace(part, cc=cc_drawn[i], g_cc=g_cc[i]), omega[i]) for i in range(len(omega))])
 
     rows = []
     for i in range(len(frequency)):

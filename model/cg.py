@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.post import BenchError, emit
+from measure.tables import BenchError, emit
 from measure.tables import TableError
 from model import extract
 from model.bench import SPICEINIT, environment, operating_point, simulate

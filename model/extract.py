@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.post import increasing
+from measure.tables import increasing
 from measure.tables import TableError, column, read_table
 from model.balun import Balun, Device, Output
 from model.noise import BOLTZMANN, Chain
@@ -68,18 +68,19 @@ def output(y_couple, y_follower_in, omega):
     )
 
 
-def balun(y_core, y_couple, y_follower_in, cc, omega):
-    """Balun from the core, the coupling pair and the follower input at one frequency."""
+def balun(y_core, y_couple, y_follower_in, cc, omega, g_cc=0.0):
+    """Balun from the core, the coupling pair and the follower input at one frequency, Cc with its loss g_cc."""
     drain, source = CORE_PORTS.index("drain"), CORE_PORTS.index("source")
     part = device(y_core, omega)
     return Balun(
         device=part,
         rd=1 / (y_core[drain, drain].real - part.gds),
-        rs=1 / (y_core[source, source].real - part.gm - part.gmb - part.gds),
+        rs=1 / (y_core[source, source].real - part.gm - part.gmb - part.gds - g_cc),
         cc=cc,
         c_drain=y_core[drain, drain].imag / omega - part.cgd - part.cds,
         c_source=y_core[source, source].imag / omega - part.cgs - part.csd - cc,
         output=output(y_couple, y_follower_in, omega),
+        g_cc=g_cc,
     )
 
 

@@ -48,28 +48,3 @@ def subcircuit(path, name):
         elif body is not None and not line.startswith("*"):
             body.append(line)
     raise NetlistError(f"{path}: no subcircuit {name}")
-
-
-def capacitors_between(path, cell, model, net_a, net_b):
-    """Instance lines of MODEL that join NET_A and NET_B in CELL."""
-    _, body = subcircuit(path, cell)
-    found = []
-    for line in body:
-        fields = line.split()
-        if len(fields) < 4 or not fields[0].lower().startswith("x"):
-            continue
-        if fields[3] == model and {fields[1], fields[2]} == {net_a, net_b}:
-            found.append(fields)
-    if not found:
-        raise NetlistError(f"{path}: no {model} between {net_a} and {net_b} in {cell}")
-    return found
-
-
-def element_subcircuit(name, instances, net_a, net_b):
-    """A two-terminal subcircuit A B holding the given instances."""
-    lines = [f".subckt {name} a b"]
-    for fields in instances:
-        nets = ["a" if net == net_a else "b" for net in fields[1:3]]
-        lines.append(" ".join([fields[0], *nets, *fields[3:]]))
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"

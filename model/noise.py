@@ -46,15 +46,16 @@ class Chain:
 class Nodal:
     """Node admittance matrix with ground as None."""
 
-    def __init__(self):
-        self.matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
+    def __init__(self, nodes=NODES):
+        self.nodes = tuple(nodes)
+        self.matrix = np.zeros((len(self.nodes), len(self.nodes)), dtype=complex)
 
     def row(self, node, other, value):
         """Current value * (v(node) - v(other)) leaving node alone."""
-        i = NODES.index(node)
+        i = self.nodes.index(node)
         self.matrix[i, i] += value
         if other is not None:
-            self.matrix[i, NODES.index(other)] -= value
+            self.matrix[i, self.nodes.index(other)] -= value
 
     def admittance(self, a, b, value):
         for node, other in ((a, b), (b, a)):
@@ -68,7 +69,7 @@ class Nodal:
                 continue
             for control, polarity in ((control_p, 1.0), (control_n, -1.0)):
                 if control is not None:
-                    self.matrix[NODES.index(out), NODES.index(control)] += sign * polarity * value
+                    self.matrix[self.nodes.index(out), self.nodes.index(control)] += sign * polarity * value
 
 
 def chain_matrix(chain, omega):
@@ -99,7 +100,7 @@ def chain_matrix(chain, omega):
 
     # Output loads, RD and RS || Cc
     nodal.admittance("drain", None, 1 / balun.rd + s * (balun.c_drain + output.c_top))
-    nodal.admittance("source", None, 1 / balun.rs + s * (balun.cc + balun.c_source + output.c_top))
+    nodal.admittance("source", None, 1 / balun.rs + balun.g_cc + s * (balun.cc + balun.c_source + output.c_top))
     for node, follower in (("drain", "follow_p"), ("source", "follow_n")):
         nodal.admittance(node, follower, s * output.cac)
         nodal.admittance(follower, None, 1 / output.rreb + output.g_follower + s * (output.c_bottom + output.c_follower))

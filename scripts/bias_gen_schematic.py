@@ -11,7 +11,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=2040, MPQ_L=3, MPQ_NF=408, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
+P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=1020, MPQ_L=1.5, MPQ_NF=26, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
               SU_L=10, MN2_W=40, MN2_NF=8))
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -48,8 +48,8 @@ mos("p", "MX1", "VBP", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the PMOS 
 for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM", "NCG"]):
     mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
 # CG bias loop: beta multiplier on a CG finger, its sources lifted to the level of IN
-mos("p", "MP10", "VBQ", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current, at the density of the core mirror", LV)
-mos("p", "MP4", "NCG", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror into the replica's diode", LV)
+mos("p", "MP10", "VBQ", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current at half the core mirror's density for a low VDSAT. L 1.5 keeps the gate area small, in fingers of about 40 um", LV)
+mos("p", "MP4", "NCG", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror into the replica's diode, copy of MP10", LV)
 mos("n", "MK1", "NCG", "NCG", "NCD1", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, holds the replica's VDS at its VGS less this device's", "nfet_01v8_lvt")
 mos("n", "MR1", "NCD1", "NCG", "NCA", "VSS", 5, 0.18, 1, "CG replica, one finger of the CG device, source at the level of IN")
 mos("n", "MK2", "VBQ", "NCG", "NCD2", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, copy of MK1, so MR2 sees the VDS of MR1 less I RR", "nfet_01v8_lvt")
@@ -65,7 +65,7 @@ mos("n", "MS7", "VBQ", "ST2", "VSS", "VSS", 2, 0.5, 1, "pulls VBQ down while the
 mos("n", "MS8", "ST2", "PDX", "VSS", "VSS", 0.42, 0.15, 1, "holds the start-up off in PD")
 mos("p", "MX12", "VBQ", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the loop's PMOS gate line")
 # VBCS: sink reference with a CG replica stacked on it
-mos("p", "MP3", "VBCSR", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current", LV)
+mos("p", "MP3", "VBCSR", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current, copy of MP10", LV)
 mos("n", "MC1", "VBCSR", "NCG", "XIN", "VSS", 5, 0.18, 1, "CG replica, one finger, holds XIN at the level of IN")
 mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", P["MC2_W"], 0.18, 1, "CG sink reference 1/24, its VDS copied from IN")
 res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "24 x the sink's 95 ohm")

@@ -32,6 +32,11 @@ def results(folder):
     return text, substitutions
 
 
+def drop_figure(path, figure):
+    """Remove the line that prints figure from a bench's log."""
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(f"{figure} ")))
+
+
 def line_of(text, row):
     found = [line for line in text.splitlines() if line.startswith(f"| `{row}`")]
     assert len(found) == 1, f"{row} is on {len(found)} lines"
@@ -169,3 +174,93 @@ def test_a_corner_without_its_sparam_table_fails(run_folder, tmp_path):
     with pytest.raises(SystemExit, match="ss_hot"):
         datasheet.touchstone_files("a test run", CONFIG, run_folder, tmp_path / "touchstone")
     assert not (tmp_path / "touchstone").exists()
+
+
+# Package figures at every corner
+def test_package_figures_of_each_corner(run_folder):
+    print("writing the package figures of the test configuration")
+    text = datasheet.package_figures("a test run", CONFIG, run_folder)
+    lines = text.splitlines()
+    assert lines[0].startswith("From `signoff run tests/cases/datasheet/balun.toml`, a test run.")
+    assert "| Figure | Unit | tt | ss_hot |" in lines
+    assert "| Die VSS bounce per volt of board ripple | V/V | 0.081 at 2.4 GHz | 0.128 at 1.95 GHz |" in lines
+    assert "| Rejection of board ripple | dB | 21.4 at 2.4 GHz | 18.6 at 0.4 GHz |" in lines
+
+
+@pytest.mark.parametrize("figure", ["vss_bounce", "vss_bounce_worst_ghz", "board_rejection_db", "board_rejection_worst_ghz"])
+def test_a_missing_package_figure_fails(run_folder, figure):
+    drop_figure(run_folder / "spec" / "package" / "ss_hot" / "post.log", figure)
+    with pytest.raises(SystemExit, match=figure):
+        datasheet.package_figures("a test run", CONFIG, run_folder)
+
+
+def test_a_corner_without_its_package_log_fails(run_folder):
+    shutil.rmtree(run_folder / "spec" / "package" / "tt")
+    with pytest.raises(SystemExit, match="tt"):
+        datasheet.package_figures("a test run", CONFIG, run_folder)
+
+
+def test_a_package_figure_that_is_no_number_fails(run_folder):
+    path = run_folder / "spec" / "package" / "tt" / "post.log"
+    path.write_text(path.read_text().replace("board_rejection_db = 21.37", "board_rejection_db = nan"))
+    with pytest.raises(SystemExit, match="board_rejection_db"):
+        datasheet.package_figures("a test run", CONFIG, run_folder)
+
+
+def test_package_substitutions_give_the_range_over_the_corners(run_folder):
+    print("writing the package substitutions of the test configuration")
+    lines = datasheet.package_substitutions(CONFIG, run_folder).splitlines()
+    assert lines == [
+        ".. |package_vss_bounce| replace:: 0.081 V/V at tt to 0.128 V/V at ss_hot over 2 corners "
+        "(``signoff run tests/cases/datasheet/balun.toml``, package bench)",
+        ".. |package_board_rejection_db| replace:: 18.6 dB at ss_hot to 21.4 dB at tt over 2 corners "
+        "(``signoff run tests/cases/datasheet/balun.toml``, package bench)",
+    ]
+
+
+def test_package_substitutions_refuse_a_missing_corner(run_folder):
+    shutil.rmtree(run_folder / "spec" / "package" / "ss_hot")
+    with pytest.raises(SystemExit, match="ss_hot"):
+        datasheet.package_substitutions(CONFIG, run_folder)
+
+
+# Trim table and its mismatch spread
+def test_trim_section_of_each_corner_and_the_samples(run_folder):
+    print("writing the trim section of the test configuration")
+    lines = datasheet.trim_section("a test run", CONFIG, run_folder).splitlines()
+    assert lines[0].startswith("From the `trim` bench of `signoff run tests/cases/datasheet/balun.toml`, a test run.")
+    assert "| Figure | Unit | tt | ss_hot |" in lines
+    assert "| Code kept by the search |  | 11 | 7 |" in lines
+    assert "| Code predicted by the model |  | 11 | 8 |" in lines
+    assert "| Phase error in the package at 27 C, kept code | deg | 0.31 | 0.44 |" in lines
+    assert "| Phase error in the package at the corner's temperature, kept code | deg | 0.52 | 0.95 |" in lines
+    assert lines[-1] == ("Over 2 fixed-seed mismatch samples at tt, each trimmed on its own, the kept code runs from 9 to 12, "
+                         "the phase error in the package at 27 C from 0.85 to 1.60 deg at the reset code and from 0.25 to "
+                         "0.62 deg at the kept code, and the model's code differs from the kept one in 1 of them.")
+
+
+@pytest.mark.parametrize("figure", ["code", "phase_error_deg", "spare_codes"])
+def test_a_missing_trim_figure_fails(run_folder, figure):
+    drop_figure(run_folder / "spec" / "trim" / "ss_hot" / "command.log", figure)
+    with pytest.raises(SystemExit, match=figure):
+        datasheet.trim_section("a test run", CONFIG, run_folder)
+
+
+def test_a_trim_sample_with_a_garbled_figure_fails(run_folder):
+    path = run_folder / "spec" / "trim" / "tt_sample_2" / "command.log"
+    path.write_text(path.read_text().replace("phase_error_test_deg = 0.62", "phase_error_test_deg = nan"))
+    with pytest.raises(SystemExit, match="phase_error_test_deg"):
+        datasheet.trim_section("a test run", CONFIG, run_folder)
+
+
+def test_trim_without_samples_fails(run_folder):
+    for name in ("tt_sample_1", "tt_sample_2"):
+        shutil.rmtree(run_folder / "spec" / "trim" / name)
+    with pytest.raises(SystemExit, match="no mismatch samples"):
+        datasheet.trim_section("a test run", CONFIG, run_folder)
+
+
+def test_trim_plot_refuses_a_missing_band_table(run_folder):
+    (run_folder / "spec" / "trim" / "ss_hot" / "trim_band.txt").unlink()
+    with pytest.raises(SystemExit, match="trim_band"):
+        datasheet.plot_trim(run_folder, ["tt", "ss_hot"])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import post, rf, timedomain
+from measure import post, rf, tables, timedomain
 from measure.tables import TableError, read_table
 
 
@@ -402,7 +402,7 @@ def test_a_sweep_that_misses_the_band_fails(tmp_path, monkeypatch, bench, slip):
 
 def test_band_only_keeps_both_edges():
     frequency = band_sweep(300, 3000)
-    band, values = post.band_only(frequency, np.arange(len(frequency)))
+    band, values = tables.band_only(frequency, np.arange(len(frequency)))
     assert band[0] == 0.4e9 and band[-1] == 2.4e9
     assert len(band) == 401 and values[0] == 20
 
@@ -585,8 +585,8 @@ def test_text_token_in_a_table_fails(tmp_path):
 # Figures
 @pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf, 1 + 1j])
 def test_emit_refuses_what_is_no_finite_real(value, capsys):
-    with pytest.raises(post.BenchError):
-        post.emit("figure", value)
+    with pytest.raises(tables.BenchError):
+        tables.emit("figure", value)
     assert capsys.readouterr().out == ""
 
 
@@ -600,10 +600,10 @@ def test_a_non_finite_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
 def test_band_only_refuses_a_sweep_out_of_order():
     frequency = band_sweep()
     frequency[[100, 101]] = frequency[[101, 100]]
-    with pytest.raises(post.BenchError):
-        post.band_only(frequency)
-    with pytest.raises(post.BenchError):
-        post.band_only(np.repeat(band_sweep(), 2))
+    with pytest.raises(tables.BenchError):
+        tables.band_only(frequency)
+    with pytest.raises(tables.BenchError):
+        tables.band_only(np.repeat(band_sweep(), 2))
 
 
 @pytest.mark.parametrize("bench", ["power", "tran", "startup"])

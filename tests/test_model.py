@@ -94,7 +94,7 @@ def test_port_admittances_from_good_tables():
     assert y[:, 1, 0] == pytest.approx(-series)
     assert y[:, 1, 1] == pytest.approx(series + 1 / 20e3)
     output = extract.output(y[1], 0.0, 2 * np.pi * 2e9)
-    assert output.cac == pytest.approx(2e-12)
+    assert output.cac == pytest.approx(2e-12, rel=1e-6)
     assert output.rreb == pytest.approx(20e3)
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import post, touchstone
+from measure import tables, touchstone
 from measure.tables import TableError
 
 CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.62, "temp": 85, "res": "high", "cap": "high"}
@@ -82,7 +82,7 @@ def test_header_names_the_run_corner_and_plane(tmp_path):
 
 def test_unsorted_table_is_refused(tmp_path):
     table = write_sparam(tmp_path / "sparam.txt", SWEEP[::-1], pin_voltage(known_load(SWEEP[::-1])))
-    with pytest.raises(post.BenchError):
+    with pytest.raises(tables.BenchError):
         touchstone.input_reflection(table)
 
 
@@ -91,7 +91,7 @@ def test_short_table_fails(tmp_path):
     print("checking a table that stops short of 2.4 GHz")
     sweep = SWEEP[:-1]
     table = write_sparam(tmp_path / "sparam.txt", sweep, pin_voltage(known_load(sweep)))
-    with pytest.raises(post.BenchError, match="2.4 GHz"):
+    with pytest.raises(tables.BenchError, match="2.4 GHz"):
         touchstone.write(tmp_path / "out.s1p", table, "run", CORNER)
     assert not (tmp_path / "out.s1p").exists()
 
@@ -99,14 +99,14 @@ def test_short_table_fails(tmp_path):
 def test_coarse_sweep_without_the_20_mhz_points_fails(tmp_path):
     sweep = np.linspace(0.4e9, 2.4e9, 51)
     table = write_sparam(tmp_path / "sparam.txt", sweep, pin_voltage(known_load(sweep)))
-    with pytest.raises(post.BenchError):
+    with pytest.raises(tables.BenchError):
         touchstone.input_reflection(table)
 
 
 def test_off_grid_sweep_is_not_interpolated(tmp_path):
     sweep = SWEEP + 1e6
     table = write_sparam(tmp_path / "sparam.txt", sweep, pin_voltage(known_load(sweep)))
-    with pytest.raises(post.BenchError):
+    with pytest.raises(tables.BenchError):
         touchstone.input_reflection(table)
 
 
@@ -142,7 +142,7 @@ def test_missing_column_fails(tmp_path):
 def test_real_only_column_fails(tmp_path):
     table = tmp_path / "sparam.txt"
     table.write_text("frequency v(RFIN)\n" + "".join(f"{hertz:.9e} 0.5\n" for hertz in SWEEP))
-    with pytest.raises(post.BenchError, match="imaginary"):
+    with pytest.raises(tables.BenchError, match="imaginary"):
         touchstone.input_reflection(table)
 
 
@@ -161,5 +161,5 @@ def test_non_finite_value_fails(tmp_path):
 
 def test_corner_without_its_conditions_fails(tmp_path):
     table = write_sparam(tmp_path / "sparam.txt", SWEEP, pin_voltage(known_load(SWEEP)))
-    with pytest.raises(post.BenchError, match="temp"):
+    with pytest.raises(tables.BenchError, match="temp"):
         touchstone.write(tmp_path / "out.s1p", table, "run", {"name": "tt_hot", "process": "tt", "vdd": 1.8})

@@ -12,7 +12,7 @@ vpd pdsrc 0 0
 xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
-xcore IN OUTD OUTS VBCS CGG VBB VDD 0 balun_core
+xcore IN OUTD OUTS VBCS CGG VBB VDD 0 CC0 CC1 CC2 CC3 CC4 balun_core
 vloadd OUTD LOADD 0
 vloads OUTS LOADS 0
 xcouple LOADD LOADS GP0 GN0 VBF 0 ac_couple

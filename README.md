@@ -1,6 +1,6 @@
 # Wideband active balun on SKY130
 
-This IP turns the single-ended antenna signal of an industrial wireless sensor receiver into a balanced pair for a double-balanced Gilbert mixer, from 0.4 to 2.4 GHz, on 1.62 to 1.98 V and from -40 to 85 C, with a power-down pin. A common-gate stage matches the pin to 50 ohm. One transistor then splits the signal: its drain is the inverting output and its source the non-inverting one, with equal loads. A MIM capacitor Cc across the source load offsets the Miller split of Cgd, which holds the phase balance at the top of the band. Two source followers buffer the outputs into the mixer's input pair, and a constant-gm beta multiplier with start-up biases every stage.
+This IP turns the single-ended antenna signal of an industrial wireless sensor receiver into a balanced pair for a double-balanced Gilbert mixer, from 0.4 to 2.4 GHz, on 1.62 to 1.98 V and from -40 to 85 C, with a power-down pin. A common-gate stage matches the pin to 50 ohm. One transistor then splits the signal: its drain is the inverting output and its source the non-inverting one, with equal loads. A switched bank of MIM capacitors, Cc, across the source load offsets the Miller split of Cgd, which holds the phase balance at the top of the band, and its five-bit code trims each part once, at test. Two source followers buffer the outputs into the mixer's input pair, and a constant-gm beta multiplier with start-up biases every stage.
 
 ```
 RFIN --Cin--+--[CG]--RL--+--Cb--+--[balun]--RD-- OUTD --Cac--[follower]--Cac-- GP --+
@@ -18,51 +18,60 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -10.8482 dB (at most -10) at ss_hot; 5 values from -12.025 to -10.848 | met |
-| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.44931 deg (at most 8) at ff_hot; 5 values from 0.54523 to 2.4493 | met |
-| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.10127 deg (at most 8) at tt sample 10; 30 values from 0.2391 to 1.1013 | met |
-| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.657202 dB (at most 1.5) at ss_hot; 5 values from 0.10483 to 0.6572 | met |
-| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.8702 dB (at least 8) at ff_hot; 5 values from 14.87 to 17.238 | met |
-| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.41235 dB (at most 7) at ss_hot; 5 values from 5.1993 to 7.4123, 2 outside | missed, pending, out of reach (`doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md`, `doc/notes/noise-figure-3.md`) |
-| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -13.2853 dBm (at least -16) at ss_hot vdd=1.62; 5 values from -13.285 to -10.299 | met |
-| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.4077 mW (at most 20) at tt | met |
-| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6434 dB (at least 8) at tt | met |
-| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.61009 deg (at most 8) at ss_cold; 5 values from 0.15933 to 1.6101 | met |
-| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.695 us (at most 10) at ss_cold temp=-40; 10 values from 1.495 to 2.695 | met |
-| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0534932 deg (at most 2) at ss_cold; 5 values from 0.0062224 to 0.053493 | met |
-| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.83939 uA (at most 10) at ff_hot; 5 values from 0.00019853 to 4.8394 | met |
+| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -10.9927 dB (at most -10) at ss_hot; 5 values from -12.031 to -10.993 | met |
+| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.23849 deg (at most 8) at ss_cold; 5 values from 0.24053 to 2.2385 | met |
+| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.10547 deg (at most 8) at tt sample 21; 30 values from 0.55906 to 1.1055 | met |
+| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.846345 dB (at most 1.5) at ss_hot; 5 values from 0.21976 to 0.84635 | met |
+| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.7521 dB (at least 8) at ff_hot; 5 values from 14.752 to 17.376 | met |
+| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.41879 dB (at most 7) at ss_hot; 5 values from 5.163 to 7.4188, 2 outside | missed, pending, out of reach (`doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md`, `doc/notes/noise-figure-3.md`) |
+| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -12.8563 dBm (at least -16) at ss_hot vdd=1.62; 5 values from -12.856 to -10.417 | met |
+| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.3863 mW (at most 20) at tt | met |
+| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6986 dB (at least 8) at tt | met |
+| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.76838 deg (at most 8) at ss_cold; 5 values from 0.10967 to 1.7684 | met |
+| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.66414 us (at most 10) at ss_cold temp=-40; 10 values from 1.405 to 2.6641 | met |
+| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0214954 deg (at most 2) at ff_hot; 5 values from 0.0051193 to 0.021495 | met |
+| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.8291 uA (at most 10) at ff_hot; 5 values from 0.00020252 to 4.8291 | met |
 | `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
 | `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
-| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 123.748 uA (at least 100) at ss_hot; 5 values from 123.75 to 164.25 | met |
-| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.930643 (at least 0.5) at ss_hot; 5 values from 0.93064 to 0.98624 | met |
-| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.555296 dB (at most 1.5) at tt sample 13; 30 values from 0.21362 to 0.5553 | met |
-| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.1991 dB (at least 8) at tt sample 10; 30 values from 16.199 to 16.794 | met |
-| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383404 uA (at most 1) at ss_hot; 5 values from 0.00023045 to 0.0003834 | met |
+| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 124.885 uA (at least 100) at ss_hot; 5 values from 124.89 to 165.46 | met |
+| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.929399 (at least 0.5) at ss_hot; 5 values from 0.9294 to 0.98713 | met |
+| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.607515 dB (at most 1.5) at tt sample 7; 30 values from 0.31831 to 0.60752 | met |
+| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.29 dB (at least 8) at tt sample 26; 30 values from 16.29 to 16.834 | met |
+| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383572 uA (at most 1) at ss_hot; 5 values from 0.00023055 to 0.00038357 | met |
 | `source_temperature`: Noise temperature of the 50 ohm source in the noise bench, read back from its own term | at least 289 K, at most 291 K | 290 K (at least 289, at most 291) at tt; 5 values from 290 to 290 | met |
-| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.1417 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.142 to -12.459 | met |
-| `s11_esd_margin`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes, 0.5 dB inside the s11 row | at most -10.5 dB | -10.8482 dB (at most -10.5) at ss_hot; 5 values from -12.025 to -10.848 | met |
-| `package_s11`: Worst S11 from 0.4 to 2.4 GHz seen from the board, through the package | at most -10 dB | -12.7419 dB (at most -10) at ff_cold; 5 values from -17.862 to -12.742 | met |
-| `package_phase_balance`: Phase balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 8 deg | 3.83265 deg (at most 8) at ss_cold; 5 values from 0.93819 to 3.8327 | met |
-| `package_amplitude_balance`: Amplitude balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1.5 dB | 0.551579 dB (at most 1.5) at ss_cold; 5 values from 0.040715 to 0.55158 | met |
-| `supply_rejection`: Gain from RFIN over gain from VDD ripple to the pair gates, bare die, worst from 0.4 to 2.4 GHz | at least 25 dB | 26.9015 dB (at least 25) at ff_hot; 5 values from 26.901 to 27.294 | met |
-| `cg_gm_min`: CG device gm + gmb, from the core's Y parameters; below 20 mS the input conductance leaves S11 at ss_hot (2.4 GHz) too little margin for the ESD's 100 fF | at least 20 mS | 23.5396 mS (at least 20) at ss_hot; 5 values from 23.54 to 35.925 | met |
-| `cg_gm_max`: CG device gm + gmb, from the core's Y parameters; above 40 mS S11 at ff_cold nears -11 dB and leaves too little margin for the ESD's 100 fF | at most 40 mS | 35.9247 mS (at most 40) at ff_cold; 5 values from 23.54 to 35.925 | met |
-| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.44931 deg (at most 5) at ff_hot; 5 values from 0.54523 to 2.4493 | met |
-| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.41235 dB (at most 5.5) at ss_hot; 5 values from 5.1993 to 7.4123, 4 outside | missed |
+| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.2301 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.23 to -12.511 | met |
+| `wake`: Every bias line and block supply current settles within 1% after PD is released at full supply | at most 10 us | 2.6628 us (at most 10) at ss_cold temp=-40; 10 values from 1.6039 to 2.6628 | met |
+| `s11_esd_margin`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes, 0.5 dB inside the s11 row | at most -10.5 dB | -10.9927 dB (at most -10.5) at ss_hot; 5 values from -12.031 to -10.993 | met |
+| `s11_mismatch`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes over 30 fixed-seed mismatch samples, held to the margin of the s11_esd_margin row | at most -10.5 dB | -10.6182 dB (at most -10.5) at ss_hot sample 25; 30 values from -11.32 to -10.618 | met |
+| `package_s11`: Worst S11 from 0.4 to 2.4 GHz seen from the board, through the package | at most -10 dB | -12.4416 dB (at most -10) at ff_cold; 5 values from -17.926 to -12.442 | met |
+| `package_phase_balance`: Phase balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 8 deg | 3.43132 deg (at most 8) at ss_cold; 5 values from 0.49599 to 3.4313 | met |
+| `package_amplitude_balance`: Amplitude balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1.5 dB | 0.756032 dB (at most 1.5) at ss_hot; 5 values from 0.076382 to 0.75603 | met |
+| `supply_rejection`: Gain from RFIN over gain from VDD ripple to the pair gates, bare die, worst from 0.4 to 2.4 GHz | at least 25 dB | 26.6462 dB (at least 25) at ss_hot; 5 values from 26.646 to 27.467 | met |
+| `cg_gm_min`: CG device gm + gmb, from the core's Y parameters; below 20 mS the input conductance leaves S11 at ss_hot (2.4 GHz) too little margin for the ESD's 100 fF | at least 20 mS | 23.4411 mS (at least 20) at ss_hot; 5 values from 23.441 to 36.747 | met |
+| `cg_gm_max`: CG device gm + gmb, from the core's Y parameters; above 40 mS S11 at ff_cold nears -11 dB and leaves too little margin for the ESD's 100 fF | at most 40 mS | 36.7472 mS (at most 40) at ff_cold; 5 values from 23.441 to 36.747 | met |
+| `trimmed_phase_balance_test`: Phase balance at the trimmed code in the package at 27 C, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1 deg | 0.478536 deg (at most 1) at ss_cold; 5 values from 0.2586 to 0.47854 | met |
+| `trimmed_phase_balance_test_mismatch`: Phase balance at the trimmed code in the package at 27 C over the 30 fixed-seed mismatch samples, each trimmed on its own | at most 1 deg | 0.562715 deg (at most 1) at tt sample 7; 30 values from 0.24544 to 0.56271 | met |
+| `trimmed_phase_balance`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, worst from 0.4 to 2.4 GHz | at most 2.5 deg | 2.08965 deg (at most 2.5) at ff_hot; 5 values from 0.2586 to 2.0896 | met |
+| `trimmed_phase_balance_mismatch`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, over the 30 mismatch samples | at most 2.5 deg | 0.562715 deg (at most 2.5) at tt sample 7; 30 values from 0.24544 to 0.56271 | met |
+| `trim_spare_codes`: Codes left between the trimmed code and the nearer end of the bank, 0 or 31 | at least 2 codes | 1 codes (at least 2) at ss_cold; 5 values from 1 to 3, 2 outside | missed, pending |
+| `trim_model_code`: Distance from the model's code to the code that the search on the transistors keeps | at most 1 codes | 0 codes (at most 1) at tt; 5 values from 0 to 0 | met |
+| `trim_monotonic`: Steps from code to code, 0 to 31, at which the phase at 2.4 GHz in the package at 27 C does not rise | at most 0 steps | 0 steps (at most 0) at tt | met |
+| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.23849 deg (at most 5) at ss_cold; 5 values from 0.24053 to 2.2385 | met |
+| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.41879 dB (at most 5.5) at ss_hot; 5 values from 5.163 to 7.4188, 4 outside | missed |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.47082 deg (at most 5) at ff_hot; 5 values from 0.54753 to 2.4708 | met |
+| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.2483 deg (at most 5) at ss_cold; 5 values from 0.24618 to 2.2483 | met |
 
-Layout figures: `balun_core.area_um2` = 3139.8.
+Layout figures: `balun_core.area_um2` = 6506.8.
 
 <!-- end of results -->
 
@@ -76,7 +85,7 @@ make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
 ```
 
-`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, and its plots from the folders that the last `make check` left in `build/signoff/`; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` records the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt`. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, the package bench's figures at every corner, and its plots from the folders that the last `make check` left in `build/signoff/`. It also writes the datasheet's area table from the leaf netlists in `build/netlist/` (`measure/area.py`) and the core's drawn area in the balun_core report; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` recorded the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt` on the schematic of `balun_core` while Cc was one fixed MIM. Its deck alters that instance, which the bank no longer has, so the target fails until the deck steps the bank's code, and the `trim_monotonic` bench gives the phase at every code in its place. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -85,6 +94,7 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 | RFIN | input | antenna pin, 50 ohm, with ESD diodes to VDD and VSS and 18 kohm to VSS; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.63 V or more |
+| CC0 to CC4 | input | Cc bank code, CC0 the least significant bit, 1.8 V CMOS levels; the code kept at test is held on them until the trim register is built |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
@@ -99,20 +109,20 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBB, VBF, VBM, VBN and VBT; a second, cascoded beta multiplier on fingers of the CG device with its own start-up, which gives VBCG (filtered) and the CG sink's VBCS (filtered) |
 | `rf_input` | ESD diodes at RFIN, one stripe to each rail, an 18 kohm DC return to VSS, input capacitor Cin, 30 pF, and the pad and route estimates |
 | `cg_gate` | bypass capacitor on the CG gate and a 6 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
-| `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and Cc; drawn, see below |
+| `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and the Cc bank (seventeen 2 x 2 um MIM units in five binary groups, CC0 being two units in series, each group switched to VSS at its bottom plate and held there by 107 kohm when off); drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
 | `mixer_pair` | mixer input pair with 150 ohm source degeneration, a capacitive divider of 0.70 at its gates, and its tail at 12 times the VBT reference current |
 
-`cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other schematics were first typed out with small shell functions and have been edited since.
+`cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other leaf schematics are drawn in xschem, and their devices are connected by wires. Net labels are kept for the ports and for a few VSS and bias connections that a wire could only reach by crossing another net. Internal nets keep their names on wire labels (`devices/lab_wire.sym`), because xschem netlists an unlabelled net as `netN` and the layout and benches refer to some of them by name, such as `cg_drain` and `balun_gate` in `balun_core`. When you redraw a schematic, compare its new netlist with the old one using `scripts/compare_netlists.py`. That script matches every kit device pin by pin but reads neither the `.subckt` line nor the ideal capacitors, so diff those as well.
 
 ## Layout of balun_core
 
-`layout/balun_core.tcl` draws the core with the PDK's device generators in batch Magic, and `make layout` writes `build/layout/balun_core.gds`. Every device size sits in the table at the top of the script, so a change of W, L or fingers is a one-line edit there and in `cells/balun_core.sch`. The cell's area, `balun_core.area_um2`, is in the balun_core results above, as the sign-off measured it. `doc/plot_layout.py` draws the picture below from the GDS (run it with `$PYTHON_EXE`, which has the klayout module).
+`layout/balun_core.tcl` draws the core with the PDK's device generators in batch Magic, and `make layout` writes `build/layout/balun_core.gds`. Every device size sits in the table at the top of the script, so a change of W, L or fingers is a one-line edit there and in `cells/balun_core.sch`. The cell's area, `balun_core.area_um2`, is in the balun_core results above, as the sign-off measured it. The datasheet's area table sets it beside estimates of the other leaves from their devices. `doc/plot_layout.py` draws the picture below from the GDS (run it with `$PYTHON_EXE`, which has the klayout module).
 
 ![balun_core layout](doc/balun_core_layout.png)
 
-The CG column is on the left: the sink resistor at the bottom, then the sink, the CG device and RL, so IN is a short metal 2 strap between the sink's drain bar and the CG device's source bar. Cb fills the middle, with its top plate on cg_drain (metal 4) and its bottom plate on balun_gate (metal 3). Rbb is a string of four segments beside it. On the right, RD and RS stand side by side in one guard ring between two dummy segments, all in one orientation, and the balun device sits under them with Cc beside it. The balun device has one dummy finger at each end, whose gate and diffusions join the output beside it, so OUTD and OUTS each have nine diffusions with one outer one, and they reach RD and RS in mirrored metal 3 columns.
+The CG column is on the left: the sink resistor at the bottom, then the sink, the CG device and RL, so IN is a short metal 2 strap between the sink's drain bar and the CG device's source bar. Cb fills the middle, with its top plate on cg_drain (metal 4) and its bottom plate on balun_gate (metal 3). Rbb is a string of four segments beside it. On the right, RD and RS stand side by side in one guard ring between two dummy segments, all in one orientation, and the balun device sits under them. The OUTS column runs on metal 4 past the balun device to the Cc bank, which lies below the VSS rail: a two-row array of MIM units in a ring of dummies, each group's switch under its columns and the pull-down resistors below the array. The balun device has one dummy finger at each end, whose gate and diffusions join the output beside it, so OUTD and OUTS each have nine diffusions with one outer one, and they reach RD and RS in mirrored metal 3 columns.
 
 The generator alternates the gate contacts of fingers shorter than 0.19 um between the top and the bottom, so the script joins the gate ends in poly at both ends and every finger of the CG device is fed from both. The drain and source fingers are collected by metal 2 bars. Every guard ring is tied to VSS in metal.
 
@@ -129,7 +139,7 @@ The net cg_drain is labelled too, because the start-up bench probes it. `signoff
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, holds PD through 10 kohm and loads MIXP and MIXN with a static switching quad into resistors on a separate supply. The decks write tables, and `measure/post.py` turns them into figures.
+Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, holds PD through 10 kohm, holds CC0 to CC4 at the reset code 7 through 10 kohm each (the parameter `cc_code` of `benches/fixture/harness.spice`) and loads MIXP and MIXN with a static switching quad into resistors on a separate supply. The decks write tables, and `measure/post.py` turns them into figures.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -140,7 +150,10 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `power` | transient, PD low then high | supply power, tail current, power-down current, tail current with PD asserted |
 | `tran` | PD released, then a -30 dBm tone | gain, phase balance, signal current into MIXP and MIXN and its sign |
 | `startup` | supply ramps of 1 us and 10 ms at -40 and 85 C, then an operating point with PD asserted | time for every stage current and VBCG to settle within 1 % of its operating point; the largest distance of a bias line from its off rail in power-down |
+| `wake` | PD released with a 1 ns edge at full supply, at -40 and 85 C, integrated with gear | time for every bias line and each block's supply current, the mixer tail included, to settle within 1 % of its operating point with PD low, and the slowest of them |
 | `cg` | command bench `python3 -m model.cg`: operating point of the whole circuit, then the core's Y parameters at IN, the CG drain and VBCG at 1 MHz | gm and gm + gmb of the CG device |
+| `trim` | command bench `python3 -m model.trim`: the bank's elements alone, the die in its package at 27 C at the reset code, the model's code, then the whole circuit at that code and its neighbours at 27 C, and the kept code at the corner's temperature, in the package and on the bare die | kept and predicted code, band-worst phase error in the package at 27 C and at the corner's temperature at the reset and the kept code, on the bare die at the kept code, codes spare at each end |
+| `trim_monotonic` | command bench `python3 -m model.trim monotonic`: every code from 0 to 31 in the package at 27 C, tt only | count of steps at which the phase at 2.4 GHz does not rise, smallest and largest step |
 | `model` | command bench `python3 -m model.bench`: the whole circuit (operating point, AC, Cc steps, noise) and the blocks at their ports, then the model | phase error at 2 GHz of the model and of the transistors and their difference, the Cc that balances 2.4 GHz for both, the model's parameters and noise budget |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
 | `supply` | AC as `sparam`, once from the source and once from ripple on VDD, bare die | supply rejection: gain from RFIN over gain from VDD to the pair gates, band worst |
@@ -164,19 +177,21 @@ The diode capacitances are the models' own `cd` at rest, from `signoff sim sweep
 
 The diodes only steer a discharge into a rail. The IP contains no VDD-to-VSS clamp, so the pad ring must place one between the IP's VDD and VSS, such as the rail clamp of the PDK's `sky130_fd_io__top_power_lvc_wpad` on VDD with `sky130_fd_io__top_ground_lvc_wpad` on VSS. The HBM level is an estimate, because no ESD simulation is run and the PDK gives no ESD rating for its diodes. The HBM source is 100 pF through 1.5 kohm, so the peak current is 0.67 A per kV. At an assumed failure current of 10 mA per um of junction perimeter, a stripe of 102 um carries about 1.0 A, which is 1.5 kV, and about 1 kV (class 1C) can be claimed with margin. The estimate counts the diodes alone. During a positive zap, IN follows RFIN through Cin while the CG device is off, so the CG device's gate oxide sees the pad voltage against VSS. That voltage is set by the diode drop and the pad ring's clamp.
 
-The package of the benches has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm. The die's VSS is its only ground: the CG gate bypass, the CG sink, the VSS-side diode, RS and the mixer pair's tail all return through the exposed pad. The source, the static quad and its load supply sit on the board's ground, so the die's VSS moves against them. The package rows read the balance at the pair gates against the die's VSS (`vss_die` in `benches/package.sp`), which is the reference of the mixer pair. The IP has no decoupling of its own. A decap behind the shared VSS bond lifts the die's VSS further and lowers the rejection against the board, and every row is met without one. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built.
+The package of the benches has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm. The die's VSS is its only ground: the CG gate bypass, the CG sink, the VSS-side diode, RS and the mixer pair's tail all return through the exposed pad. The source, the static quad and its load supply sit on the board's ground, so the die's VSS moves against them. The package rows read the balance at the pair gates against the die's VSS (`vss_die` in `benches/package.sp`), which is the reference of the mixer pair. The die's VSS bounce and the rejection against the board have no row, and `make datasheet` writes them at every corner into the datasheet's package section. The IP has no decoupling of its own. A decap behind the shared VSS bond lifts the die's VSS further and lowers the rejection against the board, and every row is met without one. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built.
 
 ## Model
 
 `model/` is a numpy and scipy model of the balun: the nodal equations of its drain and source with the device's gm, gmb, gds and capacitances, RD, RS in parallel with Cc, and the loads of each output, with the Miller split of Cgd and Cgs, a Cc sweep from 0 to 400 fF and a noise-figure budget of the CG stage, the balun and the followers. The `model` bench takes its parameters from Y parameters of the blocks at their operating point, with the bulk as a port, so it reads the extracted core as well as the schematic, and the row `model_agreement` holds it to the transistors at 2 GHz. `tests/test_model.py` checks its gains, the sign of its imbalances, a synthetic pair, and that a missing or garbled table fails. The datasheet describes it further.
 
+The model's Cc is the bank at a code (`model/bank.py`): the units, each group's switch on or off and its pull-down, taken from Y parameters of these elements alone at the corner, and the extracted wiring on the bank's nodes. `model/package.py` takes the die's own port admittances and adds the package's bond wires, and `model/trim.py` predicts from both the code that balances the die in its package at 27 C, which the `trim` bench then checks on the transistors. `tests/test_trim.py` checks the bank against hand arithmetic, the search's choice in both orders of neighbours and at the end of its three codes, and that a missing or garbled table fails.
+
 ## Planted faults
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| `missing_cc` | Cc left out of the schematic and the layout | `phase_balance` |
+| `missing_cc` | the seventeen units of the Cc bank left out of the schematic and the layout | `phase_balance` |
 | `rs_at_rl` | RS drawn at RL's size in the schematic and the layout | `amplitude_balance` |
-| `cc_on_outd` | Cc wired to OUTD in the layout alone | LVS of `balun_core` |
+| `cc_on_outd` | the Cc bank wired to the OUTD column in the layout alone | LVS of `balun_core` |
 
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 

@@ -9,6 +9,7 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 | RFIN | input | antenna pin, 50 ohm, AC coupled on chip |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | MIXP, MIXN | output | drains of the mixer input pair; connect them to the switching quad |
+| CC0 to CC4 | input | code of the Cc bank, CC0 the least significant bit, 1.8 V CMOS levels on VDD; hold them at the code chosen at test |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
@@ -26,13 +27,24 @@ The mixer pair's tail current flows in through MIXP and MIXN from the quad, so i
 
 ## Power-down
 
-PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time, and the `function` rows are measured from the release of PD with the supply up.
+PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP, and the Cc code comes in on its own pins, CC0 to CC4. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time. When PD is released with the supply already up, every bias line and each block's supply current settles within 1 % of its operating point within the `wake` row's time, at -40 and 85 C, so a duty-cycled receiver can count on the balun from that time after each release. The `function` rows are measured from the release of PD with the supply up.
 
 ## Package assumed
 
 The package rows are measured with the die behind a named package model, `benches/fixture/package.spice`. It has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm in series. The 50 ohm source, the supply and the bench's switching quad with its load supply sit on the board's ground, so the die's VSS moves against them.
 
-The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side ESD diode, RS and the mixer pair's tail all return through the exposed pad. The balance rows with the package read the pair's gates against the die's VSS, which is the reference of the mixer pair, and S11 with the package is seen from the board. The die's VSS bounce per volt of board ripple and the rejection of board ripple are printed by the `package` bench as figures of this package, with no row. If your package has more inductance on VSS than 0.3 nH, simulate it again with your own values.
+The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side ESD diode, RS and the mixer pair's tail all return through the exposed pad. The balance rows with the package read the pair's gates against the die's VSS, which is the reference of the mixer pair, and S11 with the package is seen from the board. The `package` bench also prints the die's VSS bounce per volt of board ripple and the rejection of board ripple, the gain from the board's source over the gain from the board's supply ripple to the pair gates. They are figures of this package and no row of the specification judges them. The table below gives them at every corner. If your package has more inductance on VSS than 0.3 nH, simulate it again with your own values.
+
+<!-- package figures: written by doc/datasheet.py, do not edit -->
+
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Die VSS bounce per volt of board ripple | V/V | 0.098 at 2.4 GHz | 0.105 at 2.4 GHz | 0.110 at 2.4 GHz | 0.091 at 2.4 GHz | 0.093 at 2.4 GHz |
+| Rejection of board ripple | dB | 20.5 at 2.4 GHz | 19.8 at 2.4 GHz | 19.6 at 2.4 GHz | 21.3 at 2.4 GHz | 21.0 at 2.4 GHz |
+
+<!-- end of package figures -->
 
 ## ESD protection
 
@@ -50,7 +62,39 @@ The row `s11_esd_margin` holds S11 to -10.5 dB at every corner and at the crossi
 
 ## Decoupling
 
-The IP has no decoupling capacitor of its own, because every row, supply rejection on the bare die and the package rows included, is met without one. A decap behind the shared VSS bond would lift the die's VSS further and lower the rejection of board ripple. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built. Supply rejection is measured between the die's VDD and VSS with the source referred to the die's VSS (row `supply_rejection`).
+The IP has no decoupling capacitor of its own, because every row, supply rejection on the bare die and the package rows included, is met without one. A decap behind the shared VSS bond would lift the die's VSS further and lower the rejection of board ripple. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built. At the top of the band the CG bias loop's mirror and its filter capacitor load the die's VDD to its VSS, which raises the VSS bounce and costs about 2 dB of the rejection against the board compared with a bias without the loop. `doc/notes/package-board-rejection.md` traces the path and gives the scratch runs. Supply rejection is measured between the die's VDD and VSS with the source referred to the die's VSS (row `supply_rejection`).
+
+## Phase trim
+
+Cc is a switched bank, so each part can be trimmed once, at test, in its package. The bank holds seventeen MIM units of 2 x 2 um (about 9.25 fF each at tt) in five binary groups from OUTS to VSS, with no fixed part. The least significant bit, CC0, is two units in series, so its step is about half a unit. CC1 to CC4 switch 1, 2, 4 and 8 units. Each group is switched at its bottom plate by an NMOS to VSS, sized so that its on-resistance and its group's capacitance stay under 0.1 of a radian at 2.4 GHz at tt and the fast corners (0.11 at ss_cold and 0.16 at ss_hot). Every bottom plate and the middle node of the CC0 pair rest at VSS through 107 kohm, so an off group has a defined level and the bank draws no static current. The phase error at 2.4 GHz rises with the code (row `trim_monotonic`).
+
+The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with CC0 to CC4 fed through 10 kohm from the bench's supply.
+
+You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP.
+
+<!-- trim: written by doc/datasheet.py, do not edit -->
+
+From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Code kept by the search |  | 2 | 1 | 1 | 3 | 3 |
+| Code predicted by the model |  | 2 | 1 | 1 | 3 | 3 |
+| Cc at the kept code, 27 C | fF | 48.6 | 47.8 | 47.8 | 44.8 | 44.8 |
+| Phase error in the package at 27 C, reset code | deg | 2.14 | 3.25 | 3.25 | 1.28 | 1.28 |
+| Phase error in the package at 27 C, kept code | deg | 0.26 | 0.48 | 0.48 | 0.30 | 0.30 |
+| Phase error in the package at the corner's temperature, reset code | deg | 2.14 | 3.43 | 3.00 | 2.23 | 0.50 |
+| Phase error in the package at the corner's temperature, kept code | deg | 0.26 | 0.43 | 0.77 | 0.66 | 2.09 |
+| Phase error on the bare die at the corner's temperature, kept code | deg | 1.71 | 1.54 | 1.88 | 1.68 | 3.47 |
+| Codes spare at the nearer end |  | 2 | 1 | 1 | 3 | 3 |
+
+Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept code runs from 1 to 3, the phase error in the package at 27 C from 1.55 to 2.61 deg at the reset code and from 0.25 to 0.56 deg at the kept code, and the model's code differs from the kept one in 0 of them.
+
+<!-- end of trim -->
+
+| Plot | What it shows |
+|---|---|
+| ![Phase trim](plots/trim.png) | phase error in the package at each corner's own temperature over the band, at the reset code (dashed) and at the code kept at 27 C (solid), from the `trim` bench of the same run |
 
 ## Results
 
@@ -66,73 +110,82 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| `s11` | at most -10 dB | -12.03 | -12.03 | -10.85 | dB | extraction |
-| `phase_balance` | at most 8 deg | 0.5452 | 0.5452 | 2.449 | deg | extraction |
-| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.2391 |  | 1.101 | deg | extraction |
-| `amplitude_balance` | at most 1.5 dB | 0.1048 | 0.3445 | 0.6572 | dB | extraction |
-| `gain` | at least 8 dB | 14.87 | 16.66 | 17.24 | dB | extraction |
-| `noise_figure` | at most 7 dB | 5.199 | 6.306 | 7.412 | dB | extraction |
-| `p1db` | at least -16 dBm | -13.29 | -11.25 | -10.3 | dBm | extraction |
-| `power` | at most 20 mW | 17.41 | 17.41 | 17.41 | mW | extraction |
-| `phase_balance_stretch` | at most 5 deg (stretch) | 0.5452 | 0.5452 | 2.449 | deg | extraction |
-| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.199 | 6.306 | 7.412 | dB | extraction |
-| `function_tt` | at least 8 dB | 16.64 | 16.64 | 16.64 | dB | extraction |
-| `function` | at most 8 deg | 0.1593 | 0.446 | 1.61 | deg | extraction |
-| `startup` | at most 10 us | 1.495 |  | 2.695 | us | extraction |
-| `model_agreement` | at most 2 deg | 0.006222 | 0.03085 | 0.05349 | deg | model and extraction |
-| `power_down_current` | at most 10 uA | 0.0001985 | 0.01833 | 4.839 | uA | extraction |
+| `s11` | at most -10 dB | -12.03 | -12.03 | -10.99 | dB | extraction |
+| `phase_balance` | at most 8 deg | 0.2405 | 0.7868 | 2.238 | deg | extraction |
+| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.5591 |  | 1.105 | deg | extraction |
+| `amplitude_balance` | at most 1.5 dB | 0.2198 | 0.4811 | 0.8463 | dB | extraction |
+| `gain` | at least 8 dB | 14.75 | 16.71 | 17.38 | dB | extraction |
+| `noise_figure` | at most 7 dB | 5.163 | 6.305 | 7.419 | dB | extraction |
+| `p1db` | at least -16 dBm | -12.86 | -10.97 | -10.42 | dBm | extraction |
+| `power` | at most 20 mW | 17.39 | 17.39 | 17.39 | mW | extraction |
+| `phase_balance_stretch` | at most 5 deg (stretch) | 0.2405 | 0.7868 | 2.238 | deg | extraction |
+| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.163 | 6.305 | 7.419 | dB | extraction |
+| `function_tt` | at least 8 dB | 16.7 | 16.7 | 16.7 | dB | extraction |
+| `function` | at most 8 deg | 0.1097 | 0.69 | 1.768 | deg | extraction |
+| `startup` | at most 10 us | 1.405 |  | 2.664 | us | extraction |
+| `model_agreement` | at most 2 deg | 0.005119 | 0.006221 | 0.0215 | deg | model and extraction |
+| `power_down_current` | at most 10 uA | 0.0002025 | 0.01752 | 4.829 | uA | extraction |
 | `tail_current_min` | at least 0.5 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
 | `tail_current_max` | at most 2 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
-| `mixer_current` | at least 100 uA | 123.7 | 146.3 | 164.3 | uA | extraction |
-| `mixer_polarity` | at least 0.5 | 0.9306 | 0.9606 | 0.9862 |  | extraction |
-| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.2136 |  | 0.5553 | dB | extraction |
-| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.2 |  | 16.79 | dB | extraction |
-| `power_down_tail` | at most 1 uA | 0.0002305 | 0.000306 | 0.0003834 | uA | extraction |
+| `mixer_current` | at least 100 uA | 124.9 | 146.9 | 165.5 | uA | extraction |
+| `mixer_polarity` | at least 0.5 | 0.9294 | 0.9608 | 0.9871 |  | extraction |
+| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.3183 |  | 0.6075 | dB | extraction |
+| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.29 |  | 16.83 | dB | extraction |
+| `power_down_tail` | at most 1 uA | 0.0002306 | 0.0003061 | 0.0003836 | uA | extraction |
 | `source_temperature` | at least 289 K, at most 291 K | 290 | 290 | 290 | K | extraction |
-| `mixer_p1db` | at least -16 dBm | -15.14 | -12.98 | -12.46 | dBm | extraction |
-| `s11_esd_margin` | at most -10.5 dB | -12.03 | -12.03 | -10.85 | dB | extraction |
-| `package_s11` | at most -10 dB | -17.86 | -16.53 | -12.74 | dB | extraction |
-| `package_phase_balance` | at most 8 deg | 0.9382 | 2.107 | 3.833 | deg | extraction |
-| `package_amplitude_balance` | at most 1.5 dB | 0.04072 | 0.2365 | 0.5516 | dB | extraction |
-| `supply_rejection` | at least 25 dB | 26.9 | 27.24 | 27.29 | dB | extraction |
-| `cg_gm_min` | at least 20 mS | 23.54 | 29.09 | 35.92 | mS | extraction |
-| `cg_gm_max` | at most 40 mS | 23.54 | 29.09 | 35.92 | mS | extraction |
+| `mixer_p1db` | at least -16 dBm | -15.23 | -12.85 | -12.51 | dBm | extraction |
+| `wake` | at most 10 us | 1.604 |  | 2.663 | us | extraction |
+| `s11_esd_margin` | at most -10.5 dB | -12.03 | -12.03 | -10.99 | dB | extraction |
+| `s11_mismatch`, 30 mismatch samples | at most -10.5 dB | -11.32 |  | -10.62 | dB | extraction |
+| `package_s11` | at most -10 dB | -17.93 | -16.47 | -12.44 | dB | extraction |
+| `package_phase_balance` | at most 8 deg | 0.496 | 2.139 | 3.431 | deg | extraction |
+| `package_amplitude_balance` | at most 1.5 dB | 0.07638 | 0.3812 | 0.756 | dB | extraction |
+| `supply_rejection` | at least 25 dB | 26.65 | 27.18 | 27.47 | dB | extraction |
+| `cg_gm_min` | at least 20 mS | 23.44 | 29.12 | 36.75 | mS | extraction |
+| `cg_gm_max` | at most 40 mS | 23.44 | 29.12 | 36.75 | mS | extraction |
+| `trimmed_phase_balance_test` | at most 1 deg | 0.2586 | 0.2586 | 0.4785 | deg | extraction |
+| `trimmed_phase_balance_test_mismatch`, 30 mismatch samples | at most 1 deg | 0.2454 |  | 0.5627 | deg | extraction |
+| `trimmed_phase_balance` | at most 2.5 deg | 0.2586 | 0.2586 | 2.09 | deg | extraction |
+| `trimmed_phase_balance_mismatch`, 30 mismatch samples | at most 2.5 deg | 0.2454 |  | 0.5627 | deg | extraction |
+| `trim_spare_codes` | at least 2 codes | 1 | 2 | 3 | codes | extraction |
+| `trim_model_code` | at most 1 codes | 0 | 0 | 0 | codes | extraction |
+| `trim_monotonic` | at most 0 steps | 0 | 0 | 0 | steps | extraction |
 
 The model bench at each corner, with the model's figure first and the transistors' second:
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Phase error at 2 GHz | deg | 0.4643 / 0.4951 | 2.283 / 2.337 | 2.052 / 2.105 | -0.4524 / -0.4422 | -2.009 / -2.002 |
-| Amplitude error at 2 GHz | dB | 0.2436 / 0.2511 | 0.4564 / 0.4766 | 0.4675 / 0.4895 | 0.09627 / 0.09772 | 0.07456 / 0.07486 |
-| Cc that balances the phase at 2.4 GHz | fF | 62.86 / 62.66 | 59.44 / 59.32 | 61.81 / 61.79 | 60.87 / 60.77 | 74.99 / 74.77 |
-| Noise figure at 1 GHz | dB | 5.941 / 6.306 | 5.212 / 5.524 | 7.055 / 7.412 | 4.845 / 5.199 | 6.664 / 7.086 |
+| Phase error at 2 GHz | deg | 0.6741 / 0.6678 | 2.202 / 2.197 | 1.81 / 1.799 | -0.05631 / -0.07372 | -1.538 / -1.56 |
+| Amplitude error at 2 GHz | dB | 0.356 / 0.3663 | 0.593 / 0.613 | 0.6335 / 0.6549 | 0.1721 / 0.1768 | 0.1662 / 0.1693 |
+| Cc that balances the phase at 2.4 GHz | fF | 58.57 / 60.26 | 55.57 / 58.43 | 58.24 / 62.23 | 56.18 / 57.04 | 70.45 / 71.55 |
+| Noise figure at 1 GHz | dB | 5.939 / 6.305 | 5.301 / 5.615 | 7.061 / 7.419 | 4.809 / 5.163 | 6.658 / 7.08 |
 
 The model's noise budget at 1 GHz, each term's share of the noise factor against a 290 K source:
 
 | Term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CG device | 1.174 | 0.971 | 1.778 | 0.714 | 1.281 |
-| RL | 0.488 | 0.372 | 0.597 | 0.384 | 0.617 |
-| CG sink and its resistor | 0.436 | 0.301 | 0.454 | 0.395 | 0.592 |
-| balun device | 0.241 | 0.207 | 0.367 | 0.178 | 0.328 |
-| RD | 0.207 | 0.174 | 0.302 | 0.134 | 0.263 |
-| RS | 0.084 | 0.069 | 0.121 | 0.064 | 0.099 |
-| followers and their sinks | 0.283 | 0.218 | 0.441 | 0.172 | 0.442 |
+| CG device | 1.178 | 1.011 | 1.800 | 0.702 | 1.264 |
+| RL | 0.489 | 0.387 | 0.602 | 0.378 | 0.613 |
+| CG sink and its resistor | 0.435 | 0.297 | 0.453 | 0.396 | 0.591 |
+| balun device | 0.241 | 0.213 | 0.363 | 0.176 | 0.333 |
+| RD | 0.206 | 0.178 | 0.296 | 0.132 | 0.266 |
+| RS | 0.084 | 0.070 | 0.119 | 0.063 | 0.100 |
+| followers and their sinks | 0.281 | 0.223 | 0.434 | 0.169 | 0.447 |
 | Rbb | 0.009 | 0.007 | 0.011 | 0.007 | 0.011 |
 | rebias resistors | 0.004 | 0.003 | 0.005 | 0.003 | 0.006 |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, make check run by .ci/run in a clean clone with an empty HOME on 2026-12-24, on commit a472194.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| `core_phase_balance` | at most 5 deg | 0.5475 | 0.5475 | 2.471 | deg | extraction |
-| `balun_core.area_um2`, drawn core area | reported | | 3139.8 | | um2 | layout |
+| `core_phase_balance` | at most 5 deg | 0.2462 | 0.797 | 2.248 | deg | extraction |
+| `balun_core.area_um2`, drawn core area | reported | | 6506.8 | | um2 | layout |
 
 <!-- end of datasheet results -->
 
@@ -144,7 +197,7 @@ The plots are drawn by `doc/datasheet.py` from the tables of the same sign-off r
 |---|---|
 | ![S11](plots/s11.png) | S11 over the band at the five corners |
 | ![Balance](plots/balance.png) | phase and amplitude error of the pair gates over the band at the five corners |
-| ![Cc sweep](plots/cc_sweep.png) | phase error at 2.4 GHz against Cc at tt, from the model and from the transistors |
+| ![Cc sweep](plots/cc_sweep.png) | phase error at 2.4 GHz against Cc at tt, from the model and from the transistors with `balun_core` extracted, both from the `model` bench of the same run |
 | ![Compression](plots/compression.png) | gain change of the gate voltage and of the pair's differential drain current against input power at 1 GHz and 1.62 V |
 | ![Layout](balun_core_layout.png) | layout of `balun_core` |
 
@@ -172,9 +225,30 @@ Note that the kit's charge model is not reciprocal. The drain current's response
 
 The noise budget takes the channel noise of the CG device, the sink and the balun device from the noise currents at the held ports of the core, and the followers' from their output port, so it holds the kit's excess noise at each corner. It leaves out the CG device's gate resistance and the networks after the followers, which is why its total sits below the noise analysis of the whole circuit.
 
-## Layout
+## Layout and area
 
-`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other leaves are simulated from their schematics with named estimates of their wiring.
+`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other leaves are simulated from their schematics with named estimates of their wiring, and their areas below are estimates from their devices.
+
+<!-- area: written by doc/datasheet.py, do not edit -->
+
+Each device counts its own footprint without routing, spacing, wells, guard rings or contact heads: a MOS its channel W x L plus the source and drain diffusions that the netlist gives as ad and as, a `res_high_po` its body W x L, a `cap_mim_m3_1` its plate W x L, and an ESD diode its junction area. The MIM lies between metal 3 and metal 4 and is counted as placed over the other devices, so a leaf's estimate is the larger of its MIM area and the area of its other devices.
+
+The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.
+
+| Leaf | Instances | MIM (um2) | Other devices (um2) | Area each (um2) | Basis |
+|---|---|---|---|---|---|
+| `bias_gen` | 1 | 5,700 | 8,161 | 8,161 | estimate |
+| `rf_input` | 1 | 15,129 | 107 | 15,129 | estimate |
+| `cg_gate` | 1 | 1,490 | 0 | 1,490 | estimate |
+| `balun_core` | 1 | 1,060 | 471 | 6,507 | drawn, `balun_core.area_um2` |
+| `ac_couple` | 2 | 1,947 | 240 | 1,947 | estimate |
+| `follower` | 2 | 0 | 125 | 125 | estimate |
+| `mixer_pair` | 1 | 260 | 235 | 260 | estimate |
+| IP total | | | | 35,691 | sum over the instances |
+
+Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) holds 4,590 um2 of gate, its channels' W x L without their diffusions.
+
+<!-- end of area -->
 
 ## Known limits
 

@@ -8,22 +8,22 @@ The CG device takes its gate from a beta multiplier whose devices are fingers of
 |---|---|---|
 | MR1, MR2 | 1 and 4 fingers of 5 um at L 0.18 | exact CG fingers, so inversion level and body effect are those of the CG device |
 | MK1, MK2 | nfet_01v8_lvt, W 60 um at L 0.15 | cascodes with their gates on the loop node, so MR1 and MR2 see about 0.28 V of VDS, apart by only I RR |
-| MP10, MP4, MP3 | pfet_01v8_lvt, W 2040 um at L 3 | loop mirror, long for a small VDS dependence, at half the density of the core mirror for a low VDSAT |
+| MP10, MP4, MP3 | pfet_01v8_lvt, W 1020 um at L 1.5, 26 fingers | loop mirror at half the density of the core mirror for a low VDSAT, in fingers of about 40 um |
 | RR | res_high_po 1.41 x 2.6 um | sets gm + gmb |
 | RA | res_high_po 1.41 x 11 um | sets the replica sources, and so IN, near 0.45 V at tt |
 | RG | res_high_po 0.35 x 99.5 um | 100 kohm into the 3 pF of `cg_gate` |
 | MS5 to MS8 | as MS1 to MS4 | start-up of the loop, off in PD |
 
-The results below come from `signoff sim signoff/balun.toml cg --corner C` on commit 6af1fe8, core extracted. The cg bench takes gm + gmb from the core's Y parameters at 1 MHz, so it reads the terminal value, which is about 3 % under the intrinsic `@m[gm] + @m[gmbs]` because of the source and drain resistances.
+The results below come from `signoff sim signoff/balun.toml cg --corner C` on commit 6af1fe8 (mirror at L 3) and f11e786 (mirror at L 1.5), core extracted. The cg bench takes gm + gmb from the core's Y parameters at 1 MHz, so it reads the terminal value, which is about 3 % under the intrinsic `@m[gm] + @m[gmbs]` because of the source and drain resistances.
 
-| Corner | gm + gmb before (mS) | gm + gmb now (mS) |
-|---|---|---|
-| tt | 29.3 | 29.09 |
-| ss_cold | 25.6 | 26.25 |
-| ss_hot | 23.89 | 23.54 |
-| ff_cold | 37.75 | 35.93 |
-| ff_hot | 31.7 | 31.45 |
-| spread, ff_cold over ss_hot | 1.58 | 1.526 |
+| Corner | gm + gmb before (mS) | CG loop, mirror at L 3 (mS) | CG loop, mirror at L 1.5 (mS) |
+|---|---|---|---|
+| tt | 29.3 | 29.09 | 29.12 |
+| ss_cold | 25.6 | 26.25 | 25.12 |
+| ss_hot | 23.89 | 23.54 | 23.44 |
+| ff_cold | 37.75 | 35.93 | 36.75 |
+| ff_hot | 31.7 | 31.45 | 31.68 |
+| spread, ff_cold over ss_hot | 1.58 | 1.526 | 1.568 |
 
 The figures before are `@m` values from an operating point of commit 070930f on the schematic. On the crossings (`signoff sim sweeps/balun_crossings.toml cg --corner C`, same commit) gm + gmb stays between 24.41 mS (ff, high RC, 85 C, 1.62 V) and 34.78 mS (ss, low RC, -40 C, 1.98 V).
 
@@ -35,7 +35,7 @@ The figures before are `@m` values from an operating point of commit 070930f on 
 
 A plain replica pair with MR1 diode-connected gave a spread of 1.60, because MR2's VDS followed VDD. The cascodes MK1 and MK2 removed that part.
 
-With the loop mirror at L 1, the branch currents of MP4 and MP10 moved by 6 % between 1.62 and 1.98 V (MP4's VDS follows VDD, MP10's is its own VGS). L 4 cut that to 2 %, and L 3 at twice the width keeps about the same while giving MP4 the headroom below.
+With the loop mirror at L 1, the branch currents of MP4 and MP10 moved by 6 % between 1.62 and 1.98 V (MP4's VDS follows VDD, MP10's is its own VGS). L 4 cut that to 2 %, and L 3 at twice the width keeps about the same while giving MP4 the headroom below. W 2040 at L 3 then held 18,360 um2 of gate, more than five times the drawn core, so the mirror now runs at W 1020 and L 1.5 with the same W/L. At tt, MP4's copy of MP10 then moves by 6 % between 1.62 and 1.98 V, against 4 % at L 3 on the same operating points, and every row still holds (note on the area of the CG loop mirror).
 
 The loop node first drove the CG gate directly. The noise figure at ss_hot then rose by about 0.05 dB from the loop's own noise on VBCG, so RG now filters VBCG.
 
