@@ -1,21 +1,4 @@
-// trim_reg: the Cc trim register behind a 3-wire serial port (CSN, SCLK, SDI, SDO)
-//
-// Frame: 16 bits, MSB first, sampled on rising SCLK with CSN low:
-//   bit 15     read flag (1 = read, 0 = write)
-//   bits 14:8  address
-//   bits 7:0   data
-// A write commits on the 16th rising edge. The bit counter stops at 16 until CSN rises, so a
-// longer frame commits once and a shorter one commits nothing. A read drives the addressed
-// register on SDO, MSB first, from the falling edge after the 8th rising edge, one bit per
-// falling edge, so that the host samples D7 to D0 on rising edges 9 to 16 (SPI mode 0). SDO is
-// low whenever it is not sending a read bit, and never floats.
-//
-// RSTN is asynchronous and active low. After it the port ignores SCLK until a frame starts,
-// that is until CSN falls after having been high, so that a frame cut by the reset commits no
-// misaligned word. PD does not reach this block: the code survives power-down.
-//
-// Registers: 0x00 Cc code (bits 4:0, read and write; bits 7:5 read 0), reset to the bank's
-// reset code; 0x7F identifier (read only). Other addresses read 0 and ignore writes.
+// Cc trim register with a 3-wire serial port
 `timescale 1ns / 1ps
 module trim_reg #(
     parameter logic [4:0] RESET_CODE = 5'd7,   // the bank's reset code, 65 fF at tt
@@ -31,17 +14,18 @@ module trim_reg #(
     localparam logic [6:0] ADDR_CODE = 7'h00;
     localparam logic [6:0] ADDR_ID = 7'h7F;
 
-    // Frame logic is held in reset while CSN is high or RSTN is low
+    // Hold the frame logic in reset between frames
     logic frame_rstn;
     assign frame_rstn = RSTN & ~CSN;
 
-    // Armed at the first CSN fall after RSTN, which only a CSN that has been high can give
+    // Arm at the first CSN fall after reset. A frame that RSTN cut in half must not commit a
+    // misaligned word, and only a CSN that has been high since the reset can fall.
     logic armed;
     always_ff @(negedge CSN or negedge RSTN)
         if (!RSTN) armed <= 1'b0;
         else armed <= 1'b1;
 
-    // Bit counter, 0 to 16, stopping at 16 until CSN rises; shift register of the first 15 bits
+    // Count the rising edges, stopping at 16 so that a long frame commits once
     logic [4:0] count;
     logic [14:0] shift;
     logic done;
@@ -55,21 +39,20 @@ module trim_reg #(
             shift <= {shift[13:0], SDI};
         end
 
-    // The 16th rising edge commits a write to 0x00: shift holds bits 15 to 1, SDI is bit 0
+    // Commit a write to 0x00 on the 16th rising edge, with SDI as bit 0
     logic commit;
     assign commit = armed && count == 5'd15 && !shift[14] && shift[13:7] == ADDR_CODE;
     always_ff @(posedge SCLK or negedge RSTN)
         if (!RSTN) CC <= RESET_CODE;
         else if (commit) CC <= {shift[3:0], SDI};
 
-    // Read data, chosen by the address once 8 bits are in (shift[7] flag, shift[6:0] address)
+    // Select the read data once the flag and address are in
     logic [6:0] read_addr;
     logic [7:0] read_data;
     assign read_addr = shift[6:0];
     assign read_data = read_addr == ADDR_CODE ? {3'b000, CC} : read_addr == ADDR_ID ? ID : 8'h00;
 
-    // Output shift register on falling SCLK: loaded after the 8th rising edge of a read,
-    // shifted on the next 7 falling edges, cleared after the 16th
+    // Shift the read data out on falling edges 8 to 15, and drive SDO low otherwise
     logic [7:0] out_shift;
     always_ff @(negedge SCLK or negedge frame_rstn)
         if (!frame_rstn) out_shift <= '0;
