@@ -143,7 +143,7 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - Every bias mirror four times wider at L 1 (VDSAT 0.145 V at ff_hot), the sink degeneration at 95 ohm (from 120) with RCS scaled. Note on the bias mirror headroom.
      - Rows margin_bias_mp4, sink_swing_margin and the other saturation margins of ``sweeps/balun_crossings.toml``, from the headroom bench in ``make crossings``.
-     - Met at every crossing. With the CG loop of row 28 and its quarter-area mirror of row 37, MP4 keeps 28.7 mV at the least, and the sink keeps 48.2 mV over the -16 dBm peak on IN at the least, both at ss, low resistors and capacitors, 85 C, 1.62 V (``make crossings`` on commit 409b74a; note on the CG headroom for the loop's first mirror).
+     - Met at every crossing. With the CG loop of row 28 and its quarter-area mirror of row 37, MP4 keeps 28.7 mV at the least, and the sink keeps 48.2 mV over the -16 dBm peak on IN at the least, both at ss, low resistors and capacitors, 85 C, 1.62 V (``make crossings`` on commit 409b74a (a commit lost with a machine stop before it landed); note on the CG headroom for the loop's first mirror).
    * - 19
      - The CG gate resistance is seen by no check.
      - The models carry none and a capacitance-only extraction adds none; 28 fingers of 5 um at L 0.18 carry about 4 ohm with both ends contacted and 16 ohm from one end, and 16 ohm took the noise figure at ss_hot from 7.21 to 7.44 dB.
@@ -213,7 +213,7 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - A second beta multiplier on fingers of the CG device itself (one and four fingers of W 5 at L 0.18), with its sources lifted by RA to the level of IN and cascoded by LVT devices, so the loop holds gm + gmb of a CG finger over RR. Its mirror was W 2040 at L 3 and is now W 1020 at L 1.5 (row 37). VBCG is filtered by 100 kohm into the CG gate bypass. The spread is 1.53 : 1 against the 1.39 : 1 of the resistor alone, because MP4 sits near its VDSAT at 1.62 V (note on the CG loop).
      - New rows cg_gm_min (20 mS) and cg_gm_max (40 mS) at every corner and crossing, from the ``cg`` bench; the start-up bench watches VBCG and the power-down level of every line; ``tests/test_bias.py``.
-     - |row_cg_gm_min|; |row_cg_gm_max|; |row_startup|. Crossings: 24.58 mS (ff, high resistors and capacitors, 85 C, 1.62 V) to 34.49 mS (ss, low resistors and capacitors, -40 C, 1.98 V); MP4 keeps 28.7 mV and the CG sink 48.2 mV over the -16 dBm peak on IN at the least (ss, low resistors and capacitors, 85 C, 1.62 V), against rows of 10 and 40 mV (``make crossings`` on commit 409b74a).
+     - |row_cg_gm_min|; |row_cg_gm_max|; |row_startup|. Crossings: 24.58 mS (ff, high resistors and capacitors, 85 C, 1.62 V) to 34.49 mS (ss, low resistors and capacitors, -40 C, 1.98 V); MP4 keeps 28.7 mV and the CG sink 48.2 mV over the -16 dBm peak on IN at the least (ss, low resistors and capacitors, 85 C, 1.62 V), against rows of 10 and 40 mV (``make crossings`` on commit 409b74a (a commit lost with a machine stop before it landed)).
    * - 29
      - The noise-figure analysis treated the gm spread as fixed.
      - The CG share falls as 1/(gm + gmb), and about 31 mS at ss_hot was estimated to give about 6.9 dB.
@@ -276,7 +276,7 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - The mirror is W 1020 um at L 1.5 um in 26 fingers, the same W/L and a quarter of the gate area, 4,590 um2 (note on the area of the CG loop mirror). The datasheet has an area table per leaf: the drawn core from its layout, and estimates from the devices elsewhere, marked as estimates with their rule.
      - Rows cg_gm_min, cg_gm_max, p1db and mixer_p1db; the crossing rows margin_bias_mp4 and sink_swing_margin in ``make crossings``; the datasheet's area table.
-     - |row_cg_gm_min|; |row_cg_gm_max|; |row_p1db|; |row_mixer_p1db|. Crossings, from ``make crossings`` on commit 409b74a with the quarter-area mirror: gm + gmb from 24.58 to 34.49 mS, MP4 keeps 28.7 mV and the CG sink 48.2 mV at the least (ss, low resistors and capacitors, 85 C, 1.62 V), and the P1dB rows hold at the 1.62 V crossings, the lowest being mixer_p1db at -15.21 dBm (ss, high resistors and capacitors, -40 C, 1.62 V) against -16 dBm.
+     - |row_cg_gm_min|; |row_cg_gm_max|; |row_p1db|; |row_mixer_p1db|. Crossings, from ``make crossings`` on commit 409b74a (a commit lost with a machine stop before it landed) with the quarter-area mirror: gm + gmb from 24.58 to 34.49 mS, MP4 keeps 28.7 mV and the CG sink 48.2 mV at the least (ss, low resistors and capacitors, 85 C, 1.62 V), and the P1dB rows hold at the 1.62 V crossings, the lowest being mixer_p1db at -15.21 dBm (ss, high resistors and capacitors, -40 C, 1.62 V) against -16 dBm.
    * - 38
      - Leaving power-down was not shown.
      - A duty-cycled receiver leaves power-down far more often than its supply ramps, and only the supply ramp had a bench. With PD released at full supply, bias_gen's supply current read through its ammeter jumps by about 5 % from one time point to the next for milliseconds under trap integration, while its device currents sum to the operating point.
@@ -304,7 +304,7 @@ The result column gives today's figure and the run that made it. A result that q
      - moderate
      - Known-answer tests: ``tests/test_extract.py`` builds the port admittances of a known small-signal core, coupling pair and follower at 1 and 2.4 GHz, with charges that are not reciprocal as in the kit, and gets every parameter and each noise term back within 1 % from tables written in the bench's port order and in a shuffled one. Tables with a missing column or shifted, reversed or repeated frequencies are refused. The post-processors are tested with ripple amplitudes of 0.5 and 2 V at a phase, with bias lines beyond their off rails, and with complex scales that carry an imaginary part (``tests/test_post_slips.py``).
      - pytest in ``make check``.
-     - Five one-line slips in the post-processors, each applied alone to a copy of commit 6955867 and run against the whole of pytest: the die VSS bounce multiplied by the ripple, the VSS-side and the VDD-side power-down offsets without their absolute value, and a frequency scale and the cc_ff figure read by their imaginary part. Each makes pytest fail. Of 152 one-line slips in ``model/extract.py`` (signs, real for imaginary parts, times for over omega, indices, noise terms), each applied alone to a copy of commit 7a4b186 and run against ``tests/test_extract.py`` and ``tests/test_model.py``, 150 make pytest fail. The two that survive swap the indices of a MIM capacitor's admittance, which is the same either way round.
+     - Five one-line slips in the post-processors, each applied alone to a copy of commit 6955867 (a commit lost with a machine stop before it landed) and run against the whole of pytest: the die VSS bounce multiplied by the ripple, the VSS-side and the VDD-side power-down offsets without their absolute value, and a frequency scale and the cc_ff figure read by their imaginary part. Each makes pytest fail. Of 152 one-line slips in ``model/extract.py`` (signs, real for imaginary parts, times for over omega, indices, noise terms), each applied alone to a copy of commit 7a4b186 (a commit lost with a machine stop before it landed) and run against ``tests/test_extract.py`` and ``tests/test_model.py``, 150 make pytest fail. The two that survive swap the indices of a MIM capacitor's admittance, which is the same either way round.
    * - 42
      - The drawn Cc bank sits too high at code 0 and steps coarsely at its carries.
      - Extracted core at tt: the bank acts as about 45 fF at code 0, because each off unit stays in series with its switch's drain, its bottom plate's capacitance to the substrate and its wiring. The best Cc in the package at the slow corners is then one code above the floor, so one code is spare where two are asked. Each small group keeps a fixed share of wiring and pull-down capacitance that the large groups spread over more units, so the step at a carry reaches 1.26 deg at 2.4 GHz at tt against the 1 deg asked of the bank.

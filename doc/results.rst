@@ -40,8 +40,8 @@
 .. |row_trim_monotonic| replace:: met: 0 steps (at most 0) at tt (``signoff run signoff/balun.toml``)
 .. |row_phase_balance_stretch| replace:: met: 2.23849 deg (at most 5) at ss_cold; 5 values from 0.24053 to 2.2385 (``signoff run signoff/balun.toml``)
 .. |row_noise_figure_stretch| replace:: missed: 7.41879 dB (at most 5.5) at ss_hot; 5 values from 5.163 to 7.4188, 4 outside (``signoff run signoff/balun.toml``)
-.. |fault_missing_cc| replace:: caught by spec:phase_balance: 8.92009 deg (at most 8) at ff_hot; 5 values from 6.8182 to 8.9201, 2 outside (``signoff run signoff/balun.toml``)
 .. |fault_rs_at_rl| replace:: caught by spec:amplitude_balance: 3.44892 dB (at most 1.5) at ff_cold; 5 values from 3.2765 to 3.4489, 5 outside (``signoff run signoff/balun.toml``)
+.. |fault_missing_cc| replace:: caught by spec:phase_balance: 8.92009 deg (at most 8) at ff_hot; 5 values from 6.8182 to 8.9201, 2 outside (``signoff run signoff/balun.toml``)
 .. |row_core_phase_balance| replace:: met: 2.2483 deg (at most 5) at ss_cold; 5 values from 0.24618 to 2.2483 (``signoff run signoff/balun_core.toml``)
 .. |fault_cc_on_outd| replace:: caught by lvs:balun_core: in the layout, port OUTD also has 5 cap_mim_m3_1 top plate; in the layout, port OUTS lacks 5 cap_mim_m3_1 top plate (``signoff run signoff/balun_core.toml``)
 .. |package_vss_bounce| replace:: 0.091 V/V at ff_cold to 0.110 V/V at ss_hot over 5 corners (``signoff run signoff/balun.toml``, package bench)

@@ -18,7 +18,7 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -65,7 +65,7 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee.
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|

@@ -37,7 +37,7 @@ The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side 
 
 <!-- package figures: written by doc/datasheet.py, do not edit -->
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ You choose the code at 27 C with the part in its package. The `trim` bench does 
 
 <!-- trim: written by doc/datasheet.py, do not edit -->
 
-From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
+From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit f13ddee.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ The model's noise budget at 1 GHz, each term's share of the noise factor against
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -233,7 +233,7 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 Each device counts its own footprint without routing, spacing, wells, guard rings or contact heads: a MOS its channel W x L plus the source and drain diffusions that the netlist gives as ad and as, a `res_high_po` its body W x L, a `cap_mim_m3_1` its plate W x L, and an ESD diode its junction area. The MIM lies between metal 3 and metal 4 and is counted as placed over the other devices, so a leaf's estimate is the larger of its MIM area and the area of its other devices.
 
-The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit f13ddee. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.
+The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.
 
 | Leaf | Instances | MIM (um2) | Other devices (um2) | Area each (um2) | Basis |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The package bench prints two figures with no row. `board_rejection_db` is the gain from the board's source over the gain from the board's supply ripple, both read as the differential voltage on the pair gates. `vss_bounce` is the die's VSS per volt of board ripple. Both figures fell when the CG device got its own bias loop, and in every run below both are worst at 2.4 GHz.
+The package bench prints two figures with no row. `board_rejection_db` is the gain from the board's source over the gain from the board's supply ripple, both read as the differential voltage on the pair gates. `vss_bounce` is the die's VSS per volt of board ripple. Both figures fell when the CG device got its own bias loop, and in every run below both are worst at 2.4 GHz. Commit 409b74a held the CG loop with its quarter-area mirror. It was lost with a machine stop before it landed, so it is not in the history.
 
 | Commit | Circuit | Corner | Board rejection (dB) | VSS bounce (V/V) |
 |---|---|---|---|---|
