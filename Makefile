@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/trim_reg.spice
 BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -25,6 +25,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
 	@xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# Synthesise the trim register on the kit's cells for the transistor benches
+build/netlist/trim_reg.spice: rtl/trim_reg.sv scripts/trim_reg_netlist.py
+	@mkdir -p build/netlist
+	@$(PYTHON) scripts/trim_reg_netlist.py rtl/trim_reg.sv $@
 
 # Draw the core with the PDK's device generators in batch Magic
 layout: build/layout/balun_core.gds

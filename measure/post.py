@@ -125,12 +125,14 @@ def power(folder):
     time = increasing(table, "time")
     supply_current = -column(table, "i(vsup)")
     tail = pin_current(table, "mixp") + pin_current(table, "mixn")
+    register_current = column(table, "i(vreg)")
 
     # Powered from 2 to 4 us, power-down from 8 to 10 us
     emit("power_mw", window_mean(time, column(table, "v(vdd)") * supply_current, 2e-6, 4e-6) * 1e3)
     emit("tail_ma", window_mean(time, tail, 2e-6, 4e-6) * 1e3)
     emit("pd_current_ua", window_mean(time, supply_current, 8e-6, 10e-6) * 1e6)
     emit("pd_tail_ua", window_mean(time, tail, 8e-6, 10e-6) * 1e6)
+    emit("pd_register_ua", window_mean(time, register_current, 8e-6, 10e-6) * 1e6)
 
 
 def tran(folder):

@@ -292,7 +292,8 @@ def power_columns():
     supply = np.array([20e-3, 5e-3, 50e-6, 2e-6])[stage]
     into_mixp = np.array([2e-3, 0.6e-3, 20e-6, 0.2e-6])[stage]
     into_mixn = np.array([1e-3, 0.4e-3, 10e-6, 0.1e-6])[stage]
-    return {"time": time, "v(vdd)": np.full(time.shape, 1.8), "i(vsup)": -supply, "i(vmixp)": -into_mixp, "i(vmixn)": -into_mixn}
+    into_register = np.array([1e-6, 0.2e-6, 0.1e-6, 0.05e-6])[stage]
+    return {"time": time, "v(vdd)": np.full(time.shape, 1.8), "i(vsup)": -supply, "i(vmixp)": -into_mixp, "i(vmixn)": -into_mixn, "i(vreg)": into_register}
 
 
 def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg):
@@ -476,6 +477,7 @@ def test_power_figures_from_a_known_table(tmp_path, monkeypatch, capsys):
     assert figures["tail_ma"] == pytest.approx(1.0, rel=1e-5)
     assert figures["pd_current_ua"] == pytest.approx(2.0, rel=1e-5)
     assert figures["pd_tail_ua"] == pytest.approx(0.3, rel=1e-5)
+    assert figures["pd_register_ua"] == pytest.approx(0.05, rel=1e-5)
 
 
 def test_power_record_short_of_its_windows_fails(tmp_path, monkeypatch):
