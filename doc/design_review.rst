@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks.
 
 The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
 
@@ -312,5 +312,26 @@ The result column gives today's figure and the run that made it. A result that q
      - Open. The fixed MIM was left out and the pull-downs split into eight segments, which lowered the floor (note on the Cc bank). A lower floor needs fewer units that stay in series with a parasitic when off. Both figures stand in ``signoff/pending``.
      - Rows trim_spare_codes and trim_monotonic (which prints the largest step).
      - |row_trim_spare_codes|; |row_trim_monotonic|
+   * - 43
+     - A long frame commits twice, and the frame's edges race.
+     - A frame of 32 edges with a counter that wraps commits a second word, and a second commit of code 0 at ff_hot takes the phase to about -6.6 deg. RSTN released in mid-frame commits a misaligned word. CSN within 1 ns of the 16th edge tears the code, and a floating SDO fails the reset test.
+     - serious
+     - The bit counter stops at 16 until CSN rises, the port arms only at a CSN fall after RSTN, CSN is timed against SCLK with half a period of setup and hold, and SDO is driven low whenever it sends no read bit.
+     - Rows logic_failures (seeded random, short and long frames, reset in mid-frame, CSN at its limits) and reset_unknown_outputs; rows setup_slack_ns and hold_slack_ns from the stock flow with CSN timed; the planted fault ``counter_wraps``.
+     - |row_logic_failures|; |row_reset_unknown_outputs|; |row_setup_slack_ns|; |row_hold_slack_ns|; |row_route_violations|; |fault_counter_wraps|
+   * - 44
+     - A pull-up on the bank's nodes breaks the power-down row, and no bias leaves memory.
+     - Four 1 Mohm pull-ups at code 15 draw 7.9 uA at 1.98 V, 12.6 uA in all against the 10 uA of the row. An off plate with no bias decays over milliseconds after PD releases.
+     - moderate
+     - Every bottom plate of the bank rests at VSS through 107 kohm, which draws nothing at any code. The register sits on VDD and keeps its code through power-down, and the power bench simulates its transistors, so its leakage is in the row.
+     - Row power_down_current, with the register's own current printed as ``pd_register_ua``.
+     - |row_power_down_current|
+   * - 45
+     - The trim search and a gate-level transient would not fit CI.
+     - A search of every code at every corner and sample is 2,400 runs, about 68 minutes on 8 cores. A choice per corner hides about 1 deg of drift after a one-time trim.
+     - serious
+     - The model predicts the code, the transistors check it and its two neighbours at 27 C, and the kept code is judged at the corner's temperature. The whole circuit writing a code runs the register in ngspice through ``d_cosim`` with Icarus.
+     - The ``trim`` bench's time in CI; rows trim_write and trim_write_step.
+     - |row_trim_write|; |row_trim_write_step|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its only misses are the noise figure at four crossings (up to 7.71 dB, pending with the row); every other row and saturation margin holds.
