@@ -88,3 +88,11 @@ def test_missing_simulator_gives_no_figure(tmp_path):
     assert result.returncode != 0
     assert "iverilog is not on the PATH" in result.stderr
     assert "logic_failures" not in result.stdout
+
+
+def test_synthesized_netlist_passes_the_logic_bench(tmp_path):
+    print("synthesizing rtl/trim_reg.sv and running the logic bench on the netlist")
+    result = runner("bench", "--gates", SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "logic_failures = 0"
+    assert "sky130_fd_sc_hd__dfrtp_1" in (tmp_path / "trim_reg_gates.v").read_text()

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "trim_reg.sv"
+CELLS = "sky130_fd_sc_hd"
 
 
 class RunError(Exception):
@@ -83,7 +84,42 @@ def tool(name):
     return path
 
 
-def simulate(mode, design, build):
+def synthesize(build):
+    """Map the RTL to the typical library and return the netlist with the kit's cell models."""
+    yosys = tool("yosys")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref" / CELLS
+    liberty = library / "lib" / f"{CELLS}__tt_025C_1v80.lib"
+    models = [library / "verilog" / "primitives.v", library / "verilog" / f"{CELLS}.v"]
+    for path in (liberty, *models):
+        if not path.is_file():
+            raise RunError(f"missing kit file {path}")
+
+    # Keep out the lpflow cells, which are made for power gating
+    netlist = Path(build) / "trim_reg_gates.v"
+    script = [
+        f"read_liberty -lib {liberty}",
+        f"read_slang {RTL} --top trim_reg",
+        "synth -top trim_reg -flatten",
+        f"dfflibmap -liberty {liberty} -dont_use *lpflow*",
+        f"abc -liberty {liberty} -dont_use *lpflow*",
+        f"hilomap -singleton -hicell {CELLS}__conb_1 HI -locell {CELLS}__conb_1 LO",
+        "opt_clean -purge",
+        "check -assert",
+        f"stat -liberty {liberty}",
+        f"write_verilog -noattr -noexpr {netlist}",
+    ]
+    print(f"synthesizing trim_reg to {CELLS}", flush=True)
+    log = Path(build) / "yosys.log"
+    result = subprocess.run([yosys, "-q", "-l", str(log), "-p", "; ".join(script)], capture_output=True, text=True)
+    sys.stderr.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"yosys exited with {result.returncode}, see {log}")
+    cells = re.search(r"^\s+(\d+)\s+\S+\s+cells$", log.read_text(), re.MULTILINE)
+    print(f"netlist of {cells.group(1) if cells else 'an unknown number of'} cells in {netlist}", flush=True)
+    return [netlist, *models]
+
+
+def simulate(mode, design, build, defines=()):
     """Compile one bench against the design files and run it, echoing its output."""
     bench = BENCHES[mode]
     iverilog = tool("iverilog")
@@ -96,7 +132,8 @@ def simulate(mode, design, build):
     version = subprocess.run([iverilog, "-V"], capture_output=True, text=True).stdout.splitlines()
     print(f"{version[0] if version else 'iverilog'} at {iverilog}", flush=True)
     image = Path(build) / f"{bench.top}.vvp"
-    command = [iverilog, "-g2012", "-s", bench.top, "-o", str(image), *map(str, design), str(bench.source)]
+    command = [iverilog, "-g2012", *(f"-D{define}" for define in defines), "-s", bench.top, "-o", str(image),
+               *map(str, design), str(bench.source)]
     print(f"compiling {bench.top}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     sys.stderr.write(result.stdout + result.stderr)
@@ -118,17 +155,24 @@ def simulate(mode, design, build):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(BENCHES))
-    parser.add_argument("--design", action="append", type=Path,
-                        help="design file in place of rtl/trim_reg.sv, repeated for a netlist and its cell models")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--design", action="append", type=Path, help="design file in place of rtl/trim_reg.sv")
+    choice.add_argument("--gates", action="store_true", help="simulate a netlist synthesized from the RTL")
     options = parser.parse_args(argv)
-    design = options.design or [RTL]
+
+    def build_and_run(build):
+        if not options.gates:
+            return simulate(options.mode, options.design or [RTL], build)
+
+        # The kit's models need FUNCTIONAL; a unit delay in each register keeps shift chains free of races
+        return simulate(options.mode, synthesize(build), build, defines=("FUNCTIONAL", "UNIT_DELAY=#1"))
 
     try:
         if os.environ.get("SIGNOFF_DIR"):
-            lines = simulate(options.mode, design, os.environ["SIGNOFF_DIR"])
+            lines = build_and_run(os.environ["SIGNOFF_DIR"])
         else:
             with tempfile.TemporaryDirectory(prefix="trim_reg_") as build:
-                lines = simulate(options.mode, design, build)
+                lines = build_and_run(build)
         figures = parse(options.mode, lines)
     except (RunError, OSError) as error:
         print(f"run.py {options.mode}: {error}", file=sys.stderr)
