@@ -10,7 +10,7 @@ BENCHES := sparam ac noise p1db power tran startup wake model supply package tri
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet noise-temperature clean
+.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet noise-temperature flow clean
 
 all: benches
 
@@ -57,6 +57,10 @@ check: netlist layout test signoff
 
 clean:
 	rm -rf build
+
+# Place and route trim_reg with the stock ORFS flow, outputs under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Write the results and plots of the README and the datasheet from the last make check; the
 # area table reads the leaf netlists too
