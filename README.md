@@ -77,12 +77,13 @@ Layout figures: `balun_core.area_um2` = 6506.8.
 
 ## Use
 
-You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of the specification against the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of the specification against the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make          # netlists the leaf cells and runs every bench at the typical corner
 make layout   # draws balun_core in batch Magic into build/layout/balun_core.gds
 make check    # netlists, unit tests of the measurement code, and signoff run on each configuration
+make flow     # places and routes trim_reg with the stock OpenROAD flow under build/flow
 ```
 
 `make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, the package bench's figures at every corner, and its plots from the folders that the last `make check` left in `build/signoff/`. It also writes the datasheet's area table from the leaf netlists in `build/netlist/` (`measure/area.py`) and the core's drawn area in the balun_core report; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` recorded the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt` on the schematic of `balun_core` while Cc was one fixed MIM. Its deck alters that instance, which the bank no longer has, so the target fails until the deck steps the bank's code, and the `trim_monotonic` bench gives the phase at every code in its place. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
@@ -94,11 +95,53 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 | RFIN | input | antenna pin, 50 ohm, with ESD diodes to VDD and VSS and 18 kohm to VSS; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.63 V or more |
-| CC0 to CC4 | input | Cc bank code, CC0 the least significant bit, 1.8 V CMOS levels; the code kept at test is held on them until the trim register is built |
+| RSTN | input | reset of the trim register, asynchronous, active low; sets the Cc code to 7 |
+| CSN | input | chip select of the serial port, active low |
+| SCLK | input | serial clock, up to 25 MHz |
+| SDI | input | serial data in, sampled on rising SCLK |
+| SDO | output | serial data out, driven low whenever no read bit is sent |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
+The serial pins are 1.8 V CMOS on VDD. Inside the IP, the register's five code outputs drive the pins CC0 to CC4 of `balun_top`, the analog top level, with CC0 the least significant bit. The analog benches drive those pins directly.
+
 The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. The benches' static quad holds its gates at VDD - 0.04 V, which puts the drains at 0.632 V at their lowest (ss with low resistors and capacitors, -40 C, 1.62 V); the pair's least saturation margin at rest is 99 mV, at the same crossing at 85 C, with the drains at 0.638 V (headroom bench, `doc/runs/crossings.txt`). At ss_cold and ss_hot the drains sit at 0.650 and 0.662 V (an operating-point run of the whole circuit with `--schematic` on commit dc2ecec). The rows on the pair hold at that level at every crossing, so 0.63 V is what the mixer's quad must leave on MIXP and MIXN.
+
+## Trim register
+
+The Cc code is held in `trim_reg` (`rtl/trim_reg.sv`), a register of sky130_fd_sc_hd cells on VDD behind a 3-wire serial port. You write the code chosen at test once after each power-up. PD does not reset the register, so the code survives power-down, and only RSTN returns it to 7.
+
+A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0, SCLK low while CSN falls and rises).
+
+| Bits | Field |
+|---|---|
+| 15 | read flag, 1 to read and 0 to write |
+| 14 to 8 | register address |
+| 7 to 0 | data |
+
+A write takes effect on the 16th rising edge. The register counts no further edges until CSN rises, so a longer frame commits once and a shorter one commits nothing. In a read, the register drives D7 on SDO from the falling edge after the 8th rising edge and one bit per falling edge after it, so you sample D7 to D0 on rising edges 9 to 16. After RSTN the port ignores SCLK until CSN has been high, which keeps a frame that a reset cut in half from committing a misaligned word.
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CC | 4 to 0 | read and write | 0x07 | Cc bank code, bit 0 to CC0; bits 7 to 5 read 0 |
+| 0x7F | ID | 7 to 0 | read only | 0xB1 | identifier of the IP |
+| others | | | | 0x00 | read 0, writes are ignored |
+
+The flow's constraints (`flow/trim_reg/constraint.sdc`) time the port to this table.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| SCLK period | 40 | | ns |
+| SCLK high, SCLK low | 20 | | ns |
+| CSN falling to the first rising SCLK edge (CSN setup) | 20 | | ns |
+| 16th rising SCLK edge to CSN rising (CSN hold) | 20 | | ns |
+| SDI setup to rising SCLK | 20 | | ns |
+| SDI hold after rising SCLK | 20 | | ns |
+| SDO valid after falling SCLK, 10 fF load | | 10 | ns |
+| RSTN low | 40 | | ns |
+| RSTN rising to CSN falling | 40 | | ns |
+
+The host must leave SCLK low while CSN falls, because the read-back flops are released from reset a full period before their first falling edge (a multicycle path in the constraints). A mode 3 host breaks that assumption.
 
 ## Blocks
 
@@ -113,6 +156,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
 | `mixer_pair` | mixer input pair with 150 ohm source degeneration, a capacitive divider of 0.70 at its gates, and its tail at 12 times the VBT reference current |
+| `trim_reg` | the serial port and the Cc code register, 34 flip-flops of sky130_fd_sc_hd on VDD, placed and routed by the stock OpenROAD flow (`flow/`) |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other leaf schematics are drawn in xschem, and their devices are connected by wires. Net labels are kept for the ports and for a few VSS and bias connections that a wire could only reach by crossing another net. Internal nets keep their names on wire labels (`devices/lab_wire.sym`), because xschem netlists an unlabelled net as `netN` and the layout and benches refer to some of them by name, such as `cg_drain` and `balun_gate` in `balun_core`. When you redraw a schematic, compare its new netlist with the old one using `scripts/compare_netlists.py`. That script matches every kit device pin by pin but reads neither the `.subckt` line nor the ideal capacitors, so diff those as well.
 
@@ -158,6 +202,10 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
 | `supply` | AC as `sparam`, once from the source and once from ripple on VDD, bare die | supply rejection: gain from RFIN over gain from VDD to the pair gates, band worst |
 | `package` | AC as `supply`, the die behind `benches/fixture/package.spice`, source and ripple on the board | S11 from the board, balance at the pair gates against the die's VSS, die VSS bounce per volt of board ripple, rejection against the board |
+| `logic` | command bench `python3 benches/logic/run.py bench`: Icarus Verilog on `rtl/trim_reg.sv` against the bench's own reference model, 3,006 seeded frames at 25 MHz with short and long frames, resets in mid-frame and CSN at its setup and hold limits | mismatches, empty coverage bins counted as mismatches |
+| `reset` | command bench `python3 benches/logic/run.py reset`: RSTN from time 0 with the other inputs at X, toggling and at rest, then its release and a read of the code | output bits at X or Z, and known bits at the wrong level |
+| `flow` | command bench `python3 flow/run.py`: the stock OpenROAD flow on `trim_reg`, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, 5 % derate | setup slack at the slow corner, hold slack at the fast corner, routing and antenna violations, cell and die area |
+| `trim_write` | TRIM_WRITE_ROW |
 
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
@@ -192,6 +240,7 @@ The model's Cc is the bank at a code (`model/bank.py`): the units, each group's 
 | `missing_cc` | the seventeen units of the Cc bank left out of the schematic and the layout | `phase_balance` |
 | `rs_at_rl` | RS drawn at RL's size in the schematic and the layout | `amplitude_balance` |
 | `cc_on_outd` | the Cc bank wired to the OUTD column in the layout alone | LVS of `balun_core` |
+| `counter_wraps` | the register's bit counter wraps after 16 edges instead of stopping, so a frame of 32 edges commits twice | `logic_failures` |
 
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
