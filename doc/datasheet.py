@@ -42,6 +42,8 @@ PACKAGE_BEGIN = "<!-- package figures: written by doc/datasheet.py, do not edit 
 PACKAGE_END = "<!-- end of package figures -->"
 TRIM_BEGIN = "<!-- trim: written by doc/datasheet.py, do not edit -->"
 TRIM_END = "<!-- end of trim -->"
+REGISTER_BEGIN = "<!-- register: written by doc/datasheet.py, do not edit -->"
+REGISTER_END = "<!-- end of register -->"
 AREA_BEGIN = "<!-- area: written by doc/datasheet.py, do not edit -->"
 AREA_END = "<!-- end of area -->"
 NETLISTS = ROOT / "build" / "netlist"
@@ -360,11 +362,18 @@ def drawn_areas(pairs):
     return {name: figures[name] for name in sorted(drawn)}
 
 
-def area_section(run, pairs, netlists=NETLISTS, top=TOP, groups=GATE_GROUPS):
+def register_area(folder):
+    """The trim register's die area from the flow bench of a run, for the area table."""
+    figures = printed_figures(folder / "spec" / "flow" / "tt" / "command.log", ["die_area_um2"])
+    return {"trim_reg": (1, figures["die_area_um2"], "`die_area_um2` of the `flow` bench")}
+
+
+def area_section(run, pairs, netlists=NETLISTS, top=TOP, groups=GATE_GROUPS, placed=None):
     """Leaf areas, drawn where a report gives them and estimated from the netlists elsewhere."""
     drawn = drawn_areas(pairs)
     try:
-        text, _ = area.table(netlists, top, {name: (value, f"`{key}`") for name, (value, key, _) in drawn.items()})
+        text, _ = area.table(netlists, top, {name: (value, f"`{key}`") for name, (value, key, _) in drawn.items()},
+                             placed)
         notes = []
         for name, devices, what in groups:
             leaf = area.read_leaf(Path(netlists) / f"{name}.spice", name)
@@ -379,12 +388,58 @@ def area_section(run, pairs, netlists=NETLISTS, top=TOP, groups=GATE_GROUPS):
         area.RULE,
         "",
         f"The estimates are taken from the leaf netlists in `{relative(netlists)}/`, which `make netlist` writes from the schematics.{sources} "
-        "The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.",
+        "The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring."
+        + (" The trim register's area is its die from the stock flow, of the same run." if placed else ""),
         "",
         text,
     ]
     if notes:
         lines += ["", " ".join(notes)]
+    return "\n".join(lines) + "\n"
+
+
+# Trim register figures of one run: (bench, printed name, text, unit, format)
+REGISTER_FIGURES = [
+    ("logic", "logic_failures", "Mismatches against the reference model, 3,006 seeded frames", "", "{:.0f}"),
+    ("reset", "reset_unknown_outputs", "Output bits at X or Z in and after reset", "", "{:.0f}"),
+    ("reset", "reset_wrong_outputs", "Output bits at a wrong level in and after reset", "", "{:.0f}"),
+    ("flow", "setup_slack_ns", "Setup slack, ss, 1.60 V, -40 C", "ns", "{:.2f}"),
+    ("flow", "hold_slack_slow_ns", "Hold slack, ss, 1.60 V, -40 C", "ns", "{:.2f}"),
+    ("flow", "setup_slack_fast_ns", "Setup slack, ff, 1.95 V, -40 C", "ns", "{:.2f}"),
+    ("flow", "hold_slack_ns", "Hold slack, ff, 1.95 V, -40 C", "ns", "{:.2f}"),
+    ("flow", "route_drc_violations", "Routing DRC violations", "", "{:.0f}"),
+    ("flow", "antenna_violations", "Antenna violations", "", "{:.0f}"),
+    ("flow", "cell_area_um2", "Cell area, fill and taps left out", "um2", "{:,.0f}"),
+    ("flow", "die_area_um2", "Die area", "um2", "{:,.0f}"),
+]
+# Figures of the whole circuit at each corner: (bench, log, printed name, text, unit, format)
+REGISTER_CORNER_FIGURES = [
+    ("power", "post.log", "pd_register_ua", "Register's supply current with PD asserted", "uA", "{:.3f}"),
+    ("power", "post.log", "pd_current_ua", "Supply current of the IP with PD asserted", "uA", "{:.3f}"),
+]
+
+
+def register_section(run, config_path, folder, corner_figures=REGISTER_CORNER_FIGURES):
+    """The register's logic, reset and flow figures, and its part in the whole circuit at every corner."""
+    _, _, corners = load_config(config_path)
+    names = corner_names(corners)
+    logs = {}
+    for bench, key, *_ in REGISTER_FIGURES:
+        logs.setdefault(bench, []).append(key)
+    figures = {bench: printed_figures(folder / "spec" / bench / "tt" / "command.log", keys) for bench, keys in logs.items()}
+    lines = [
+        f"From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run {relative(config_path)}`, {run}. "
+        "The logic benches simulate the RTL, and the flow times the routed block at its own Liberty corners.",
+        "",
+        "| Figure | Unit | Value |",
+        "|---|---|---|",
+    ]
+    for bench, key, text, unit, style in REGISTER_FIGURES:
+        lines.append(f"| {text} | {unit} | {style.format(figures[bench][key])} |")
+    lines += ["", "| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for bench, log, key, text, unit, style in corner_figures:
+        cells = [style.format(printed_figures(folder / "spec" / bench / corner / log, [key])[key]) for corner in names]
+        lines.append(f"| {text} | {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -600,7 +655,10 @@ def main(argv):
     print("wrote the package figures of doc/datasheet.md")
     replace_between(ROOT / "doc" / "datasheet.md", TRIM_BEGIN, TRIM_END, trim_section(run, *pairs[0]))
     print("wrote the trim table of doc/datasheet.md")
-    replace_between(ROOT / "doc" / "datasheet.md", AREA_BEGIN, AREA_END, area_section(run, pairs))
+    replace_between(ROOT / "doc" / "datasheet.md", REGISTER_BEGIN, REGISTER_END, register_section(run, *pairs[0]))
+    print("wrote the register's figures of doc/datasheet.md")
+    replace_between(ROOT / "doc" / "datasheet.md", AREA_BEGIN, AREA_END,
+                    area_section(run, pairs, placed=register_area(pairs[0][1])))
     print("wrote the area table of doc/datasheet.md")
 
     # Plots and the input's Touchstone files from the run of the whole circuit

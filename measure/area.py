@@ -261,8 +261,9 @@ def leaves(netlists, top):
     return [(read_leaf(Path(netlists) / f"{name}.spice", name), count) for name, count in instances(top).items()]
 
 
-def table(netlists, top, drawn):
-    """Markdown table of every leaf, with drawn areas given as {leaf: (um2, source)}."""
+def table(netlists, top, drawn, placed=None):
+    """Markdown table of every leaf, with drawn areas given as {leaf: (um2, source)}, and the blocks
+    outside the analog top level that a flow placed and routed as {block: (instances, um2, source)}."""
     lines = [
         "| Leaf | Instances | MIM (um2) | Other devices (um2) | Area each (um2) | Basis |",
         "|---|---|---|---|---|---|",
@@ -282,5 +283,10 @@ def table(netlists, top, drawn):
             area, basis = leaf.estimate, "estimate"
         total += count * area
         lines.append(f"| `{leaf.name}` | {count} | {leaf.mim:,.0f} | {leaf.other:,.0f} | {area:,.0f} | {basis} |")
+    for name, (count, area, source) in (placed or {}).items():
+        if not math.isfinite(area) or area <= 0 or count < 1:
+            raise AreaError(f"placed area of {name} is {area} for {count} instances")
+        total += count * area
+        lines.append(f"| `{name}` | {count} | | | {area:,.0f} | placed and routed, {source} |")
     lines.append(f"| IP total | | | | {total:,.0f} | sum over the instances |")
     return "\n".join(lines), total

@@ -116,6 +116,20 @@ def test_table_without_drawn_leaves_estimates_every_leaf():
     assert "| `cap_leaf` | 1 | 100 | 0 | 100 | estimate |" in text.splitlines()
 
 
+def test_table_adds_a_placed_block_to_the_total():
+    text, total = area.table(NETLISTS, TOP, {}, {"logic_block": (1, 250.0, "`flow.die_area_um2`")})
+    assert total == pytest.approx(400.0 + 1200.0 + 2 * 46.9 + 100.0 + 250.0)
+    lines = text.splitlines()
+    assert lines[-2] == "| `logic_block` | 1 | | | 250 | placed and routed, `flow.die_area_um2` |"
+
+
+@pytest.mark.parametrize("placed", [(1, 0.0), (1, float("nan")), (0, 250.0)])
+def test_a_placed_block_without_area_fails(placed):
+    count, value = placed
+    with pytest.raises(area.AreaError, match="logic_block"):
+        area.table(NETLISTS, TOP, {}, {"logic_block": (count, value, "`flow.die_area_um2`")})
+
+
 # What must fail
 def test_committed_garbled_netlists_match_their_generator(tmp_path):
     cases.write(tmp_path)

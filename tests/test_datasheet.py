@@ -264,3 +264,40 @@ def test_trim_plot_refuses_a_missing_band_table(run_folder):
     (run_folder / "spec" / "trim" / "ss_hot" / "trim_band.txt").unlink()
     with pytest.raises(SystemExit, match="trim_band"):
         datasheet.plot_trim(run_folder, ["tt", "ss_hot"])
+
+
+# Trim register figures
+def test_register_section_of_the_logic_flow_and_corners(run_folder):
+    print("writing the register section of the test configuration")
+    lines = datasheet.register_section("a test run", CONFIG, run_folder).splitlines()
+    assert lines[0].startswith("From the `logic`, `reset`, `flow` and whole-circuit benches of "
+                               "`signoff run tests/cases/datasheet/balun.toml`, a test run.")
+    assert "| Output bits at a wrong level in and after reset |  | 1 |" in lines
+    assert "| Setup slack, ss, 1.60 V, -40 C | ns | 7.77 |" in lines
+    assert "| Hold slack, ff, 1.95 V, -40 C | ns | 0.18 |" in lines
+    assert "| Antenna violations |  | 2 |" in lines
+    assert "| Die area | um2 | 2,752 |" in lines
+    assert "| Figure | Unit | tt | ss_hot |" in lines
+    assert "| Register's supply current with PD asserted | uA | 0.002 | 0.009 |" in lines
+    assert "| Supply current of the IP with PD asserted | uA | 0.019 | 2.500 |" in lines
+
+
+@pytest.mark.parametrize("bench, log, figure", [
+    ("flow", "tt/command.log", "hold_slack_ns"),
+    ("logic", "tt/command.log", "logic_failures"),
+    ("power", "ss_hot/post.log", "pd_register_ua"),
+])
+def test_a_missing_register_figure_fails(run_folder, bench, log, figure):
+    drop_figure(run_folder / "spec" / bench / log, figure)
+    with pytest.raises(SystemExit, match=figure):
+        datasheet.register_section("a test run", CONFIG, run_folder)
+
+
+def test_a_register_area_without_the_flow_log_fails(run_folder):
+    shutil.rmtree(run_folder / "spec" / "flow")
+    with pytest.raises(SystemExit, match="command.log is missing"):
+        datasheet.register_area(run_folder)
+
+
+def test_the_register_area_is_the_flow_die(run_folder):
+    assert datasheet.register_area(run_folder) == {"trim_reg": (1, 2751.53, "`die_area_um2` of the `flow` bench")}

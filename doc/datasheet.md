@@ -9,7 +9,11 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 | RFIN | input | antenna pin, 50 ohm, AC coupled on chip |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | MIXP, MIXN | output | drains of the mixer input pair; connect them to the switching quad |
-| CC0 to CC4 | input | code of the Cc bank, CC0 the least significant bit, 1.8 V CMOS levels on VDD; hold them at the code chosen at test |
+| RSTN | input | reset of the trim register, asynchronous, active low |
+| CSN | input | chip select of the serial port, active low |
+| SCLK | input | serial clock, up to 25 MHz |
+| SDI | input | serial data in, sampled on rising SCLK |
+| SDO | output | serial data out, low whenever no read bit is sent |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
@@ -27,7 +31,7 @@ The mixer pair's tail current flows in through MIXP and MIXN from the quad, so i
 
 ## Power-down
 
-PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. There is no logic, clock or register in the IP, and the Cc code comes in on its own pins, CC0 to CC4. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time. When PD is released with the supply already up, every bias line and each block's supply current settles within 1 % of its operating point within the `wake` row's time, at -40 and 85 C, so a duty-cycled receiver can count on the balun from that time after each release. The `function` rows are measured from the release of PD with the supply up.
+PD is a static pin. Transistor switches in the bias generator pull every bias line to its off rail while PD is high, and a clamp in each follower holds its output low, so the supply current falls to the `power_down_current` row below and the pair's tail to `power_down_tail`. The trim register stays powered and keeps its code, and its leakage is part of that current. With PD low, the bias starts by itself when the supply ramps up from zero, within the `startup` row's time. When PD is released with the supply already up, every bias line and each block's supply current settles within 1 % of its operating point within the `wake` row's time, at -40 and 85 C, so a duty-cycled receiver can count on the balun from that time after each release. The `function` rows are measured from the release of PD with the supply up.
 
 ## Package assumed
 
@@ -68,7 +72,7 @@ The IP has no decoupling capacitor of its own, because every row, supply rejecti
 
 Cc is a switched bank, so each part can be trimmed once, at test, in its package. The bank holds seventeen MIM units of 2 x 2 um (about 9.25 fF each at tt) in five binary groups from OUTS to VSS, with no fixed part. The least significant bit, CC0, is two units in series, so its step is about half a unit. CC1 to CC4 switch 1, 2, 4 and 8 units. Each group is switched at its bottom plate by an NMOS to VSS, sized so that its on-resistance and its group's capacitance stay under 0.1 of a radian at 2.4 GHz at tt and the fast corners (0.11 at ss_cold and 0.16 at ss_hot). Every bottom plate and the middle node of the CC0 pair rest at VSS through 107 kohm, so an off group has a defined level and the bank draws no static current. The phase error at 2.4 GHz rises with the code (row `trim_monotonic`).
 
-The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with CC0 to CC4 fed through 10 kohm from the bench's supply.
+The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with the bank's code pins, CC0 to CC4 of `balun_top`, fed through 10 kohm from the bench's supply.
 
 You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP.
 
@@ -95,6 +99,35 @@ Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept cod
 | Plot | What it shows |
 |---|---|
 | ![Phase trim](plots/trim.png) | phase error in the package at each corner's own temperature over the band, at the reset code (dashed) and at the code kept at 27 C (solid), from the `trim` bench of the same run |
+
+## Trim register
+
+The bank's code is held in a register on VDD, which you reach through a 3-wire serial port. Write the code chosen at test after each power-up. RSTN sets the code to 7, and PD leaves it as it is.
+
+A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0). Bit 15 is the read flag (1 to read), bits 14 to 8 the address and bits 7 to 0 the data. A write takes effect on the 16th rising edge. Edges after the 16th are ignored until CSN rises, so a longer frame writes once, and a shorter frame writes nothing. In a read, SDO carries D7 from the falling edge after the 8th rising edge and the next bit from each falling edge after it, so you sample D7 to D0 on rising edges 9 to 16. After RSTN the port waits until CSN has been high before it counts edges.
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CC | 4 to 0 | read and write | 0x07 | Cc bank code, bit 0 the least significant; bits 7 to 5 read 0 |
+| 0x7F | ID | 7 to 0 | read only | 0xB1 | identifier |
+| others | | | | 0x00 | read 0, writes are ignored |
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| SCLK period | 40 | | ns |
+| SCLK high, SCLK low | 20 | | ns |
+| CSN setup, CSN falling to the first rising SCLK edge | 20 | | ns |
+| CSN hold, 16th rising SCLK edge to CSN rising | 20 | | ns |
+| SDI setup to rising SCLK | 20 | | ns |
+| SDI hold after rising SCLK | 20 | | ns |
+| SDO valid after falling SCLK, 10 fF load | | 10 | ns |
+| RSTN low | 40 | | ns |
+| RSTN rising to CSN falling | 40 | | ns |
+
+Keep SCLK low while CSN falls. The read-back flops leave reset a full period before their first falling edge, and a host in SPI mode 3 would cut that to half a period.
+
+<!-- register: written by doc/datasheet.py, do not edit -->
+<!-- end of register -->
 
 ## Results
 
@@ -227,7 +260,7 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 ## Layout and area
 
-`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other leaves are simulated from their schematics with named estimates of their wiring, and their areas below are estimates from their devices.
+`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other analog leaves are simulated from their schematics with named estimates of their wiring, and their areas below are estimates from their devices. The trim register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, and the table books its die.
 
 <!-- area: written by doc/datasheet.py, do not edit -->
 
