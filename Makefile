@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/trim_reg.spice
-BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic
+BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic logic reset flow
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
