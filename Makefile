@@ -6,11 +6,11 @@ export PDK_ROOT PDK
 
 LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic
+BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic trim_write
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout benches test signoff check sweeps crossings datasheet noise-temperature clean
+.PHONY: all netlist layout rtl benches test signoff check sweeps crossings datasheet noise-temperature clean
 
 all: benches
 
@@ -37,8 +37,16 @@ build/layout/balun_core.gds: layout/balun_core.tcl
 		|| { tail -20 build/layout/balun_core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/balun_core.log; echo "magic wrote no layout"; exit 1; }
 
+# Compile the trim register for the benches that run it in ngspice through d_cosim
+rtl: build/rtl/trim_reg.vvp
+
+build/rtl/trim_reg.vvp: rtl/trim_reg.sv
+	@mkdir -p build/rtl
+	@echo "iverilog trim_reg"
+	@iverilog -g2012 -o $@ $<
+
 # Run every bench at the typical corner and print its figures
-benches: netlist
+benches: netlist rtl
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim signoff/balun.toml $$bench --corner tt || exit 1; \
@@ -47,13 +55,13 @@ benches: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout rtl
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: netlist layout test signoff
+check: netlist layout rtl test signoff
 
 clean:
 	rm -rf build

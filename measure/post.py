@@ -317,7 +317,162 @@ def cc_sweep(folder):
         emit(f"amplitude_error_cc{cc:03d}_db", amplitude)
 
 
-BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "wake": wake, "cc_sweep": cc_sweep, "supply": supply, "package": package}
+# Cc code written through trim_reg: the tone, the window length, the wait after each code
+# change, and how far two neighbouring windows may differ once the bank has settled
+WRITE_TONE = 2e9
+WRITE_CYCLES = 40
+WRITE_SETTLE = 50e-9
+WRITE_GUARD = 5e-9
+SETTLED_DEG = 0.05
+CODE_PINS = tuple(f"v(ccp{bit})" for bit in range(5))
+
+
+def crossings(time, value, threshold, rising):
+    """Times at which value crosses threshold in one direction, interpolated."""
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pin_code(levels, supply):
+    """Code on CC0 to CC4, refused unless every pin sits within 10 % of a rail."""
+    levels = np.asarray(levels, dtype=float)
+    high = np.abs(levels - supply) <= 0.1 * supply
+    low = np.abs(levels) <= 0.1 * supply
+    if not np.all(high | low):
+        raise BenchError(f"code pins between the rails: {', '.join(f'{level:.3g}' for level in levels)} V")
+    return int(sum(1 << bit for bit in range(5) if high[bit]))
+
+
+def held_phase(folder, name):
+    """Code held on the pins and the AC phase error at the tone, from the AC deck's tables."""
+    pins = read_table(folder / f"trim_write_pins_{name}.txt")
+    levels = [float(column(pins, pin, f"trim_write_pins_{name}.txt")[0].real) for pin in CODE_PINS]
+    table = read_table(folder / f"trim_write_ac_{name}.txt")
+    index = at_tone(increasing(table, "frequency"), f"{name} AC", WRITE_TONE)
+    phase = float(rf.phase_error_deg(column(table, "v(xdut.gp)")[index], column(table, "v(xdut.gn)")[index]))
+    return levels, phase
+
+
+def window_phase(time, table, start):
+    """Phase error of the pair gates over WRITE_CYCLES whole cycles from start."""
+    v_p = timedomain.tone_phasor(time, column(table, "v(xdut.gp)"), WRITE_TONE, start, WRITE_CYCLES)
+    v_n = timedomain.tone_phasor(time, column(table, "v(xdut.gn)"), WRITE_TONE, start, WRITE_CYCLES)
+    if abs(v_p) < 1e-6 or abs(v_n) < 1e-6:
+        raise BenchError(f"no tone at the pair gates from {start * 1e9:.1f} ns")
+    return float(rf.phase_error_deg(v_p, v_n))
+
+
+def settled_phase(time, table, start, neighbour):
+    """Phase error of the window at start, refused unless the window at neighbour agrees."""
+    phase = window_phase(time, table, start)
+    other = window_phase(time, table, neighbour)
+    if abs(phase - other) > SETTLED_DEG:
+        raise BenchError(f"the phase error moves from {other:.4g} to {phase:.4g} deg between the windows at {neighbour * 1e9:.1f} and {start * 1e9:.1f} ns")
+    return phase
+
+
+def steady_code(time, pins, supply, start, stop):
+    """Code on the pins, refused unless it holds from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    codes = {pin_code(levels, supply) for levels in pins[inside]}
+    if len(codes) != 1:
+        raise BenchError(f"the code pins change from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return codes.pop()
+
+
+def frames(time, csn, threshold):
+    """Start and end of each CSN low in the record."""
+    falls = crossings(time, csn, threshold, False)
+    rises = crossings(time, csn, threshold, True)
+    if len(falls) != len(rises) or np.any(rises <= falls):
+        raise BenchError("a CSN frame is not closed within the record")
+    return list(zip(falls, rises))
+
+
+def read_back(time, table, frame, threshold):
+    """Data bits that the host samples on SDO at rising SCLK 9 to 16 of a frame."""
+    rising = crossings(time, column(table, "v(sclk)"), threshold, True)
+    rising = rising[(rising > frame[0]) & (rising < frame[1])]
+    if len(rising) != 16:
+        raise BenchError(f"the read frame holds {len(rising)} rising SCLK edges, expected 16")
+    sdo = np.interp(rising[8:], time, column(table, "v(sdo)"))
+    return int(sum(1 << (7 - index) for index, level in enumerate(sdo) if level > threshold))
+
+
+def trim_write(folder):
+    # Reference phases with the codes held on the pins
+    reset_levels, reset_phase = held_phase(folder, "reset")
+    written_levels, written_phase = held_phase(folder, "written")
+
+    table = read_table(folder / "trim_write_tran.txt")
+    time = increasing(table, "time")
+    rstn = column(table, "v(rstn)")
+    supply = float(rstn[-1])
+    threshold = supply / 2
+    reset_code = pin_code(reset_levels, supply)
+    written_code = pin_code(written_levels, supply)
+    if written_code == reset_code:
+        raise BenchError(f"the AC deck holds code {reset_code} for both analyses")
+    step = written_phase - reset_phase
+    if abs(step) < 0.5:
+        raise BenchError(f"code {written_code} moves the AC phase error by only {step:.3g} deg from code {reset_code}")
+
+    # Reset release and the two frames
+    releases = crossings(time, rstn, threshold, True)
+    if len(releases) != 1:
+        raise BenchError(f"RSTN rises {len(releases)} times, expected once")
+    csn_frames = frames(time, column(table, "v(csn)"), threshold)
+    if len(csn_frames) != 2:
+        raise BenchError(f"{len(csn_frames)} CSN frames, expected a write and a read")
+    write_frame, read_frame = csn_frames
+
+    # Code changes on the pins: the reset, then the commit inside the write frame
+    pins = np.column_stack([column(table, pin) for pin in CODE_PINS])
+    edges = np.sort(np.concatenate([crossings(time, pins[:, bit], threshold, rising) for bit in range(5) for rising in (True, False)]))
+    reset_edges = edges[edges <= write_frame[0]]
+    commit_edges = edges[edges > write_frame[0]]
+    if len(commit_edges) == 0:
+        raise BenchError("the code pins do not change after the write frame starts")
+    if commit_edges[-1] - commit_edges[0] > 2e-9 or commit_edges[0] > write_frame[1]:
+        raise BenchError("the code pins change at more than one time, or after the write frame")
+    commit = commit_edges[0]
+    settled = max(releases[0], reset_edges[-1] if len(reset_edges) else 0.0) + WRITE_SETTLE
+
+    # Two windows of whole cycles ahead of the commit, and two once the bank has settled
+    length = WRITE_CYCLES / WRITE_TONE
+    before = commit - WRITE_GUARD - length
+    after = commit + WRITE_SETTLE
+    if before - length < settled:
+        raise BenchError(f"no two settled windows before the commit at {commit * 1e9:.1f} ns")
+    if after + 2 * length > time[-1]:
+        raise BenchError(f"the record ends at {time[-1] * 1e9:.1f} ns, before two windows from {after * 1e9:.1f} ns")
+    code_before = steady_code(time, pins, supply, before - length, before + length)
+    code_after = steady_code(time, pins, supply, after, time[-1])
+    phase_before = settled_phase(time, table, before, before - length)
+    phase_after = settled_phase(time, table, after, after + length)
+
+    emit("code_before", code_before)
+    emit("code_after", code_after)
+    readback = read_back(time, table, read_frame, threshold)
+    emit("readback_code", readback)
+    emit("commit_ns", commit * 1e9)
+    emit("phase_before_deg", phase_before)
+    emit("phase_after_deg", phase_after)
+    emit("ac_reset_deg", reset_phase)
+    emit("ac_written_deg", written_phase)
+    emit("reset_error_deg", abs(phase_before - reset_phase))
+    emit("write_error_deg", abs(phase_after - written_phase))
+    emit("step_ratio", (phase_after - phase_before) / step)
+    if code_before != reset_code or code_after != written_code:
+        raise BenchError(f"the pins hold code {code_before} then {code_after}, but the AC deck held {reset_code} and {written_code}")
+    if readback != code_after:
+        raise BenchError(f"SDO reads back code {readback}, but the pins hold {code_after}")
+
+
+BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": power, "tran": tran, "startup": startup, "wake": wake, "cc_sweep": cc_sweep, "supply": supply, "package": package, "trim_write": trim_write}
 
 
 def main(argv):
