@@ -403,7 +403,7 @@ def read_back(time, table, frame, threshold):
 
 
 def trim_write(folder):
-    # Reference phases with the codes held on the pins
+    # Read the AC phases at the held codes
     reset_levels, reset_phase = held_phase(folder, "reset")
     written_levels, written_phase = held_phase(folder, "written")
 
@@ -420,7 +420,7 @@ def trim_write(folder):
     if abs(step) < 0.5:
         raise BenchError(f"code {written_code} moves the AC phase error by only {step:.3g} deg from code {reset_code}")
 
-    # Reset release and the two frames
+    # Find the reset release and the two frames
     releases = crossings(time, rstn, threshold, True)
     if len(releases) != 1:
         raise BenchError(f"RSTN rises {len(releases)} times, expected once")
@@ -429,7 +429,7 @@ def trim_write(folder):
         raise BenchError(f"{len(csn_frames)} CSN frames, expected a write and a read")
     write_frame, read_frame = csn_frames
 
-    # Code changes on the pins: the reset, then the commit inside the write frame
+    # Find the code changes on the pins, the reset's and then the commit inside the write frame
     pins = np.column_stack([column(table, pin) for pin in CODE_PINS])
     edges = np.sort(np.concatenate([crossings(time, pins[:, bit], threshold, rising) for bit in range(5) for rising in (True, False)]))
     reset_edges = edges[edges <= write_frame[0]]
@@ -441,7 +441,7 @@ def trim_write(folder):
     commit = commit_edges[0]
     settled = max(releases[0], reset_edges[-1] if len(reset_edges) else 0.0) + WRITE_SETTLE
 
-    # Two windows of whole cycles ahead of the commit, and two once the bank has settled
+    # Fit two windows ahead of the commit, and two once the bank has settled
     length = WRITE_CYCLES / WRITE_TONE
     before = commit - WRITE_GUARD - length
     after = commit + WRITE_SETTLE

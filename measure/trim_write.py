@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "trim_write"
 REGISTER = ROOT / "build" / "rtl" / "trim_reg.vvp"
 
-# Code written: every pin changes from the reset code 7, and the AC phase error at 2 GHz
-# moves by 7.6 deg at tt, four fifths of the way to code 31
+# Code written. Every pin changes from the reset code 7, and the AC phase error at 2 GHz
+# moves by 7.6 deg at tt, against 9.7 deg for code 31, which changes two pins only.
 WRITE_CODE = 24
 
 # Largest transient step, 25 points a cycle of the 2 GHz tone

@@ -9,7 +9,7 @@ vsup VDD 0 {vdd}
 vpd pdsrc 0 0
 xdut RFIN PD MIXP MIXN VDD 0 ccp0 ccp1 ccp2 ccp3 ccp4 balun_top
 
-* Code pins held as the register's output bridges would drive them
+* Hold the code pins as the register's output bridges drive them
 vhold0 ccp0 0 0
 vhold1 ccp1 0 0
 vhold2 ccp2 0 0
@@ -22,6 +22,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 save v(xdut.gp) v(xdut.gn) v(ccp0) v(ccp1) v(ccp2) v(ccp3) v(ccp4)
+
+* Hold the reset code, then the written code, and record the pins and the pair gates
 set held = $RESET_CODE
 foreach name reset written
   foreach bit 0 1 2 3 4

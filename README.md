@@ -154,6 +154,7 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `cg` | command bench `python3 -m model.cg`: operating point of the whole circuit, then the core's Y parameters at IN, the CG drain and VBCG at 1 MHz | gm and gm + gmb of the CG device |
 | `trim` | command bench `python3 -m model.trim`: the bank's elements alone, the die in its package at 27 C at the reset code, the model's code, then the whole circuit at that code and its neighbours at 27 C, and the kept code at the corner's temperature, in the package and on the bare die | kept and predicted code, band-worst phase error in the package at 27 C and at the corner's temperature at the reset and the kept code, on the bare die at the kept code, codes spare at each end |
 | `trim_monotonic` | command bench `python3 -m model.trim monotonic`: every code from 0 to 31 in the package at 27 C, tt only | count of steps at which the phase at 2.4 GHz does not rise, smallest and largest step |
+| `trim_write` | command bench `python3 -m measure.trim_write`: AC at 2 GHz with the code pins held at 7 and at 24, then a transient of the whole circuit in which `trim_reg`, running in Icarus, is reset, writes code 24 and reads it back | phase error at 2 GHz before and after the write and in AC at both codes, the distance of the written code from AC, the step across the write over the step in AC, the codes on the pins and on SDO |
 | `model` | command bench `python3 -m model.bench`: the whole circuit (operating point, AC, Cc steps, noise) and the blocks at their ports, then the model | phase error at 2 GHz of the model and of the transistors and their difference, the Cc that balances 2.4 GHz for both, the model's parameters and noise budget |
 | `core_balance` | AC, 0.4 to 2.4 GHz, 201 linear points, core alone (in `signoff/balun_core.toml`) | phase and amplitude balance of OUTD against OUTS |
 | `supply` | AC as `sparam`, once from the source and once from ripple on VDD, bare die | supply rejection: gain from RFIN over gain from VDD to the pair gates, band worst |
@@ -162,6 +163,16 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
 The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
+
+### Writing a code through the serial port
+
+The `trim_write` bench runs `rtl/trim_reg.sv` beside the whole circuit. `make rtl` compiles it with iverilog into `build/rtl/trim_reg.vvp`, and ngspice runs it through `d_cosim` with `simulation="ivlng"`. The bench drives RSTN, CSN, SCLK and SDI with 1 ns edges through 50 ohm into 2 fF, and `adc_bridge` inputs read them at half the supply. `dac_bridge` outputs with 0.5 ns edges drive CC0 to CC4 of `balun_top` directly, so the harness's own code resistors are left unconnected. A -30 dBm tone at 2 GHz runs throughout.
+
+RSTN is pulsed low at 5 ns, which sets code 7, and a write frame of code 24 to address 0x00 follows at 40 ns with SCLK at 25 MHz and half a period of CSN setup and hold. The code changes on the pins at the sixteenth rising edge, near 662 ns, and a read frame of address 0x00 follows at once. Code 24 changes every pin from code 7, and it moves the AC phase error at 2 GHz by 7.6 deg at tt, against 9.7 deg for code 31, which changes only CC3 and CC4.
+
+The phase error of the pair gates is fitted by least squares at 2 GHz over 40 whole cycles, with an offset and a linear trend (`timedomain.tone_phasor`). The window before the write ends 5 ns ahead of the code change, and the window after it starts 50 ns after. Each window must agree within 0.05 deg with its neighbour further from the change, so a bank that has not settled fails the bench. The host's reads of SDO on rising SCLK 9 to 16 give the read-back code, which must equal the code on the pins.
+
+Icarus can run only once in an ngspice process, and every analysis starts `d_cosim` afresh, so the AC analyses are a second deck (`benches/trim_write/ac.sp`) of the same command, with the pins held by DC sources at each code. The transient uses a largest step of 20 ps (25 points a cycle), which gave a write error of 0.010 deg at tt against 0.018 deg with 25 ps, and one run takes about 1.5 minutes.
 
 ## ESD, package and pad ring
 
