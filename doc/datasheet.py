@@ -416,6 +416,13 @@ REGISTER_FIGURES = [
 REGISTER_CORNER_FIGURES = [
     ("power", "post.log", "pd_register_ua", "Register's supply current with PD asserted", "uA", "{:.3f}"),
     ("power", "post.log", "pd_current_ua", "Supply current of the IP with PD asserted", "uA", "{:.3f}"),
+    ("trim_write", "command.log", "phase_before_deg", "Phase error at 2 GHz before the write, transient", "deg", "{:.2f}"),
+    ("trim_write", "command.log", "code_after", "Code on the bank's pins after the write", "", "{:.0f}"),
+    ("trim_write", "command.log", "phase_after_deg", "Phase error at 2 GHz after the write, transient", "deg", "{:.2f}"),
+    ("trim_write", "command.log", "ac_written_deg", "Phase error at 2 GHz with the written code held, AC", "deg", "{:.2f}"),
+    ("trim_write", "command.log", "write_error_deg", "Transient after the write against AC", "deg", "{:.3f}"),
+    ("trim_write", "command.log", "step_ratio", "Step across the write over the step in AC", "", "{:.3f}"),
+    ("trim_write", "command.log", "readback_code", "Code read back on SDO", "", "{:.0f}"),
 ]
 
 

@@ -280,12 +280,16 @@ def test_register_section_of_the_logic_flow_and_corners(run_folder):
     assert "| Figure | Unit | tt | ss_hot |" in lines
     assert "| Register's supply current with PD asserted | uA | 0.002 | 0.009 |" in lines
     assert "| Supply current of the IP with PD asserted | uA | 0.019 | 2.500 |" in lines
+    assert "| Code on the bank's pins after the write |  | 24 | 24 |" in lines
+    assert "| Phase error at 2 GHz after the write, transient | deg | 8.38 | 11.32 |" in lines
+    assert "| Transient after the write against AC | deg | 0.010 | 0.008 |" in lines
 
 
 @pytest.mark.parametrize("bench, log, figure", [
     ("flow", "tt/command.log", "hold_slack_ns"),
     ("logic", "tt/command.log", "logic_failures"),
     ("power", "ss_hot/post.log", "pd_register_ua"),
+    ("trim_write", "ss_hot/command.log", "write_error_deg"),
 ])
 def test_a_missing_register_figure_fails(run_folder, bench, log, figure):
     drop_figure(run_folder / "spec" / bench / log, figure)

@@ -206,7 +206,6 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `logic` | command bench `python3 benches/logic/run.py bench`: Icarus Verilog on `rtl/trim_reg.sv` against the bench's own reference model, 3,006 seeded frames at 25 MHz with short and long frames, resets in mid-frame and CSN at its setup and hold limits | mismatches, empty coverage bins counted as mismatches |
 | `reset` | command bench `python3 benches/logic/run.py reset`: RSTN from time 0 with the other inputs at X, toggling and at rest, then its release and a read of the code | output bits at X or Z, and known bits at the wrong level |
 | `flow` | command bench `python3 flow/run.py`: the stock OpenROAD flow on `trim_reg`, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, 5 % derate | setup slack at the slow corner, hold slack at the fast corner, routing and antenna violations, cell and die area |
-| `trim_write` | TRIM_WRITE_ROW |
 
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
@@ -216,11 +215,11 @@ The `core_balance` deck is the exception: it uses no harness, holds the mixer dr
 
 The `trim_write` bench runs `rtl/trim_reg.sv` beside the whole circuit. `make rtl` compiles it with iverilog into `build/rtl/trim_reg.vvp`, and ngspice runs it through `d_cosim` with `simulation="ivlng"`. The bench drives RSTN, CSN, SCLK and SDI with 1 ns edges through 50 ohm into 2 fF, and `adc_bridge` inputs read them at half the supply. `dac_bridge` outputs with 0.5 ns edges drive CC0 to CC4 of `balun_top` directly, so the harness's own code resistors are left unconnected. A -30 dBm tone at 2 GHz runs throughout.
 
-RSTN is pulsed low at 5 ns, which sets code 7, and a write frame of code 24 to address 0x00 follows at 40 ns with SCLK at 25 MHz and half a period of CSN setup and hold. The code changes on the pins at the sixteenth rising edge, near 662 ns, and a read frame of address 0x00 follows at once. Code 24 changes every pin from code 7, and it moves the AC phase error at 2 GHz by 7.6 deg at tt, against 9.7 deg for code 31, which changes only CC3 and CC4.
+RSTN is pulsed low at 5 ns, which sets code 7, and a write frame of code 24 to address 0x00 follows at 40 ns with SCLK at 25 MHz and half a period of CSN setup and hold. The code changes on the pins at the sixteenth rising edge, near 662 ns, and a read frame of address 0x00 follows at once. Code 24 changes every pin from code 7. In the AC deck at tt it moves the phase error at 2 GHz by 7.6 deg, against 9.7 deg for code 31, which changes only CC3 and CC4, so a fault on CC0 to CC2 would go unseen with code 31.
 
 The phase error of the pair gates is fitted by least squares at 2 GHz over 40 whole cycles, with an offset and a linear trend (`timedomain.tone_phasor`). The window before the write ends 5 ns ahead of the code change, and the window after it starts 50 ns after. Each window must agree within 0.05 deg with its neighbour further from the change, so a bank that has not settled fails the bench. The host's reads of SDO on rising SCLK 9 to 16 give the read-back code, which must equal the code on the pins.
 
-Icarus can run only once in an ngspice process, and every analysis starts `d_cosim` afresh, so the AC analyses are a second deck (`benches/trim_write/ac.sp`) of the same command, with the pins held by DC sources at each code. The transient uses a largest step of 20 ps (25 points a cycle), which gave a write error of 0.010 deg at tt against 0.018 deg with 25 ps, and one run takes about 1.5 minutes.
+Icarus can run only once in an ngspice process, and every analysis starts `d_cosim` afresh, so the AC analyses are a second deck (`benches/trim_write/ac.sp`) of the same command, with the pins held by DC sources at each code. The transient uses a largest step of 20 ps (25 points a cycle), which gave a write error of 0.010 deg at tt against 0.018 deg with 25 ps (`signoff sim signoff/balun.toml trim_write --corner tt` at each step), and one run takes about 1.5 minutes.
 
 ## ESD, package and pad ring
 
