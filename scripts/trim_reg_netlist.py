@@ -9,6 +9,7 @@ import tempfile
 
 PORTS = ["RSTN", "CSN", "SCLK", "SDI", "SDO", "CC0", "CC1", "CC2", "CC3", "CC4", "VDD", "VSS"]
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+DIFFUSION = 0.29
 
 
 def kit_paths():
@@ -80,6 +81,23 @@ def resolve(net, aliases):
     return net
 
 
+def with_junctions(line):
+    """A kit cell's MOS line with diffusion areas and perimeters, which the kit's cell netlists leave out.
+
+    Each diffusion is taken as the full width by 0.29 um, unshared, so the estimate errs towards
+    more junction leakage.
+    """
+    words = line.split()
+    if len(words) < 7 or not words[0].upper().startswith("X") or "sky130_fd_pr__" not in words[5]:
+        return line
+    fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    if "w" not in fields or any(name in fields for name in ("ad", "as", "pd", "ps")):
+        raise SystemExit(f"cannot add junctions to: {line.strip()}")
+    width = float(fields["w"].removesuffix("u")) * 1e-6 if fields["w"].endswith("u") else float(fields["w"])
+    area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+    return line.rstrip("\n") + f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}\n"
+
+
 def kit_subcircuits(spice):
     cells = {}
     current = None
@@ -89,7 +107,7 @@ def kit_subcircuits(spice):
             current = words[1]
             cells[current] = {"pins": words[2:], "lines": [line]}
         elif current:
-            cells[current]["lines"].append(line)
+            cells[current]["lines"].append(with_junctions(line))
             if words[:1] == [".ends"]:
                 current = None
     return cells
@@ -123,7 +141,8 @@ def write_spice(instances, aliases, cells, path):
             used.append(cell)
     lines.append(".ends trim_reg")
     lines.append("")
-    lines.append("* The kit's cells that trim_reg uses, from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice")
+    lines.append("* The kit's cells that trim_reg uses, from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice,")
+    lines.append(f"* with each diffusion taken as the device's width by {DIFFUSION} um for its junction leakage")
     for cell in sorted(used):
         lines.extend(line.rstrip("\n") for line in cells[cell]["lines"])
     with open(path, "w") as handle:

@@ -74,7 +74,7 @@ Cc is a switched bank, so each part can be trimmed once, at test, in its package
 
 The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with the bank's code pins, CC0 to CC4 of `balun_top`, fed through 10 kohm from the bench's supply.
 
-You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP.
+You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP. You write the kept code into register 0x00 of the trim register after each power-up (see the next section).
 
 <!-- trim: written by doc/datasheet.py, do not edit -->
 
@@ -286,3 +286,7 @@ Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) hol
 ## Known limits
 
 The noise figure misses the specification's 7 dB at the hot corners, and the plot of the noise figure over temperature shows where. The locked `noise_figure` row is marked out of reach: it names three recorded attempts, `doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md` and `doc/notes/noise-figure-3.md`, and stays in the results as missed with the design's figure at ss_hot. The analysis of why no sizing within this architecture reaches 7 dB with margin is in `doc/notes/noise-figure-at-85c.md`. It stays in `signoff/pending` with its figures, up to 7.71 dB at the crossings (`doc/runs/crossings.txt`).
+
+The bank's range leaves one code spare below the code kept at ss_cold and ss_hot, against the two that `trim_spare_codes` asks for, and its largest step from one code to the next is 1.26 deg at 2.4 GHz at tt, against the 1 deg that the bank was planned for. Both stand in `signoff/pending` with their figures.
+
+The serial port works in SPI mode 0 only, because the read-back flops rely on SCLK being low while CSN falls. The register's leakage in the power bench comes from a yosys synthesis of the RTL on the kit's cells, simulated with the kit's transistor models, and the buffers and tie cells that the flow adds to the routed block are not in it.
