@@ -42,3 +42,5 @@ The loop node first drove the CG gate directly. The noise figure at ss_hot then 
 The spread does not reach the 1.39 of the resistor alone. At 1.98 V the loop holds 1.38 : 1 between ss_hot and ff_cold, but at 1.62 V MP4 is close to its VDSAT and the branch ratio falls by about 4 %, which lowers gm + gmb at ss_hot. A wider MP4 at the same length bought little, and a lower IN level would take the CG sink's margin (see the note on the CG headroom).
 
 The noise figure at ss_hot is 7.37 dB (7.34 dB before), because gm + gmb at ss_hot is 0.35 mS lower. RR at 2.5 um gave 7.367 dB with a spread of 1.53, and the larger spread was not taken.
+
+Commit f11e786 was lost with a machine stop before it landed, so it is not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.

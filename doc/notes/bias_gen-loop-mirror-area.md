@@ -44,3 +44,5 @@ MP4 gains margin because the loop settles at about 2 % less current, so RA holds
 ## Cost
 
 At L 1.5 the mirror follows VDS more. At tt, MP4's current over MP10's moves by 6 % between 1.62 and 1.98 V (4 % at L 3), and MP3's by 5 % (2.3 % at L 3). MP4's VDS is set by VDD less VBCG, while MP10's is its own VSG. The CG current rises by 18 % from 1.62 to 1.98 V at tt (11 % at L 3), and gm + gmb spreads by 1.568 between ss_hot and ff_cold, against 1.526 at L 3. These ratios come from operating points of the sparam deck that `signoff sim signoff/balun.toml sparam --corner tt --schematic` configured on commit f11e786. That deck was run by ngspice with `op` in place of its `ac` line, with signoff's `.spiceinit` settings, at each supply, and with the mirror at each size.
+
+Commits 074103d, 3bbd319 and f11e786 were lost with a machine stop before they landed, so they are not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.

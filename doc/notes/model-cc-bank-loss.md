@@ -20,3 +20,5 @@ At 2 GHz the model carried 0.9 fF too much capacitance and half the bank's loss.
 ## Fix
 
 The model's Balun has a conductance `g_cc` across RS beside `cc`. The bench takes both from the bank's admittance at each frequency of the sweep, and RS is extracted with the bank's 1 GHz conductance taken out. `model_agreement` is then 0.027 degrees at tt, 0.043 at ss_cold and 0.003 at ff_hot (`signoff sim signoff/balun.toml model --corner C --schematic`, commit 9588d8e).
+
+Commits 171d260 and 9588d8e were lost with a machine stop before they landed, so they are not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.

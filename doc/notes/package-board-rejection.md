@@ -86,3 +86,5 @@ Tie CCG's bottom plate to VDD instead of VSS. This is proposed and not yet built
 The fix gives back 1.0 dB at tt and 1.3 dB at ss_hot, about half of what 409b74a lost. Below the band VBCG follows VDD a little more (0.031 against 0.015 V per volt of board ripple at 10 MHz, against the die's VSS), and the differential ripple on the pair gates stays the same (0.255 against 0.259 V/V). That comparison is a scratch AC sweep of the package deck from 1 kHz to 1 GHz at tt.
 
 The remaining 0.9 to 1.0 dB is the current through the mirror's other drain and gate capacitances plus the lost cancellation in VBCG. The quiet-supply rows roughly bound what a change to the loop mirror can give back (22.33 dB at tt, 21.76 dB at ss_hot). A smaller mirror moves toward that bound, as the quarter-area mirror did, but MP4's headroom at 1.62 V limits it (note on the CG headroom). If you change CCG or the mirror, run the package bench at ss_hot, where the figure is lowest.
+
+Commit 074103d was lost with a machine stop before it landed, so it is not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.

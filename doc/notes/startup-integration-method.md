@@ -31,3 +31,5 @@ The start-up bench reads the same ammeters after a supply ramp with PD low. Its 
 `settle_slow_us` is 0 in every run under both methods, because every signal is already within 1 % when the 10 ms ramp ends. Note that ss_cold and ss_hot give the same numbers, because the row's temperature list replaces the corner's own temperature and the two corners are otherwise equal.
 
 The two methods differ by at most 10 ns, which is the deck's print step. No supply current of the start-up bench moves by more than 0.01 % between neighbouring points more than 5 us after the fast ramp under either method, so the start-up figures are not read through trap's ringing. In these runs the ringing followed the 1 ns PD release and not the supply ramp. The start-up bench keeps the default trap integration.
+
+Commit 8f897c6 was lost with a machine stop before it landed, so it is not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.
