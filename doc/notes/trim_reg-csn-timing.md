@@ -12,4 +12,4 @@ The `csn` clock only serves the `armed` flop, and the reset net is data. The rec
 
 ## Fix
 
-The `csn` clock is created on the pin `armed*/CLK_N`, and the paths out of `armed` into the SCLK domain are timed against it (16.8 ns of setup slack in the helper's first `make flow`). The CSN port keeps its half-period input delay, which times the recovery and removal of the frame flops. A multicycle of 2 for setup and 1 for hold from CSN to the falling SCLK edges states the mode 0 assumption, and the README and the datasheet say that the port works in mode 0 only.
+The `csn` clock is created on the pin `armed*/CLK_N`, and the paths out of `armed` into the SCLK domain are timed against it (`armed_setup_slack_ns`, which the `flow` bench prints, was 16.8 ns in `signoff sim signoff/balun.toml flow --corner tt` before the merge). The CSN port keeps its half-period input delay, which times the recovery and removal of the frame flops. A multicycle of 2 for setup and 1 for hold from CSN to the falling SCLK edges states the mode 0 assumption, and the README and the datasheet say that the port works in mode 0 only.
