@@ -53,6 +53,13 @@ TOP = ROOT / "cells" / "balun_top.spice"
 GATE_GROUPS = [("bias_gen", ("XMP3", "XMP4", "XMP10"), "the CG bias loop's mirror")]
 
 SOURCES = {"configured": "extraction", "layout": "extraction", "schematic": "schematic"}
+# Benches whose figures come from the register's RTL or its routed block rather than the analog netlists
+BENCH_SOURCES = {
+    "logic": "RTL simulation",
+    "reset": "RTL simulation",
+    "flow": "routed block",
+    "trim_write": "extraction, RTL in Icarus",
+}
 MODEL_FIGURES = [
     ("model_phase_2g_deg", "transistor_phase_2g_deg", "Phase error at 2 GHz", "deg"),
     ("model_amplitude_2g_db", "transistor_amplitude_2g_db", "Amplitude error at 2 GHz", "dB"),
@@ -269,7 +276,7 @@ def datasheet_table(run, pairs):
             typical = [value for where, value, _, _ in entries if where.split()[0] == "tt"]
             chosen = sample_values or corner_values
             typ = number(typical[0]) if len(typical) == 1 and not sample_values else ""
-            source = entries[0][3]
+            source = BENCH_SOURCES.get(row.get("figure", "").split(".")[0], entries[0][3])
             if name == "model_agreement":
                 source = "model and " + source
             label = f"`{name}`" + (f", {len(sample_values)} mismatch samples" if sample_values else "")

@@ -73,6 +73,9 @@ def test_new_project_rows_are_in_the_datasheet_table(run_folder):
         line_of(text, row)
     assert line_of(text, "package_s11").startswith("| `package_s11` | at most -10 dB | -12 | -12 | -9.5 | dB |")
 
+    # A row of the routed register names its source
+    assert line_of(text, "setup_slack_ns") == "| `setup_slack_ns` | at least 0 ns | 7.77 | 7.77 | 7.77 | ns | routed block |"
+
     # Two supplies at tt leave no single typical figure
     assert line_of(text, "supply_rejection").startswith("| `supply_rejection` | at least 25 dB | 25.8 |  | 27.5 |")
 

@@ -20,6 +20,11 @@ deck = "benches/supply.sp"
 name = "cg_bias"
 deck = "benches/cg_bias.sp"
 
+[[bench]]
+name = "flow"
+command = "python3 flow/run.py"
+no_corners = "datasheet test case"
+
 [[spec]]
 name = "s11_margin"
 figure = "sparam.s11_max_db"
@@ -69,3 +74,12 @@ figure = "cg_bias.gm_ms"
 max = 30
 unit = "mS"
 about = "CG transconductance"
+
+[[spec]]
+name = "setup_slack_ns"
+figure = "flow.setup_slack_ns"
+min = 0
+corners = ["tt"]
+reason = "datasheet test case"
+unit = "ns"
+about = "Setup slack of the routed register"
