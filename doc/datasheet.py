@@ -155,9 +155,11 @@ def table(run, pairs, pending_path=ROOT / "signoff" / "pending"):
         views = ", ".join(f"{name} drawn and extracted, {kinds.get(kind, 'devices only')}" for name, kind in cells)
         lines.append(f"### {report['name']}")
         lines.append("")
+        library = tomllib.loads(config_path.read_text()).get("library", {}).get("cells", [])
+        register = (", and `trim_reg` from a synthesis of its RTL on the kit's cells" if "trim_reg" in library else "")
         lines.append(f"From `signoff run {config_path.relative_to(ROOT)}`, {run}. Verdict: "
-                     f"{report['verdict']}. Views: {views or 'schematics only'}; every other leaf is simulated "
-                     "from its schematic.")
+                     f"{report['verdict']}. Views: {views or 'schematics only'}; every other analog leaf is simulated "
+                     f"from its schematic{register}.")
         lines.append("")
         lines.append("| Row | Limit | Result | Status |")
         lines.append("|---|---|---|---|")

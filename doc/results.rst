@@ -12,7 +12,7 @@
 .. |row_function| replace:: met: 1.76838 deg (at most 8) at ss_cold; 5 values from 0.10967 to 1.7684 (``signoff run signoff/balun.toml``)
 .. |row_startup| replace:: met: 2.66414 us (at most 10) at ss_cold temp=-40; 10 values from 1.405 to 2.6641 (``signoff run signoff/balun.toml``)
 .. |row_model_agreement| replace:: met: 0.0214954 deg (at most 2) at ff_hot; 5 values from 0.0051193 to 0.021495 (``signoff run signoff/balun.toml``)
-.. |row_power_down_current| replace:: met: 4.8291 uA (at most 10) at ff_hot; 5 values from 0.00020252 to 4.8291 (``signoff run signoff/balun.toml``)
+.. |row_power_down_current| replace:: met: 4.84343 uA (at most 10) at ff_hot; 5 values from 0.0013016 to 4.8434 (``signoff run signoff/balun.toml``)
 .. |row_tail_current_min| replace:: met: 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 (``signoff run signoff/balun.toml``)
 .. |row_tail_current_max| replace:: met: 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 (``signoff run signoff/balun.toml``)
 .. |row_mixer_current| replace:: met: 124.885 uA (at least 100) at ss_hot; 5 values from 124.89 to 165.46 (``signoff run signoff/balun.toml``)
@@ -38,10 +38,19 @@
 .. |row_trim_spare_codes| replace:: missed, pending: 1 codes (at least 2) at ss_cold; 5 values from 1 to 3, 2 outside (``signoff run signoff/balun.toml``)
 .. |row_trim_model_code| replace:: met: 0 codes (at most 1) at tt; 5 values from 0 to 0 (``signoff run signoff/balun.toml``)
 .. |row_trim_monotonic| replace:: met: 0 steps (at most 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_logic_failures| replace:: met: 0 mismatches (at most 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_reset_unknown_outputs| replace:: met: 0 bits (at most 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_reset_wrong_outputs| replace:: met: 0 bits (at most 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_setup_slack_ns| replace:: met: 7.7697 ns (at least 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_hold_slack_ns| replace:: met: 0.1802 ns (at least 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_route_violations| replace:: met: 0 violations (at most 0) at tt (``signoff run signoff/balun.toml``)
+.. |row_trim_write| replace:: met: 0.0174624 deg (at most 0.5) at ss_hot; 5 values from 0.0034371 to 0.017462 (``signoff run signoff/balun.toml``)
+.. |row_trim_write_step| replace:: met: 0.996631 (at least 0.5) at ss_hot; 5 values from 0.99663 to 1.0123 (``signoff run signoff/balun.toml``)
 .. |row_phase_balance_stretch| replace:: met: 2.23849 deg (at most 5) at ss_cold; 5 values from 0.24053 to 2.2385 (``signoff run signoff/balun.toml``)
 .. |row_noise_figure_stretch| replace:: missed: 7.41879 dB (at most 5.5) at ss_hot; 5 values from 5.163 to 7.4188, 4 outside (``signoff run signoff/balun.toml``)
-.. |fault_rs_at_rl| replace:: caught by spec:amplitude_balance: 3.44892 dB (at most 1.5) at ff_cold; 5 values from 3.2765 to 3.4489, 5 outside (``signoff run signoff/balun.toml``)
+.. |fault_counter_wraps| replace:: caught by spec:logic_failures: 22013 mismatches (at most 0) at tt (``signoff run signoff/balun.toml``)
 .. |fault_missing_cc| replace:: caught by spec:phase_balance: 8.92009 deg (at most 8) at ff_hot; 5 values from 6.8182 to 8.9201, 2 outside (``signoff run signoff/balun.toml``)
+.. |fault_rs_at_rl| replace:: caught by spec:amplitude_balance: 3.44892 dB (at most 1.5) at ff_cold; 5 values from 3.2765 to 3.4489, 5 outside (``signoff run signoff/balun.toml``)
 .. |row_core_phase_balance| replace:: met: 2.2483 deg (at most 5) at ss_cold; 5 values from 0.24618 to 2.2483 (``signoff run signoff/balun_core.toml``)
 .. |fault_cc_on_outd| replace:: caught by lvs:balun_core: in the layout, port OUTD also has 5 cap_mim_m3_1 top plate; in the layout, port OUTS lacks 5 cap_mim_m3_1 top plate (``signoff run signoff/balun_core.toml``)
 .. |package_vss_bounce| replace:: 0.091 V/V at ff_cold to 0.110 V/V at ss_hot over 5 corners (``signoff run signoff/balun.toml``, package bench)

@@ -18,7 +18,7 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -34,7 +34,7 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
 | `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.76838 deg (at most 8) at ss_cold; 5 values from 0.10967 to 1.7684 | met |
 | `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.66414 us (at most 10) at ss_cold temp=-40; 10 values from 1.405 to 2.6641 | met |
 | `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0214954 deg (at most 2) at ff_hot; 5 values from 0.0051193 to 0.021495 | met |
-| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.8291 uA (at most 10) at ff_hot; 5 values from 0.00020252 to 4.8291 | met |
+| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.84343 uA (at most 10) at ff_hot; 5 values from 0.0013016 to 4.8434 | met |
 | `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
 | `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
 | `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 124.885 uA (at least 100) at ss_hot; 5 values from 124.89 to 165.46 | met |
@@ -60,12 +60,20 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
 | `trim_spare_codes`: Codes left between the trimmed code and the nearer end of the bank, 0 or 31 | at least 2 codes | 1 codes (at least 2) at ss_cold; 5 values from 1 to 3, 2 outside | missed, pending |
 | `trim_model_code`: Distance from the model's code to the code that the search on the transistors keeps | at most 1 codes | 0 codes (at most 1) at tt; 5 values from 0 to 0 | met |
 | `trim_monotonic`: Steps from code to code, 0 to 31, at which the phase at 2.4 GHz in the package at 27 C does not rise | at most 0 steps | 0 steps (at most 0) at tt | met |
+| `logic_failures`: Mismatches of trim_reg against the bench's reference model over 3,006 seeded frames at 25 MHz, with empty coverage bins counted as mismatches | at most 0 mismatches | 0 mismatches (at most 0) at tt | met |
+| `reset_unknown_outputs`: Bits of SDO and CC[4:0] at X or Z, sampled every half period in reset and after its release | at most 0 bits | 0 bits (at most 0) at tt | met |
+| `reset_wrong_outputs`: Bits of SDO and CC[4:0] at a known level other than SDO low and code 7, in reset, after its release and in the read of the code that follows | at most 0 bits | 0 bits (at most 0) at tt | met |
+| `setup_slack_ns`: Worst setup slack of trim_reg after routing, slow Liberty corner, 40 ns SCLK | at least 0 ns | 7.7697 ns (at least 0) at tt | met |
+| `hold_slack_ns`: Worst hold slack of trim_reg after routing, fast Liberty corner | at least 0 ns | 0.1802 ns (at least 0) at tt | met |
+| `route_violations`: Detailed-routing DRC violations plus antenna violations after repair | at most 0 violations | 0 violations (at most 0) at tt | met |
+| `trim_write`: Phase error at 2 GHz after a code is written through the serial port, against the AC analysis at that code held on the pins | at most 0.5 deg | 0.0174624 deg (at most 0.5) at ss_hot; 5 values from 0.0034371 to 0.017462 | met |
+| `trim_write_step`: Change of the phase error at 2 GHz across the write, over the change between code 7 and the written code in AC | at least 0.5 | 0.996631 (at least 0.5) at ss_hot; 5 values from 0.99663 to 1.0123 | met |
 | `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.23849 deg (at most 5) at ss_cold; 5 values from 0.24053 to 2.2385 | met |
 | `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.41879 dB (at most 5.5) at ss_hot; 5 values from 5.163 to 7.4188, 4 outside | missed |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|

@@ -41,7 +41,7 @@ The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side 
 
 <!-- package figures: written by doc/datasheet.py, do not edit -->
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ You choose the code at 27 C with the part in its package. The `trim` bench does 
 
 <!-- trim: written by doc/datasheet.py, do not edit -->
 
-From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
+From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -127,6 +127,35 @@ A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI 
 Keep SCLK low while CSN falls. The read-back flops leave reset a full period before their first falling edge, and a host in SPI mode 3 would cut that to half a period.
 
 <!-- register: written by doc/datasheet.py, do not edit -->
+
+From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. The logic benches simulate the RTL, and the flow times the routed block at its own Liberty corners.
+
+| Figure | Unit | Value |
+|---|---|---|
+| Mismatches against the reference model, 3,006 seeded frames |  | 0 |
+| Output bits at X or Z in and after reset |  | 0 |
+| Output bits at a wrong level in and after reset |  | 0 |
+| Setup slack, ss, 1.60 V, -40 C | ns | 7.77 |
+| Hold slack, ss, 1.60 V, -40 C | ns | 0.71 |
+| Setup slack, ff, 1.95 V, -40 C | ns | 9.17 |
+| Hold slack, ff, 1.95 V, -40 C | ns | 0.18 |
+| Routing DRC violations |  | 0 |
+| Antenna violations |  | 0 |
+| Cell area, fill and taps left out | um2 | 1,669 |
+| Die area | um2 | 2,752 |
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Register's supply current with PD asserted | uA | 0.002 | 0.001 | 0.001 | 0.002 | 0.014 |
+| Supply current of the IP with PD asserted | uA | 0.019 | 0.001 | 0.089 | 0.006 | 4.843 |
+| Phase error at 2 GHz before the write, transient | deg | 0.76 | 2.29 | 1.93 | 0.01 | -1.51 |
+| Code on the bank's pins after the write |  | 24 | 24 | 24 | 24 | 24 |
+| Phase error at 2 GHz after the write, transient | deg | 8.38 | 11.32 | 10.62 | 5.91 | 4.49 |
+| Phase error at 2 GHz with the written code held, AC | deg | 8.37 | 11.33 | 10.64 | 5.89 | 4.50 |
+| Transient after the write against AC | deg | 0.010 | 0.008 | 0.017 | 0.016 | 0.003 |
+| Step across the write over the step in AC |  | 1.003 | 1.000 | 0.997 | 1.004 | 1.012 |
+| Code read back on SDO |  | 24 | 24 | 24 | 24 | 24 |
+
 <!-- end of register -->
 
 ## Results
@@ -143,7 +172,7 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -161,7 +190,7 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
 | `function` | at most 8 deg | 0.1097 | 0.69 | 1.768 | deg | extraction |
 | `startup` | at most 10 us | 1.405 |  | 2.664 | us | extraction |
 | `model_agreement` | at most 2 deg | 0.005119 | 0.006221 | 0.0215 | deg | model and extraction |
-| `power_down_current` | at most 10 uA | 0.0002025 | 0.01752 | 4.829 | uA | extraction |
+| `power_down_current` | at most 10 uA | 0.001302 | 0.01903 | 4.843 | uA | extraction |
 | `tail_current_min` | at least 0.5 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
 | `tail_current_max` | at most 2 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
 | `mixer_current` | at least 100 uA | 124.9 | 146.9 | 165.5 | uA | extraction |
@@ -187,6 +216,14 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 7764823.
 | `trim_spare_codes` | at least 2 codes | 1 | 2 | 3 | codes | extraction |
 | `trim_model_code` | at most 1 codes | 0 | 0 | 0 | codes | extraction |
 | `trim_monotonic` | at most 0 steps | 0 | 0 | 0 | steps | extraction |
+| `logic_failures` | at most 0 mismatches | 0 | 0 | 0 | mismatches | RTL simulation |
+| `reset_unknown_outputs` | at most 0 bits | 0 | 0 | 0 | bits | RTL simulation |
+| `reset_wrong_outputs` | at most 0 bits | 0 | 0 | 0 | bits | RTL simulation |
+| `setup_slack_ns` | at least 0 ns | 7.77 | 7.77 | 7.77 | ns | routed block |
+| `hold_slack_ns` | at least 0 ns | 0.1802 | 0.1802 | 0.1802 | ns | routed block |
+| `route_violations` | at most 0 violations | 0 | 0 | 0 | violations | routed block |
+| `trim_write` | at most 0.5 deg | 0.003437 | 0.009592 | 0.01746 | deg | extraction, RTL in Icarus |
+| `trim_write_step` | at least 0.5 | 0.9966 | 1.003 | 1.012 |  | extraction, RTL in Icarus |
 
 The model bench at each corner, with the model's figure first and the transistors' second:
 
@@ -213,7 +250,7 @@ The model's noise budget at 1 GHz, each term's share of the noise factor against
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -266,7 +303,7 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 Each device counts its own footprint without routing, spacing, wells, guard rings or contact heads: a MOS its channel W x L plus the source and drain diffusions that the netlist gives as ad and as, a `res_high_po` its body W x L, a `cap_mim_m3_1` its plate W x L, and an ESD diode its junction area. The MIM lies between metal 3 and metal 4 and is counted as placed over the other devices, so a leaf's estimate is the larger of its MIM area and the area of its other devices.
 
-The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 7764823. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring.
+The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring. The trim register's area is its die from the stock flow, of the same run.
 
 | Leaf | Instances | MIM (um2) | Other devices (um2) | Area each (um2) | Basis |
 |---|---|---|---|---|---|
@@ -277,7 +314,8 @@ The estimates are taken from the leaf netlists in `build/netlist/`, which `make 
 | `ac_couple` | 2 | 1,947 | 240 | 1,947 | estimate |
 | `follower` | 2 | 0 | 125 | 125 | estimate |
 | `mixer_pair` | 1 | 260 | 235 | 260 | estimate |
-| IP total | | | | 35,691 | sum over the instances |
+| `trim_reg` | 1 | | | 2,752 | placed and routed, `die_area_um2` of the `flow` bench |
+| IP total | | | | 38,442 | sum over the instances |
 
 Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) holds 4,590 um2 of gate, its channels' W x L without their diffusions.
 
