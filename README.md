@@ -18,7 +18,7 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic, and `trim_reg` from a synthesis of its RTL on the kit's cells.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -73,7 +73,7 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df.
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
