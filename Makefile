@@ -4,7 +4,7 @@ PDK ?= sky130A
 PYTHON ?= python3
 export PDK_ROOT PDK
 
-LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair
+LEAVES := bias_gen rf_input cg_gate balun_core ac_couple follower mixer_pair mixer_quad
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/trim_reg.spice
 BENCHES := sparam ac noise p1db power tran startup wake model supply package trim trim_monotonic trim_write logic reset flow
 CONFIGS := $(wildcard signoff/*.toml)

@@ -5,7 +5,7 @@ Balun balance and gain
 
 vsup VDD 0 {vdd}
 vpd pdsrc 0 0
-xdut RFIN PD MIXP MIXN VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ vsup VDD 0 {vdd}
 vpd PD 0 0
 vrf rfsrc 0 dc 0 ac 1
 rsrc rfsrc RFIN 50
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO VDD 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB VDD 0 CC0 CC1 CC2 CC3 CC4 balun_core

@@ -9,7 +9,7 @@ Balun in its package
 vsup VDD 0 dc {vdd} ac {ripple_ac}
 vpd pdsrc 0 0
 xpackage RFIN VDD 0 rfin_die vdd_die vss_die balun_package
-xdut rfin_die PD MIXP MIXN vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
+xdut rfin_die PD MIXP MIXN VLO vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ Balun supply and power-down current
 .param rf_ac=0 rf_amp=0 rf_freq=1e9 rf_delay=0
 
 vsup VDD 0 {vdd}
-xdut RFIN PD MIXP MIXN VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
 
 * Trim register on the same supply, reset at power-up and then idle with CSN high
 * Its code outputs are left open: the bank's switch gates draw no static current, and the

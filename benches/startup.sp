@@ -12,7 +12,7 @@ vfollown VDD vdd_follown 0
 vpd pdsrc 0 {pd_on * vdd}
 
 * The top level, block by block
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO vdd_bias 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 CC0 CC1 CC2 CC3 CC4 balun_core
@@ -26,7 +26,7 @@ xpair GP GN MIXP MIXN VBT 0 mixer_pair
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-save v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VBCS) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+save v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VBCS) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(VLO) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) v(xbias.nlo) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 
 * Operating point at full supply
 op
@@ -49,6 +49,6 @@ destroy
 alterparam pd_on = 1
 reset
 op
-wrdata startup_pd.txt v(vdd_bias) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg)
+wrdata startup_pd.txt v(vdd_bias) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(VLO) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) v(xbias.nlo)
 .endc
 .end

@@ -6,7 +6,7 @@ Balun supply rejection on the bare die
 
 vsup VDD 0 dc {vdd} ac {ripple_ac}
 vpd pdsrc 0 0
-xdut RFIN PD MIXP MIXN VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
 
 .control
 set wr_singlescale

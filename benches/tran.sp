@@ -6,7 +6,7 @@ Balun release from power-down with a 1 GHz tone
 .param rf_ac=0 rf_amp=0.02 rf_freq=1e9 rf_delay=4u
 
 vsup VDD 0 {vdd}
-xdut RFIN PD MIXP MIXN VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
 
 * PD released at 0.2 us with a 1 ns edge
 vpd pdsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)

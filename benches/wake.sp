@@ -17,7 +17,7 @@ vfollown VDD vdd_follown 0
 vpd pdsrc 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 * The top level, block by block
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT vdd_bias 0 bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO vdd_bias 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB vdd_core 0 CC0 CC1 CC2 CC3 CC4 balun_core
@@ -31,15 +31,15 @@ xpair GP GN MIXP MIXN VBT 0 mixer_pair
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-save v(pdsrc) v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+save v(pdsrc) v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(VLO) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 
 * Operating point at full supply with PD low
 op
-wrdata wake_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata wake_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(VLO) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Release, then 30 us to settle
 tran 1n 31u 0 10n
-wrdata wake.txt v(pdsrc) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata wake.txt v(pdsrc) v(VBCS) v(VBCG) v(VBB) v(VBF) v(VBM) v(VBN) v(VBT) v(VLO) v(xbias.vbp) v(xbias.vbq) v(xbias.ncg) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 .endc
 .end

@@ -1,8 +1,8 @@
 * Balun top level
-.subckt balun_top RFIN PD MIXP MIXN VDD VSS CC0 CC1 CC2 CC3 CC4
+.subckt balun_top RFIN PD MIXP MIXN VLO VDD VSS CC0 CC1 CC2 CC3 CC4
 
 * Bias
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD VSS bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO VDD VSS bias_gen
 
 * Input match and split
 xinput RFIN IN VDD VSS rf_input

@@ -14,8 +14,9 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=VBF}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VBM}
 C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=VBN}
 C {devices/iopin.sym} -400 -20 0 0 {name=p8 lab=VBT}
-C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -400 60 0 0 {name=p10 lab=VSS}
+C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=VLO}
+C {devices/iopin.sym} -400 60 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=VSS}
 T {PD inverters} -220 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 220 0 0 {name=MPD1N
 W=0.5
@@ -1185,6 +1186,152 @@ N 17720 590 17740 590 {lab=VSS}
 N 17740 590 18160 590 {lab=VSS}
 N 18160 590 18200 590 {lab=VSS}
 C {devices/lab_pin.sym} 17500 590 0 0 {name=l20 lab=VSS}
+T {VLO} 18540 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 18740 420 0 0 {name=MLS
+W=18
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {sink, copy of the tail reference,
+carries the replica and the follower} 18890 390 0 0 0.2 0.2 {}
+N 18760 450 18760 590 {lab=VSS}
+N 18720 420 18660 420 {lab=VBT}
+N 18760 420 18780 420 {lab=VSS}
+N 18780 420 18780 450 {lab=VSS}
+N 18780 450 18760 450 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 18740 220 0 0 {name=MLQ
+W=7.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {quad replica, one 7.5 um finger of a
+quad device, LVT in deep n-well with
+its body on its source} 18890 190 0 0 0.2 0.2 {}
+N 18760 250 18760 390 {lab=NLO}
+N 18720 220 18680 220 {lab=VLO}
+N 18760 220 18780 220 {lab=NLO}
+N 18780 220 18780 250 {lab=NLO}
+N 18780 250 18760 250 {lab=NLO}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 18740 0 0 0 {name=MP11
+W=300
+L=1
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {7.5 x core, 75 uA, what one quad
+finger carries at the zero crossing
+(tail / 16)} 18890 -30 0 0 0.2 0.2 {}
+N 18760 30 18760 190 {lab=VLO}
+N 18760 -30 18760 -80 {lab=VDD}
+N 18720 0 18700 0 {lab=VBP}
+N 18760 0 18780 0 {lab=VDD}
+N 18780 0 18780 -30 {lab=VDD}
+N 18780 -30 18760 -30 {lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 19180 420 0 0 {name=MX14
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {PD pull-down of the replica's well} 19330 390 0 0 0.2 0.2 {}
+N 19200 450 19200 590 {lab=VSS}
+N 19160 420 19100 420 {lab=PDX}
+N 19200 420 19220 420 {lab=VSS}
+N 19220 420 19220 450 {lab=VSS}
+N 19220 450 19200 450 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 19180 220 0 0 {name=MLF
+W=120
+L=0.15
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {pair-gate follower, LVT in deep
+n-well, puts NLO one body-free VGS
+under the pair gates, so MIXP and
+MIXN sit the pair's body effect
+above its saturation edge} 19330 190 0 0 0.2 0.2 {}
+N 19200 250 19200 390 {lab=NLO}
+N 19200 190 19200 -80 {lab=VDD}
+N 19160 220 19120 220 {lab=VBM}
+N 19200 220 19220 220 {lab=NLO}
+N 19220 220 19220 250 {lab=NLO}
+N 19220 250 19200 250 {lab=NLO}
+C {sky130_fd_pr/nfet_01v8.sym} 19620 220 0 0 {name=MX13
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {PD pull-down of VLO} 19770 190 0 0 0.2 0.2 {}
+N 19640 250 19640 590 {lab=VSS}
+N 19600 220 19560 220 {lab=PDX}
+N 19640 220 19660 220 {lab=VSS}
+N 19660 220 19660 250 {lab=VSS}
+N 19660 250 19640 250 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20080 420 0 0 {name=CLO model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {decoupling, common point of the
+quad's rebias resistors} 20210 390 0 0 0.2 0.2 {}
+N 20080 450 20080 590 {lab=VSS}
+N 18540 -80 18760 -80 {lab=VDD}
+N 18760 -80 19200 -80 {lab=VDD}
+N 19200 -80 20120 -80 {lab=VDD}
+C {devices/lab_pin.sym} 18540 -80 0 0 {name=l21 lab=VDD}
+N 18540 590 18760 590 {lab=VSS}
+N 18760 590 19200 590 {lab=VSS}
+N 19200 590 19640 590 {lab=VSS}
+N 19640 590 20080 590 {lab=VSS}
+N 20080 590 20120 590 {lab=VSS}
+C {devices/lab_pin.sym} 18540 590 0 0 {name=l22 lab=VSS}
 N 0 50 360 50 {lab=PDB}
 N 360 50 380 50 {lab=PDB}
 N 380 50 3340 50 {lab=PDB}
@@ -1195,7 +1342,7 @@ N 3340 0 3340 50 {lab=PDB}
 N 11420 0 11420 50 {lab=PDB}
 N -130 50 -80 50 {lab=PD}
 N -80 50 -60 50 {lab=PD}
-C {devices/lab_pin.sym} -130 50 0 0 {name=l21 lab=PD}
+C {devices/lab_pin.sym} -130 50 0 0 {name=l23 lab=PD}
 N -60 0 -60 50 {lab=PD}
 N -80 220 -80 50 {lab=PD}
 N 440 70 1860 70 {lab=PDX}
@@ -1212,6 +1359,8 @@ N 6840 70 7280 70 {lab=PDX}
 N 7280 70 7720 70 {lab=PDX}
 N 7720 70 10100 70 {lab=PDX}
 N 10100 70 10960 70 {lab=PDX}
+N 10960 70 19100 70 {lab=PDX}
+N 19100 70 19560 70 {lab=PDX}
 N 1860 0 1860 70 {lab=PDX}
 N 2720 220 2720 70 {lab=PDX}
 N 3760 220 3760 70 {lab=PDX}
@@ -1226,6 +1375,8 @@ N 7280 220 7280 70 {lab=PDX}
 N 7720 220 7720 70 {lab=PDX}
 N 10100 0 10100 70 {lab=PDX}
 N 10960 220 10960 70 {lab=PDX}
+N 19100 420 19100 70 {lab=PDX}
+N 19560 220 19560 70 {lab=PDX}
 N 930 90 980 90 {lab=VBP}
 N 980 90 1040 90 {lab=VBP}
 N 1040 90 1420 90 {lab=VBP}
@@ -1236,7 +1387,8 @@ N 13500 90 14540 90 {lab=VBP}
 N 14540 90 15580 90 {lab=VBP}
 N 15580 90 16620 90 {lab=VBP}
 N 16620 90 17660 90 {lab=VBP}
-C {devices/lab_pin.sym} 930 90 0 0 {name=l22 lab=VBP}
+N 17660 90 18700 90 {lab=VBP}
+C {devices/lab_pin.sym} 930 90 0 0 {name=l24 lab=VBP}
 N 980 0 980 90 {lab=VBP}
 N 1420 0 1420 90 {lab=VBP}
 N 2360 190 2360 90 {lab=VBP}
@@ -1246,6 +1398,7 @@ N 14540 0 14540 90 {lab=VBP}
 N 15580 0 15580 90 {lab=VBP}
 N 16620 0 16620 90 {lab=VBP}
 N 17660 0 17660 90 {lab=VBP}
+N 18700 0 18700 90 {lab=VBP}
 N 960 110 1400 110 {lab=VN}
 N 1400 110 1480 110 {lab=VN}
 N 1480 110 1840 110 {lab=VN}
@@ -1265,25 +1418,25 @@ N 4280 190 4280 110 {lab=VBCSR}
 N 11980 420 11980 110 {lab=VBCSR}
 N 12520 190 12520 110 {lab=VBCSR}
 N 4670 130 4720 130 {lab=VBCS}
-C {devices/lab_pin.sym} 4670 130 0 0 {name=l23 lab=VBCS}
+C {devices/lab_pin.sym} 4670 130 0 0 {name=l25 lab=VBCS}
 N 4720 190 4720 130 {lab=VBCS}
 N 5110 130 5160 130 {lab=VBCG}
-C {devices/lab_pin.sym} 5110 130 0 0 {name=l24 lab=VBCG}
+C {devices/lab_pin.sym} 5110 130 0 0 {name=l26 lab=VBCG}
 N 5160 190 5160 130 {lab=VBCG}
 N 5550 130 5600 130 {lab=VBB}
-C {devices/lab_pin.sym} 5550 130 0 0 {name=l25 lab=VBB}
+C {devices/lab_pin.sym} 5550 130 0 0 {name=l27 lab=VBB}
 N 5600 190 5600 130 {lab=VBB}
 N 5990 130 6040 130 {lab=VBN}
-C {devices/lab_pin.sym} 5990 130 0 0 {name=l26 lab=VBN}
+C {devices/lab_pin.sym} 5990 130 0 0 {name=l28 lab=VBN}
 N 6040 190 6040 130 {lab=VBN}
 N 6430 130 6480 130 {lab=VBT}
-C {devices/lab_pin.sym} 6430 130 0 0 {name=l27 lab=VBT}
+C {devices/lab_pin.sym} 6430 130 0 0 {name=l29 lab=VBT}
 N 6480 190 6480 130 {lab=VBT}
 N 6870 130 6920 130 {lab=VBF}
-C {devices/lab_pin.sym} 6870 130 0 0 {name=l28 lab=VBF}
+C {devices/lab_pin.sym} 6870 130 0 0 {name=l30 lab=VBF}
 N 6920 190 6920 130 {lab=VBF}
 N 7310 130 7360 130 {lab=VBM}
-C {devices/lab_pin.sym} 7310 130 0 0 {name=l29 lab=VBM}
+C {devices/lab_pin.sym} 7310 130 0 0 {name=l31 lab=VBM}
 N 7360 190 7360 130 {lab=VBM}
 N 7750 130 7800 130 {lab=NCG}
 N 7800 130 8300 130 {lab=NCG}
@@ -1295,7 +1448,7 @@ N 8840 130 9280 130 {lab=NCG}
 N 9280 130 9720 130 {lab=NCG}
 N 9720 130 10080 130 {lab=NCG}
 N 10080 130 12000 130 {lab=NCG}
-C {devices/lab_pin.sym} 7750 130 0 0 {name=l30 lab=NCG}
+C {devices/lab_pin.sym} 7750 130 0 0 {name=l32 lab=NCG}
 N 7800 190 7800 130 {lab=NCG}
 N 8320 220 8320 130 {lab=NCG}
 N 8300 420 8300 130 {lab=NCG}
@@ -1311,7 +1464,7 @@ N 8400 150 8780 150 {lab=VBQ}
 N 8780 150 10600 150 {lab=VBQ}
 N 10600 150 11480 150 {lab=VBQ}
 N 11480 150 12020 150 {lab=VBQ}
-C {devices/lab_pin.sym} 8290 150 0 0 {name=l31 lab=VBQ}
+C {devices/lab_pin.sym} 8290 150 0 0 {name=l33 lab=VBQ}
 N 8340 0 8340 150 {lab=VBQ}
 N 8780 0 8780 150 {lab=VBQ}
 N 10600 190 10600 150 {lab=VBQ}
@@ -1320,7 +1473,7 @@ N 12020 0 12020 150 {lab=VBQ}
 N 8400 670 8840 670 {lab=NCA}
 N 8840 450 8840 670 {lab=NCA}
 N 9670 270 9720 270 {lab=VBCG}
-C {devices/lab_pin.sym} 9670 270 0 0 {name=l32 lab=VBCG}
+C {devices/lab_pin.sym} 9670 270 0 0 {name=l34 lab=VBCG}
 N 9720 250 9720 270 {lab=VBCG}
 N 10160 170 10520 170 {lab=ST2}
 N 10520 170 11040 170 {lab=ST2}
@@ -1328,35 +1481,52 @@ N 10520 220 10520 170 {lab=ST2}
 N 11040 190 11040 170 {lab=ST2}
 N 12470 270 12520 270 {lab=VBCS}
 N 12520 270 12960 270 {lab=VBCS}
-C {devices/lab_pin.sym} 12470 270 0 0 {name=l33 lab=VBCS}
+C {devices/lab_pin.sym} 12470 270 0 0 {name=l35 lab=VBCS}
 N 12960 590 12960 270 {lab=VBCS}
 N 13430 50 13480 50 {lab=VBB}
 N 13480 50 13560 50 {lab=VBB}
 N 13560 50 14000 50 {lab=VBB}
-C {devices/lab_pin.sym} 13430 50 0 0 {name=l34 lab=VBB}
+C {devices/lab_pin.sym} 13430 50 0 0 {name=l36 lab=VBB}
 N 13480 220 13480 50 {lab=VBB}
 N 14000 390 14000 50 {lab=VBB}
 N 14470 50 14520 50 {lab=VBN}
 N 14520 50 14600 50 {lab=VBN}
 N 14600 50 15040 50 {lab=VBN}
-C {devices/lab_pin.sym} 14470 50 0 0 {name=l35 lab=VBN}
+C {devices/lab_pin.sym} 14470 50 0 0 {name=l37 lab=VBN}
 N 14520 220 14520 50 {lab=VBN}
 N 15040 190 15040 50 {lab=VBN}
 N 15510 50 15560 50 {lab=VBT}
 N 15560 50 15640 50 {lab=VBT}
 N 15640 50 16080 50 {lab=VBT}
-C {devices/lab_pin.sym} 15510 50 0 0 {name=l36 lab=VBT}
+C {devices/lab_pin.sym} 15510 50 0 0 {name=l38 lab=VBT}
 N 15560 220 15560 50 {lab=VBT}
 N 16080 190 16080 50 {lab=VBT}
 N 16550 50 16600 50 {lab=VBF}
 N 16600 50 16680 50 {lab=VBF}
 N 16680 50 17120 50 {lab=VBF}
-C {devices/lab_pin.sym} 16550 50 0 0 {name=l37 lab=VBF}
+C {devices/lab_pin.sym} 16550 50 0 0 {name=l39 lab=VBF}
 N 16600 220 16600 50 {lab=VBF}
 N 17120 390 17120 50 {lab=VBF}
 N 17590 50 17640 50 {lab=VBM}
 N 17640 50 17720 50 {lab=VBM}
 N 17720 50 18160 50 {lab=VBM}
-C {devices/lab_pin.sym} 17590 50 0 0 {name=l38 lab=VBM}
+C {devices/lab_pin.sym} 17590 50 0 0 {name=l40 lab=VBM}
 N 17640 220 17640 50 {lab=VBM}
 N 18160 390 18160 50 {lab=VBM}
+N 18630 110 18680 110 {lab=VLO}
+N 18680 110 18760 110 {lab=VLO}
+N 18760 110 19640 110 {lab=VLO}
+N 19640 110 20080 110 {lab=VLO}
+C {devices/lab_pin.sym} 18630 110 0 0 {name=l41 lab=VLO}
+N 18680 220 18680 110 {lab=VLO}
+N 19640 190 19640 110 {lab=VLO}
+N 20080 390 20080 110 {lab=VLO}
+N 18710 270 18760 270 {lab=NLO}
+N 18760 270 19200 270 {lab=NLO}
+C {devices/lab_pin.sym} 18710 270 0 0 {name=l42 lab=NLO}
+N 18610 50 18660 50 {lab=VBT}
+C {devices/lab_pin.sym} 18610 50 0 0 {name=l43 lab=VBT}
+N 18660 420 18660 50 {lab=VBT}
+N 19070 50 19120 50 {lab=VBM}
+C {devices/lab_pin.sym} 19070 50 0 0 {name=l44 lab=VBM}
+N 19120 220 19120 50 {lab=VBM}

@@ -26,11 +26,11 @@ from measure.tables import (
 
 # Power-down: how far a bias line may rest from its off rail
 OFF_RAIL = 0.05
-LINES_TO_VSS = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.ncg)")
+LINES_TO_VSS = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(vlo)", "v(xbias.ncg)", "v(xbias.nlo)")
 LINES_TO_VDD = ("v(xbias.vbp)", "v(xbias.vbq)")
 
 # Wake-up from power-down: every bias line and each block's supply current
-BIAS_LINES = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)")
+BIAS_LINES = ("v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(vlo)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)")
 BLOCK_SUPPLIES = ("i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)")
 
 # Operating-point ranges that a started bias must reach at any corner, half to

@@ -9,10 +9,10 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VDD", "VSS"]
+PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VLO", "VDD", "VSS"]
 P = {}  # tunables
 P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=1020, MPQ_L=1.5, MPQ_NF=26, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
-              SU_L=10, MN2_W=40, MN2_NF=8))
+              SU_L=10, MN2_W=40, MN2_NF=8, MLF_W=120, MLF_NF=12, MLS_W=18))
 for a in sys.argv[1:]:
     k, v = a.split("=")
     P[k] = float(v) if "." in v else int(v)
@@ -95,19 +95,27 @@ mos("p", "MP9", "VBM", "VBP", "VDD", "VDD", 200, 1, 40, "5 x core, 0.05 mA", LV)
 mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2.5, 0.15, 1, "pair device replica 1/12", "nfet_01v8_lvt")
 res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains")
 cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
+# VLO, quad gates at the LO zero crossing
+mos("p", "MP11", "VLO", "VBP", "VDD", "VDD", 300, 1, 60, "7.5 x core, 75 uA, what one quad finger carries at the zero crossing (tail / 16)", LV)
+mos("n", "MLQ", "VLO", "VLO", "NLO", "NLO", 7.5, 0.15, 1, "quad replica, one 7.5 um finger of a quad device, LVT in deep n-well with its body on its source", "nfet_01v8_lvt")
+mos("n", "MLS", "NLO", "VBT", "VSS", "VSS", P["MLS_W"], 0.5, 2, "sink, copy of the tail reference, carries the replica and the follower", "nfet_01v8")
+mos("n", "MLF", "VDD", "VBM", "NLO", "NLO", P["MLF_W"], 0.15, P["MLF_NF"], "pair-gate follower, LVT in deep n-well, puts NLO one body-free VGS under the pair gates, so MIXP and MIXN sit the pair's body effect above its saturation edge", "nfet_01v8_lvt")
+mos("n", "MX13", "VLO", "PDX", "VSS", "VSS", 1, 0.15, 1, "PD pull-down of VLO")
+mos("n", "MX14", "NLO", "PDX", "VSS", "VSS", 1, 0.15, 1, "PD pull-down of the replica's well")
+cap("CLO", "VLO", "VSS", 20, 20, "decoupling, common point of the quad's rebias resistors")
 
 # Schematic grid
 # Each group starts at the device named here and runs to the next one in the table.
 GROUPS = {"MPD1P": "PD inverters", "MP1": "Beta multiplier and start-up", "MX1": "PD clamps",
           "MP10": "CG bias loop and start-up", "MP3": "VBCS", "MP5": "VBB", "MP6": "VBN", "MP7": "VBT",
-          "MP8": "VBF", "MP9": "VBM"}
+          "MP8": "VBF", "MP9": "VBM", "MP11": "VLO"}
 TOP = dict(n="D", p="S", r="P", c="c0")
 BOTTOM = dict(n="S", p="D", r="M", c="c1")
 PITCH, GAP, TRACK = 440, 160, 20
 
 # The start-up bench probes these three by name (xbias.vbp), so they keep a label on their bus.
 # Other internal nets take the names xschem gives them.
-BIAS_LINES = ("VBP", "VBQ", "NCG")
+BIAS_LINES = ("VBP", "VBQ", "NCG", "NLO")
 
 MOSP = """ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

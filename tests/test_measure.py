@@ -192,8 +192,8 @@ def test_mixer_polarity_is_taken_against_the_pin(tmp_path, monkeypatch, capsys, 
     assert figures_of(capsys)["mix_polarity"] == pytest.approx(1, abs=0.01)
 
 
-PD_LINES = ["v(vdd_bias)", "v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)"]
-PD_LEVELS = [1.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0]
+PD_LINES = ["v(vdd_bias)", "v(vbcs)", "v(vbcg)", "v(vbb)", "v(vbf)", "v(vbm)", "v(vbn)", "v(vbt)", "v(vlo)", "v(xbias.vbp)", "v(xbias.vbq)", "v(xbias.ncg)", "v(xbias.nlo)"]
+PD_LEVELS = [1.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
 
 
 def write_startup(folder, scale, tau):
@@ -502,7 +502,7 @@ def test_startup_takes_the_slowest_signal_and_worse_ramp(tmp_path, monkeypatch, 
         assert figures["settle_us"] == pytest.approx(np.log(100) * max(fast_tau, slow_tau) * 1e6, rel=0.01)
 
 
-@pytest.mark.parametrize("line, level", [("v(vbcg)", 0.08), ("v(xbias.vbq)", 1.7), ("v(xbias.ncg)", 1.2)])
+@pytest.mark.parametrize("line, level", [("v(vbcg)", 0.08), ("v(xbias.vbq)", 1.7), ("v(xbias.ncg)", 1.2), ("v(vlo)", 1.1), ("v(xbias.nlo)", 0.3)])
 def test_a_line_off_its_rail_in_power_down_fails(tmp_path, monkeypatch, line, level):
     tables = startup_tables({}, {})
     pd = tables["startup_pd.txt"]

@@ -20,6 +20,7 @@ OPERATING_POINT = {
     "v(vbm)": 1.14,
     "v(vbn)": 0.98,
     "v(vbt)": 0.76,
+    "v(vlo)": 1.30,
     "v(xbias.vbp)": 1.37,
     "v(xbias.vbq)": 1.41,
     "v(xbias.ncg)": 1.55,

@@ -9,7 +9,7 @@ vsup VDD 0 {vdd}
 vpd pdsrc 0 0
 
 * The top level of balun_top, with ammeters into each coupling capacitor and follower
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO VDD 0 bias_gen
 xinput RFIN IN VDD 0 rf_input
 xgate VBCG CGG 0 cg_gate
 xcore IN OUTD OUTS VBCS CGG VBB VDD 0 CC0 CC1 CC2 CC3 CC4 balun_core

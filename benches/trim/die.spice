@@ -12,7 +12,7 @@ vpd pdsrc 0 0
 xpackage RFIN VDD 0 rfin_bond vdd_bond vss_die balun_package
 vrfin rfin_bond rfin_die 0
 vvdd vdd_bond vdd_die 0
-xdut rfin_die PD MIXP MIXN vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
+xdut rfin_die PD MIXP MIXN VLO vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
 
 * Inject a test current into OUTS from the die's VSS
 iinject vss_die xdut.outs dc 0 ac {inject_ac}

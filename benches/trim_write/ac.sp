@@ -7,7 +7,7 @@ Balun at 2 GHz with the code pins held at the reset code and at the written code
 
 vsup VDD 0 {vdd}
 vpd pdsrc 0 0
-xdut RFIN PD MIXP MIXN VDD 0 ccp0 ccp1 ccp2 ccp3 ccp4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 ccp0 ccp1 ccp2 ccp3 ccp4 balun_top
 
 * Hold the code pins as the register's output bridges drive them
 vhold0 ccp0 0 0

@@ -18,7 +18,7 @@ Cc code written through the serial port with the balun running
 
 vsup VDD 0 {vdd}
 vpd pdsrc 0 0
-xdut RFIN PD MIXP MIXN VDD 0 ccp0 ccp1 ccp2 ccp3 ccp4 balun_top
+xdut RFIN PD MIXP MIXN VLO VDD 0 ccp0 ccp1 ccp2 ccp3 ccp4 balun_top
 
 * Pulse RSTN low, so that the register sees a falling edge after the operating point
 vrstn rstn_src 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+tedge} 0 {t_reset+10n} 0 {t_reset+10n+tedge} {vdd})
