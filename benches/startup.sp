@@ -30,19 +30,19 @@ save v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VBCS) v(VBB) v(VBF) v(VBM) 
 
 * Operating point at full supply
 op
-wrdata startup_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_op.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VLO) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Fast ramp, 1 us
 tran 1n 31u 0 10n
-wrdata startup_fast.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_fast.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VLO) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Slow ramp, 10 ms, kept from just before its end
 alterparam ramp = 10m
 reset
 tran 1u 10.03m 9.99m 0.2u
-wrdata startup_slow.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
+wrdata startup_slow.txt v(vdd_core) v(xcore.cg_drain) v(OUTS) v(VBCG) v(VLO) i(vbias) i(vcore) i(vfollowp) i(vfollown) i(vmixp) i(vmixn)
 destroy
 
 * Power-down at full supply, every bias line at its off rail

@@ -155,7 +155,7 @@ def tran(folder):
 
 
 def startup_signals(table):
-    signals = {name: column(table, name) for name in ("i(vbias)", "i(vcore)", "v(outs)", "v(vbcg)", "i(vfollowp)", "i(vfollown)")}
+    signals = {name: column(table, name) for name in ("i(vbias)", "i(vcore)", "v(outs)", "v(vbcg)", "v(vlo)", "i(vfollowp)", "i(vfollown)")}
     drains = [name for name in table if name.startswith("v(xcore.")]
     if len(drains) != 1:
         raise BenchError("expected one CG drain column")

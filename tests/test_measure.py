@@ -197,8 +197,8 @@ PD_LEVELS = [1.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
 
 
 def write_startup(folder, scale, tau):
-    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = np.array([1.8, 1.2, 0.4, 1.35, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1, 1] + [scale] * 6)
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "v(vlo)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = np.array([1.8, 1.2, 0.4, 1.35, 1.3, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1, 1, 1] + [scale] * 6)
     write_table(folder / "startup_op.txt", ["time"] + names, [[0.0] + list(final)])
     write_table(folder / "startup_pd.txt", ["rfsrc"] + PD_LINES, [[0.0] + PD_LEVELS])
     for ramp, end in (("fast", 1e-6), ("slow", 10e-3)):
@@ -313,8 +313,8 @@ def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg):
 
 def startup_tables(fast_taus, slow_taus):
     """Op point and both ramps; each signal settles as 1 - exp(-t / tau) from the ramp's end."""
-    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = dict(zip(names, [1.8, 1.2, 0.4, 1.35, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
+    names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "v(vlo)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
+    final = dict(zip(names, [1.8, 1.2, 0.4, 1.35, 1.3, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
     # The operating point's table leads with an unused scale, as ngspice writes it
     tables = {"startup_op.txt": {"vdd_core": np.array([1.8]), **{name: np.array([value]) for name, value in final.items()}}}
     for ramp, end, taus in (("fast", 1e-6, fast_taus), ("slow", 10e-3, slow_taus)):
@@ -325,7 +325,7 @@ def startup_tables(fast_taus, slow_taus):
 
         columns = {"time": time, "v(vdd_core)": np.full(time.shape, final["v(vdd_core)"])}
         columns["v(xcore.cg_drain)"] = final["v(vdd_core)"] - (final["v(vdd_core)"] - final["v(xcore.cg_drain)"]) * growth("cg_drop")
-        for name in names[2:8]:
+        for name in names[2:9]:
             columns[name] = final[name] * growth(name)
         columns["i(vmixp)"] = final["i(vmixp)"] * growth("tail")
         columns["i(vmixn)"] = final["i(vmixn)"] * growth("tail")
@@ -492,6 +492,7 @@ def test_startup_takes_the_slowest_signal_and_worse_ramp(tmp_path, monkeypatch, 
     cases = [
         ({"i(vbias)": 2e-6}, {"tail": 1e-6}, 2e-6, 1e-6),
         ({"tail": 1e-6}, {"i(vbias)": 3e-6, "cg_drop": 2e-6}, 1e-6, 3e-6),
+        ({"v(vlo)": 4e-6}, {}, 4e-6, 0.5e-6),
     ]
     for fast, slow, fast_tau, slow_tau in cases:
         write_bench(tmp_path, "startup", **startup_tables(fast, slow))
