@@ -8,7 +8,7 @@ vpd pdsrc 0 0
 xdut RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
 
 .control
-save v(xdut.in) v(MIXP)
+save v(xdut.in) v(MIXP) v(VLO)
 
 * Margin of each stage's current source and signal device, |VDS| - |VDSAT| in mV
 op
@@ -53,9 +53,16 @@ echo "margin_pair_n_mv = $&margin"
 let margin = 1000 * (abs(@m.xdut.xpair.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_pair_tail_mv = $&margin"
 
-* Level that the static quad holds on the pair's drains
+let margin = 1000 * (abs(@m.xdut.xbias.xmp11.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp11.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "margin_bias_mp11_mv = $&margin"
+let margin = 1000 * (abs(@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xquad.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "margin_quad_mv = $&margin"
+
+* Pair drains and quad gates at the LO zero crossing
 let mixp = v(MIXP)
 echo "mixp_v = $&mixp"
+let vlo = v(VLO)
+echo "vlo_v = $&vlo"
 
 * Peak on IN at -16 dBm available, against the sink's margin
 ac lin 1 1e9 1e9

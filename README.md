@@ -1,13 +1,13 @@
 # Wideband active balun on SKY130
 
-This IP turns the single-ended antenna signal of an industrial wireless sensor receiver into a balanced pair for a double-balanced Gilbert mixer, from 0.4 to 2.4 GHz, on 1.62 to 1.98 V and from -40 to 85 C, with a power-down pin. A common-gate stage matches the pin to 50 ohm. One transistor then splits the signal: its drain is the inverting output and its source the non-inverting one, with equal loads. A switched bank of MIM capacitors, Cc, across the source load offsets the Miller split of Cgd, which holds the phase balance at the top of the band, and its five-bit code trims each part once, at test. Two source followers buffer the outputs into the mixer's input pair, and a constant-gm beta multiplier with start-up biases every stage.
+This IP turns the single-ended antenna signal of an industrial wireless sensor receiver into a balanced pair for a double-balanced Gilbert mixer, from 0.4 to 2.4 GHz, on 1.62 to 1.98 V and from -40 to 85 C, with a power-down pin. A common-gate stage matches the pin to 50 ohm. One transistor then splits the signal: its drain is the inverting output and its source the non-inverting one, with equal loads. A switched bank of MIM capacitors, Cc, across the source load offsets the Miller split of Cgd, which holds the phase balance at the top of the band, and its five-bit code trims each part once, at test. Two source followers buffer the outputs into the mixer's input pair, which drives a switching quad with its IF loads, and a constant-gm beta multiplier with start-up biases every stage.
 
 ```
 RFIN --Cin--+--[CG]--RL--+--Cb--+--[balun]--RD-- OUTD --Cac--[follower]--Cac-- GP --+
-            |            |      |     |                                            [mixer pair]--> MIXP, MIXN
-          [Ics]        VDD    Rbb     +--RS||Cc-- OUTS --Cac--[follower]--Cac-- GN --+
-                              VBB         (rebias to VBF before, VBM after each follower)
-PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBCG VBB VBF VBM VBN VBT
+            |            |      |     |                                            [mixer pair]-- MIXP, MIXN --[quad]--> IFP, IFN
+          [Ics]        VDD    Rbb     +--RS||Cc-- OUTS --Cac--[follower]--Cac-- GN --+                              |
+                              VBB         (rebias to VBF before, VBM after each follower)           LOP, LON --Cac--+ (rebias to VLO)
+PD --> [bias_gen: beta multiplier, start-up, PD switches, replicas] --> VBCS VBCG VBB VBF VBM VBN VBT VLO
 ```
 
 ## Results
@@ -102,18 +102,41 @@ make flow     # places and routes trim_reg with the stock OpenROAD flow under bu
 |---|---|---|
 | RFIN | input | antenna pin, 50 ohm, with ESD diodes to VDD and VSS and 18 kohm to VSS; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
-| MIXP, MIXN | output | drains of the mixer input pair, to the switching quad, which must hold each at 0.63 V or more |
+| LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
+| IFP, IFN | output | IF, differential, each from about 800 ohm to VDDIF with 1 pF across it |
 | RSTN | input | reset of the trim register, asynchronous, active low; sets the Cc code to 7 |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |
 | SDI | input | serial data in, sampled on rising SCLK |
 | SDO | output | serial data out, driven low whenever no read bit is sent |
 | VDD | supply | 1.62 to 1.98 V |
+| VDDIF | supply | IF load supply, at VDD's level; it carries the mixer's tail current |
 | VSS | ground | |
 
 The serial pins are 1.8 V CMOS on VDD. Inside the IP, the register's five code outputs drive the pins CC0 to CC4 of `balun_top`, the analog top level, with CC0 the least significant bit. The analog benches drive those pins directly.
 
-The mixer tail current flows in through MIXP and MIXN from the switching quad, not from VDD. The benches' static quad holds its gates at VDD - 0.04 V, which puts the drains at 0.632 V at their lowest (ss with low resistors and capacitors, -40 C, 1.62 V); the pair's least saturation margin at rest is 99 mV, at the same crossing at 85 C, with the drains at 0.638 V (headroom bench, `doc/runs/crossings.txt`). At ss_cold and ss_hot the drains sit at 0.650 and 0.662 V (an operating-point run of the whole circuit with `--schematic` on commit dc2ecec). The rows on the pair hold at that level at every crossing, so 0.63 V is what the mixer's quad must leave on MIXP and MIXN.
+`balun_top` brings out the pair's drains, MIXP and MIXN, and the quad's gate bias, VLO, and `mixer_quad` takes all three. The pair's tail current flows from VDDIF through the IF loads and the quad into MIXP and MIXN, so none of it is drawn from VDD. The deep n-well of the quad is tied to VDD and draws no current.
+
+### LO drive
+
+Drive LOP and LON in antiphase with a sine of 0.3 V peak on each pin (0.6 V peak differential), each from a source of 50 ohm. The amplitude is that of the open-circuit source, because the pin's load is mostly the 1 pF coupling capacitor in series with the quad gates. The coupling leaves the source's common mode free, and `mixer_quad` rebiases the gates to VLO through 20 kohm, so the LO common mode at the gates is VLO.
+
+### The quad's gate bias
+
+The pair's drains rest lowest at the LO zero crossing, where both gates of each switching pair sit at VLO and every quad device carries a quarter of the tail. `bias_gen` sets VLO for that state with a replica. A wide LVT follower in deep n-well, with its body on its source and its gate on VBM, holds the node NLO one body-free VGS under the pair gates. One 7.5 um finger of a quad device, diode connected and fed with the current that it carries at the zero crossing (a copy of the tail reference, 7.5 times the core current), stacks VLO on NLO. MIXP and MIXN then sit about the pair's own body effect above its saturation edge, and VLO follows the quad's VGS over process and temperature. A PD switch pulls VLO and NLO to VSS.
+
+| Corner | VDD | VLO | MIXP, MIXN | Pair VDS - VDSAT | Quad VDS - VDSAT |
+|---|---|---|---|---|---|
+| tt | 1.62 V | 1.260 V | 0.591 V | 150 mV | 439 mV |
+| tt | 1.80 V | 1.304 V | 0.636 V | 165 mV | 527 mV |
+| ss_cold | 1.62 V | 1.203 V | 0.488 V | 155 mV | 695 mV |
+| ss_hot | 1.62 V | 1.347 V | 0.647 V | 134 mV | 288 mV |
+| ff_cold | 1.62 V | 1.173 V | 0.553 V | 186 mV | 581 mV |
+| ff_cold | 1.98 V | 1.266 V | 0.655 V | 228 mV | 748 mV |
+| ff_hot | 1.62 V | 1.319 V | 0.686 V | 138 mV | 194 mV |
+| ff_hot | 1.98 V | 1.416 V | 0.793 V | 182 mV | 354 mV |
+
+The figures come from the operating point of the whole circuit on its schematics, with both LO pins on one quiet 50 ohm source, from the headroom bench (`signoff sim sweeps/balun_sweeps.toml headroom --corner CORNER --schematic`, with `--at vdd=1.62` for the 1.62 V rows of tt and ff). Every balun bench loads MIXP and MIXN with `mixer_quad` in that state, so the pair's rows are read where its drains sit lowest.
 
 ## Trim register
 
@@ -157,13 +180,14 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 
 | Cell | Contents |
 |---|---|
-| `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBB, VBF, VBM, VBN and VBT; a second, cascoded beta multiplier on fingers of the CG device with its own start-up, which gives VBCG (filtered) and the CG sink's VBCS (filtered) |
+| `bias_gen` | beta multiplier with level-sensing start-up, PD inverters and clamps, replica branches for VBB, VBF, VBM, VBN and VBT; a replica of the pair gates and one quad finger for VLO; a second, cascoded beta multiplier on fingers of the CG device with its own start-up, which gives VBCG (filtered) and the CG sink's VBCS (filtered) |
 | `rf_input` | ESD diodes at RFIN, one stripe to each rail, an 18 kohm DC return to VSS, input capacitor Cin, 30 pF, and the pad and route estimates |
 | `cg_gate` | bypass capacitor on the CG gate and a 6 ohm estimate of the CG device's poly gate resistance, which the models and a capacitance-only extraction both leave out |
 | `balun_core` | CG device and its degenerated sink, RL, interstage Cb and Rbb, balun device, RD, RS and the Cc bank (seventeen 2 x 2 um MIM units in five binary groups, CC0 being two units in series, each group switched to VSS at its bottom plate and held there by 107 kohm when off); drawn, see below |
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
 | `mixer_pair` | mixer input pair with 150 ohm source degeneration, a capacitive divider of 0.70 at its gates, and its tail at 12 times the VBT reference current |
+| `mixer_quad` | four LVT switching devices in deep n-well, each switching pair's p-well on its own source (MIXP or MIXN), the IF loads and their filter capacitors to VDDIF, the LO coupling capacitors with their rebias resistors to VLO, a 30 ohm estimate of the quad's gate resistance on each LO side, and named estimates of the two well junctions |
 | `trim_reg` | the serial port and the Cc code register, 34 flip-flops of sky130_fd_sc_hd on VDD, placed and routed by the stock OpenROAD flow (`flow/`) |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other leaf schematics are drawn in xschem, and their devices are connected by wires. Net labels are kept for the ports and for a few VSS and bias connections that a wire could only reach by crossing another net. Internal nets keep their names on wire labels (`devices/lab_wire.sym`), because xschem netlists an unlabelled net as `netN` and the layout and benches refer to some of them by name, such as `cg_drain` and `balun_gate` in `balun_core`. When you redraw a schematic, compare its new netlist with the old one using `scripts/compare_netlists.py`. That script matches every kit device pin by pin but reads neither the `.subckt` line nor the ideal capacitors, so diff those as well.
@@ -191,7 +215,7 @@ The net cg_drain is labelled too, because the start-up bench probes it. `signoff
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, holds PD through 10 kohm, holds CC0 to CC4 at the reset code 7 through 10 kohm each (the parameter `cc_code` of `benches/fixture/harness.spice`) and loads MIXP and MIXN with a static switching quad into resistors on a separate supply. The decks write tables, and `measure/post.py` turns them into figures.
+Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, holds PD through 10 kohm, holds CC0 to CC4 at the reset code 7 through 10 kohm each (the parameter `cc_code` of `benches/fixture/harness.spice`) and loads MIXP and MIXN with `mixer_quad` at the LO zero crossing: both LO pins sit on one 50 ohm source at 0 V, so the quad gates rest at VLO through their own coupling, and the IF loads hang on a bench source VDDIF at the level of VDD. The power row reads the VDD pin alone. The decks write tables, and `measure/post.py` turns them into figures.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -215,7 +239,7 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `reset` | command bench `python3 benches/logic/run.py reset`: RSTN from time 0 with the other inputs at X, toggling and at rest, then its release and a read of the code | output bits at X or Z, and known bits at the wrong level |
 | `flow` | command bench `python3 flow/run.py`: the stock OpenROAD flow on `trim_reg`, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, 5 % derate | setup slack at the slow corner, hold slack at the fast corner, routing and antenna violations, cell and die area |
 
-`benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
+`benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, the quad's at the LO zero crossing among them, the levels of MIXP and VLO, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
 The `core_balance` deck is the exception: it uses no harness, holds the mixer drains at VDD and prints its figures with ngspice's `meas`.
 
@@ -243,7 +267,7 @@ The diode capacitances are the models' own `cd` at rest, from `signoff sim sweep
 
 The diodes only steer a discharge into a rail. The IP contains no VDD-to-VSS clamp, so the pad ring must place one between the IP's VDD and VSS, such as the rail clamp of the PDK's `sky130_fd_io__top_power_lvc_wpad` on VDD with `sky130_fd_io__top_ground_lvc_wpad` on VSS. The HBM level is an estimate, because no ESD simulation is run and the PDK gives no ESD rating for its diodes. The HBM source is 100 pF through 1.5 kohm, so the peak current is 0.67 A per kV. At an assumed failure current of 10 mA per um of junction perimeter, a stripe of 102 um carries about 1.0 A, which is 1.5 kV, and about 1 kV (class 1C) can be claimed with margin. The estimate counts the diodes alone. During a positive zap, IN follows RFIN through Cin while the CG device is off, so the CG device's gate oxide sees the pad voltage against VSS. That voltage is set by the diode drop and the pad ring's clamp.
 
-The package of the benches has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm. The die's VSS is its only ground: the CG gate bypass, the CG sink, the VSS-side diode, RS and the mixer pair's tail all return through the exposed pad. The source, the static quad and its load supply sit on the board's ground, so the die's VSS moves against them. The package rows read the balance at the pair gates against the die's VSS (`vss_die` in `benches/package.sp`), which is the reference of the mixer pair. The die's VSS bounce and the rejection against the board have no row, and `make datasheet` writes them at every corner into the datasheet's package section. The IP has no decoupling of its own. A decap behind the shared VSS bond lifts the die's VSS further and lowers the rejection against the board, and every row is met without one. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built.
+The package of the benches has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm. The die's VSS is its only ground: the CG gate bypass, the CG sink, the VSS-side diode, RS and the mixer pair's tail all return through the exposed pad. The source, the quad with its LO source and its IF supply sit on the board's ground, so the die's VSS moves against them. The package rows read the balance at the pair gates against the die's VSS (`vss_die` in `benches/package.sp`), which is the reference of the mixer pair. The die's VSS bounce and the rejection against the board have no row, and `make datasheet` writes them at every corner into the datasheet's package section. The IP has no decoupling of its own. A decap behind the shared VSS bond lifts the die's VSS further and lowers the rejection against the board, and every row is met without one. A separate RF ground return for the CG gate bypass, the sink and the VSS-side diode would be the stronger lever, and it is not built.
 
 ## Model
 

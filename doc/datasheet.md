@@ -1,6 +1,6 @@
 # Wideband active balun on SKY130: datasheet
 
-The balun takes the single-ended signal of a 50 ohm antenna pin and drives the input pair of a double-balanced Gilbert mixer with a balanced pair, from 0.4 to 2.4 GHz. A common-gate stage matches the pin. One transistor then splits the signal, with its drain as the inverting output and its source as the non-inverting one, and equal loads on both. A MIM capacitor Cc across the source load offsets the Miller split of the device's gate-drain capacitance, which holds the phase balance at the top of the band. Source followers buffer both outputs into the mixer's input pair, which is part of this IP, so you connect its drains MIXP and MIXN to your switching quad.
+The balun takes the single-ended signal of a 50 ohm antenna pin and drives the input pair of a double-balanced Gilbert mixer with a balanced pair, from 0.4 to 2.4 GHz. A common-gate stage matches the pin. One transistor then splits the signal, with its drain as the inverting output and its source as the non-inverting one, and equal loads on both. A MIM capacitor Cc across the source load offsets the Miller split of the device's gate-drain capacitance, which holds the phase balance at the top of the band. Source followers buffer both outputs into the mixer's input pair, which drives the switching quad of a double-balanced mixer with its IF loads. The pair and the quad are part of this IP, so you drive the LO pins and take the IF from IFP and IFN.
 
 ## Ports
 
@@ -8,13 +8,15 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 |---|---|---|
 | RFIN | input | antenna pin, 50 ohm, AC coupled on chip |
 | PD | input | power-down, active high, 1.8 V CMOS |
-| MIXP, MIXN | output | drains of the mixer input pair; connect them to the switching quad |
+| LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
+| IFP, IFN | output | IF, differential, each from about 800 ohm to VDDIF |
 | RSTN | input | reset of the trim register, asynchronous, active low |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |
 | SDI | input | serial data in, sampled on rising SCLK |
 | SDO | output | serial data out, low whenever no read bit is sent |
 | VDD | supply | 1.62 to 1.98 V |
+| VDDIF | supply | IF load supply, at VDD's level |
 | VSS | ground | |
 
 ## Operating conditions
@@ -25,9 +27,9 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 | Junction temperature | -40 to 85 C |
 | Signal band | 0.4 to 2.4 GHz |
 | Source impedance at RFIN | 50 ohm |
-| Level on MIXP and MIXN | at least 0.63 V, held by the switching quad |
+| LO at each pin | 0.3 V peak open circuit from 50 ohm, in antiphase, any common mode |
 
-The mixer pair's tail current flows in through MIXP and MIXN from the quad, so it is not drawn from VDD and is not counted in the power row. The quad must keep both drains at 0.63 V or more, because the pair's rows were measured with the quad's gates at VDD - 0.04 V, which leaves the drains at 0.632 V at the lowest crossing corner (headroom bench in `doc/runs/crossings.txt`, see the README's ports section).
+The mixer pair's tail current flows from VDDIF through the IF loads and the quad, so it is not drawn from VDD and is not counted in the power row. The quad's gates rest at VLO, which the bias generator sets from a replica of the pair gates and one quad finger, so the pair's drains stay above its saturation edge at the LO zero crossing, where they sit lowest (see the README's ports section).
 
 ## Power-down
 
@@ -35,7 +37,7 @@ PD is a static pin. Transistor switches in the bias generator pull every bias li
 
 ## Package assumed
 
-The package rows are measured with the die behind a named package model, `benches/fixture/package.spice`. It has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm in series. The 50 ohm source, the supply and the bench's switching quad with its load supply sit on the board's ground, so the die's VSS moves against them.
+The package rows are measured with the die behind a named package model, `benches/fixture/package.spice`. It has a bond wire of 1.0 nH on RFIN and on VDD, and an exposed pad with downbonds of 0.3 nH on VSS, each with 0.1 ohm in series. The 50 ohm source, the supply, and the switching quad with its LO source and IF supply sit on the board's ground, so the die's VSS moves against them.
 
 The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side ESD diode, RS and the mixer pair's tail all return through the exposed pad. The balance rows with the package read the pair's gates against the die's VSS, which is the reference of the mixer pair, and S11 with the package is seen from the board. The `package` bench also prints the die's VSS bounce per volt of board ripple and the rejection of board ripple, the gain from the board's source over the gain from the board's supply ripple to the pair gates. They are figures of this package and no row of the specification judges them. The table below gives them at every corner. If your package has more inductance on VSS than 0.3 nH, simulate it again with your own values.
 
