@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first sign-off run with `mixer_quad` in the harness and the VLO replica in `bias_gen` (`signoff run signoff/balun.toml -j 2` on commit c04da5d's tree) missed `s11_mismatch`: three of the 30 samples at ss_hot lie above -10.5 dB, the worst -10.206 dB at sample 18, against -10.618 dB at sample 25 on commit a20f141. Nominal S11 at ss_hot did not move (-10.993 dB). In the same run, sample 10 of the trim bench at tt reached code 0 with the phase error still falling, so `trimmed_phase_balance_test_mismatch` and `trimmed_phase_balance_mismatch` gave no value.
+The first sign-off run with `mixer_quad` in the harness and the VLO replica in `bias_gen` (`signoff run signoff/balun.toml -j 2` on commit cabc1d7) missed `s11_mismatch`: three of the 30 samples at ss_hot lie above -10.5 dB, the worst -10.206 dB at sample 18, against -10.618 dB at sample 25 on commit a20f141. Nominal S11 at ss_hot did not move (-10.993 dB). In the same run, sample 10 of the trim bench at tt reached code 0 with the phase error still falling, so `trimmed_phase_balance_test_mismatch` and `trimmed_phase_balance_mismatch` gave no value.
 
 ## Cause
 
