@@ -136,7 +136,7 @@ def write_compression(folder, powers, p1db_dbm, gain=3.0):
         write_table(folder / f"compression_{index}.txt", columns)
 
 
-STEPS = [-30, -24, -20, -18, -17, -16, -15, -14, -13, -12, -11, -10, -9, -8, -6]
+STEPS = [-30, -20, -18, -16, -15, -14, -13, -12, -11, -10, -8, -6]
 
 
 @pytest.mark.parametrize("powers", [STEPS, STEPS[::-1]], ids=["rising", "falling"])

@@ -12,6 +12,11 @@ xroutes rfin_die lop_die lon_die receiver_routes
 xbalun rfin_die PD MIXP MIXN VLO vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
 xquad lop_die lon_die MIXP MIXN IFP IFN VLO vdd_die vddif_die vss_die mixer_quad
 
+* The bond wires ring near 15 GHz once the LO starts, with little loss in the model, and the
+* ringing leaks into the LO bins. Gear integration at 10 ps damps it, where the trapezoidal
+* rule keeps it going.
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

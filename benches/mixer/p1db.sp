@@ -17,7 +17,7 @@ save v(RFIN) v(IFP) v(IFN)
 * Step the available power, each step a transient from the operating point over one IF period
 * after 10 ns, which holds a whole number of RF and LO cycles
 set index = 0
-foreach power -30 -24 -20 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -6
+foreach power -30 -20 -18 -16 -15 -14 -13 -12 -11 -10 -8 -6
   echo "step $index at $power dBm"
   let emf = sqrt(8 * 50 * 1e-3 * 10^($power / 10))
   alterparam rf_amp = $&emf
