@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import rf, timedomain
+from measure.post import pin_code
 from measure.tables import (
     BenchError,
     TableError,
@@ -16,6 +17,7 @@ from measure.tables import (
     increasing,
     read_table,
     stepped_tables,
+    window_mean,
 )
 
 # Tones of the benches. One IF period holds exactly 100 RF and 99 LO cycles, so a DFT over it
@@ -202,7 +204,21 @@ def noise_estimate(folder):
     emit("if_noise_share", if_noise / (if_noise + rf_noise))
 
 
-BENCHES = {"gain": gain, "p1db": p1db, "leakage": leakage, "noise": noise_estimate}
+def top(folder):
+    """Code on the CC pins, IF levels and supply currents of receiver_top over its last 10 ns."""
+    table = read_table(folder / "top.txt")
+    time = increasing(table, "time")
+    start, stop = time[-1] - 10e-9, time[-1]
+    supply = window_mean(time, column(table, "v(vdd)"), start, stop)
+    levels = [window_mean(time, column(table, f"v(xdut.cc{bit})"), start, stop) for bit in range(5)]
+    emit("reset_code", pin_code(levels, supply))
+    emit("if_level_v", window_mean(time, (column(table, "v(ifp)") + column(table, "v(ifn)")) / 2, start, stop))
+    emit("if_offset_mv", window_mean(time, column(table, "v(ifp)") - column(table, "v(ifn)"), start, stop) * 1e3)
+    emit("vdd_current_ma", -window_mean(time, column(table, "i(vsup)"), start, stop) * 1e3)
+    emit("vddif_current_ma", -window_mean(time, column(table, "i(vif)"), start, stop) * 1e3)
+
+
+BENCHES = {"gain": gain, "p1db": p1db, "leakage": leakage, "noise": noise_estimate, "top": top}
 
 
 def main(argv):

@@ -282,3 +282,30 @@ def test_a_garbled_noise_table_fails(tmp_path, monkeypatch, capsys):
 def test_every_bench_without_its_tables_fails(tmp_path, monkeypatch, capsys):
     for bench in mixer.BENCHES:
         assert run(tmp_path, monkeypatch, bench) == 1
+
+
+# Top level in reset
+def write_top(folder, levels):
+    time = np.linspace(0, 50e-9, 501)
+    columns = {"time": time, "v(vdd)": np.full(time.shape, 1.8), "v(ifp)": np.full(time.shape, 1.3), "v(ifn)": np.full(time.shape, 1.298), "v(sdo)": np.zeros(time.shape)}
+    for bit, level in enumerate(levels):
+        columns[f"v(xdut.cc{bit})"] = np.full(time.shape, level)
+    columns["i(vsup)"] = np.full(time.shape, -12e-3)
+    columns["i(vif)"] = np.full(time.shape, -1.1e-3)
+    write_table(folder / "top.txt", columns)
+
+
+def test_top_reads_the_code_on_the_pins(tmp_path, monkeypatch, capsys):
+    print("CC0 to CC2 high, CC3 and CC4 low")
+    write_top(tmp_path, [1.79, 1.8, 1.78, 0.01, 0.0])
+    assert run(tmp_path, monkeypatch, "top") == 0
+    result = figures(capsys)
+    assert result["reset_code"] == 7
+    assert result["if_offset_mv"] == pytest.approx(2.0)
+    assert result["vdd_current_ma"] == pytest.approx(12.0)
+    assert result["vddif_current_ma"] == pytest.approx(1.1)
+
+
+def test_top_with_a_pin_between_the_rails_fails(tmp_path, monkeypatch, capsys):
+    write_top(tmp_path, [1.79, 0.9, 1.78, 0.01, 0.0])
+    assert run(tmp_path, monkeypatch, "top") == 1
