@@ -31,16 +31,17 @@ build/netlist/trim_reg.spice: rtl/trim_reg.sv scripts/trim_reg_netlist.py
 	@mkdir -p build/netlist
 	@$(PYTHON) scripts/trim_reg_netlist.py rtl/trim_reg.sv $@
 
-# Draw the core with the PDK's device generators in batch Magic
-layout: build/layout/balun_core.gds
+# Draw the core and the mixer leaves with the PDK's device generators in batch Magic
+LAYOUTS := balun_core mixer_pair
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/balun_core.gds: layout/balun_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	@echo "layout balun_core"
+	@echo "layout $*"
 	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/balun_core.tcl $@ > build/layout/balun_core.log 2>&1 </dev/null \
-		|| { tail -20 build/layout/balun_core.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/balun_core.log; echo "magic wrote no layout"; exit 1; }
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$*.tcl $@ > build/layout/$*.log 2>&1 </dev/null \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 
 # Compile the trim register for the benches that run it in ngspice through d_cosim
 rtl: build/rtl/trim_reg.vvp

@@ -14,10 +14,8 @@ C {devices/iopin.sym} -500 260 0 1 {name=p6 lab=VSS}
 N -500 -440 -400 -440 {lab=GP}
 N -400 -440 -280 -440 {lab=GP}
 N -280 -440 -80 -440 {lab=GP}
-N -400 -440 -400 -410 {lab=GP}
 N -280 -440 -280 -410 {lab=GP}
 N -80 -440 -80 -410 {lab=GP}
-N -400 -350 -400 260 {lab=VSS}
 N -300 -380 -340 -380 {lab=VSS}
 N -340 -380 -340 260 {lab=VSS}
 N -280 -350 -280 -300 {lab=G1}
@@ -32,9 +30,6 @@ N 80 -210 80 260 {lab=VSS}
 N 320 -270 320 -460 {lab=MIXP}
 N 320 -460 320 -520 {lab=MIXP}
 N 320 -520 200 -520 {lab=MIXP}
-N 320 -460 400 -460 {lab=MIXP}
-N 400 -460 400 -430 {lab=MIXP}
-N 400 -370 400 -340 {lab=VSS}
 N 320 -240 400 -240 {lab=VSS}
 N 320 -210 320 -150 {lab=SP}
 N 300 -120 260 -120 {lab=VSS}
@@ -43,10 +38,8 @@ N 320 -90 320 -40 {lab=TAIL}
 N 1700 -440 1600 -440 {lab=GN}
 N 1600 -440 1480 -440 {lab=GN}
 N 1480 -440 1280 -440 {lab=GN}
-N 1600 -440 1600 -410 {lab=GN}
 N 1480 -440 1480 -410 {lab=GN}
 N 1280 -440 1280 -410 {lab=GN}
-N 1600 -350 1600 260 {lab=VSS}
 N 1500 -380 1540 -380 {lab=VSS}
 N 1540 -380 1540 260 {lab=VSS}
 N 1480 -350 1480 -300 {lab=G2}
@@ -61,9 +54,6 @@ N 1120 -210 1120 260 {lab=VSS}
 N 880 -270 880 -460 {lab=MIXN}
 N 880 -460 880 -520 {lab=MIXN}
 N 880 -520 1000 -520 {lab=MIXN}
-N 880 -460 800 -460 {lab=MIXN}
-N 800 -460 800 -430 {lab=MIXN}
-N 800 -370 800 -340 {lab=VSS}
 N 880 -240 800 -240 {lab=VSS}
 N 880 -210 880 -150 {lab=SN}
 N 900 -120 940 -120 {lab=VSS}
@@ -73,12 +63,10 @@ N 320 -40 600 -40 {lab=TAIL}
 N 600 -40 720 -40 {lab=TAIL}
 N 720 -40 880 -40 {lab=TAIL}
 N 600 -40 600 30 {lab=TAIL}
-N 720 -40 720 -10 {lab=TAIL}
 N 480 60 560 60 {lab=VBT}
 N 600 90 600 260 {lab=VSS}
 N 600 60 660 60 {lab=VSS}
 N 660 60 660 260 {lab=VSS}
-N 720 50 720 260 {lab=VSS}
 N -500 260 -400 260 {lab=VSS}
 N -400 260 -340 260 {lab=VSS}
 N -340 260 80 260 {lab=VSS}
@@ -109,7 +97,7 @@ T {Input pair} 200 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -240 0 0 {name=M1
 W=30
 L=0.15
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,13 +109,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {0.65 mA each at tt, LVT so the gates sit near 1.1 V. 30 um keeps VDSAT near 0.2 V at the hot corners on 1.62 V,
-where 20 um left the pair in triode. 10 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 200 -680 0 0 0.2 0.2 {}
+where 20 um left the pair in triode. 7.5 um fingers to stay out of the faulty lvt bin of 5 um at L 0.15} 200 -680 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 320 -180 0 1 {name=l17 lab=SP}
 C {devices/lab_pin.sym} 400 -240 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -240 0 1 {name=M2
 W=30
 L=0.15
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +139,7 @@ T {Tail} 480 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 60 0 0 {name=M3
 W=216
 L=0.5
-nf=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,21 +152,4 @@ spiceprefix=X
 }
 T {1.3 mA at tt, 12 x the VBT reference: 0.82 mA at ss_cold keeps the pair out of clipping at -16 dBm,
 and 1.92 mA at ff_hot stays under the 2 mA of the tail row} 480 340 0 0 0.2 0.2 {}
-T {Wire loads} -680 -330 0 0 0.3 0.3 {}
-C {devices/capa.sym} -400 -380 0 0 {name=Cwire_gp value=3f}
-T {gate strap and
-10 um of M2} -680 -290 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 400 -340 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 1600 -380 0 0 {name=Cwire_gn value=3f}
-T {gate strap and
-10 um of M2} 1670 -395 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 -340 0 0 {name=l36 lab=VSS}
-C {devices/capa.sym} 400 -400 0 0 {name=Cwire_mixp value=10f}
-T {100 um of M3 to
-the switching quad} 410 -530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -400 0 1 {name=Cwire_mixn value=10f}
-T {100 um of M3 to
-the switching quad} 700 -530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 20 0 0 {name=Cwire_tail value=5f}
-T {common source strap,
-carries the second harmonic} 790 0 0 0 0.2 0.2 {}
+
