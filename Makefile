@@ -32,7 +32,7 @@ build/netlist/trim_reg.spice: rtl/trim_reg.sv scripts/trim_reg_netlist.py
 	@$(PYTHON) scripts/trim_reg_netlist.py rtl/trim_reg.sv $@
 
 # Draw the core and the mixer leaves with the PDK's device generators in batch Magic
-LAYOUTS := balun_core mixer_pair
+LAYOUTS := balun_core mixer_pair mixer_quad
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl

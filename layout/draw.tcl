@@ -44,12 +44,12 @@ proc place {device name x y parameters} {
 # and 'dummies' extra fingers at each end. Below L 0.19 the generator alternates
 # the gate heads, so poly bars join the active gates at both ends; at longer L
 # every gate has both heads and metal 1 bars join them.
-proc mos {kind name x y size {dummies 0} {ring 100}} {
+proc mos {kind name x y size {dummies 0} {ring {viagb 100}} {join 1}} {
     dict with size {}
     set finger [expr {double($w) / $nf}]
     set gates [expr {$nf + 2 * $dummies}]
     place sky130_fd_pr__$kind $name $x $y \
-        [list w $finger l $l nf $gates topc 1 botc 1 viagb $ring]
+        [concat [list w $finger l $l nf $gates topc 1 botc 1] $ring]
 
     set pitch [expr {max(0.48, $l + 0.29)}]
     set head [expr {max(0.145, 0.5 * $l - 0.02)}]
@@ -58,7 +58,8 @@ proc mos {kind name x y size {dummies 0} {ring 100}} {
 
     set first [gate $device $dummies]
     set last [gate $device [expr {$dummies + $nf - 1}]]
-    if {$l < 0.19} {
+    if {!$join} {
+    } elseif {$l < 0.19} {
         rect poly [expr {$first - 0.5 * $l}] [expr {$y + 0.345}] [expr {$last + 0.5 * $l}] [expr {$y + 0.71}]
         rect poly [expr {$first - 0.5 * $l}] [expr {$y + $finger + 0.86}] [expr {$last + 0.5 * $l}] [expr {$y + $finger + 1.225}]
     } elseif {$nf > 1} {

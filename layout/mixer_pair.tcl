@@ -24,7 +24,7 @@ set rdeg [resistor xr3 -12.745 [expr {$tailtop + 1.93}] $degen 4]
 set yp [expr {[dict get $rdeg top] + 1.93}]
 set units {}
 foreach k {0 1 2 3} {
-    lappend units [mos nfet_01v8_lvt xm[expr {$k + 1}]u$k [expr {-7.62 + 4.06 * $k}] $yp $unit 1 0]
+    lappend units [mos nfet_01v8_lvt xm[expr {$k + 1}]u$k [expr {-7.62 + 4.06 * $k}] $yp $unit 1 {viagb 0}]
 }
 set finger [dict get [lindex $units 0] finger]
 
