@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes: each switch in two 10 um fingers, above the faulty lvt bin of 5 um
 set switch  {w 40 l 0.15 nf 4}
-set rload   {w 2.85 l 7}
+set rload   {w 2.85 l 5.8}
 set rbias   {w 0.35 l 20}
 set filter  {w 22 l 22}
 set couple  {w 22 l 22}
