@@ -297,7 +297,7 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 ## Layout and area
 
-`balun_core` is drawn by `layout/balun_core.tcl` with the PDK's device generators, and its area is the `balun_core.area_um2` figure in the table above. The other analog leaves are simulated from their schematics with named estimates of their wiring, and their areas below are estimates from their devices. The trim register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, and the table books its die.
+`balun_core` and `mixer_pair` are drawn by `layout/balun_core.tcl` and `layout/mixer_pair.tcl` with the PDK's device generators, and their areas are the figures `balun_core.area_um2` and `mixer_pair.area_um2`. The other analog leaves are simulated from their schematics with named estimates of their wiring, and their areas below are estimates from their devices. The trim register is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, and the table books its die.
 
 <!-- area: written by doc/datasheet.py, do not edit -->
 
