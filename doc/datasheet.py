@@ -47,7 +47,7 @@ REGISTER_END = "<!-- end of register -->"
 AREA_BEGIN = "<!-- area: written by doc/datasheet.py, do not edit -->"
 AREA_END = "<!-- end of area -->"
 NETLISTS = ROOT / "build" / "netlist"
-TOP = ROOT / "cells" / "balun_top.spice"
+TOP = ROOT / "cells" / "receiver_top.spice"
 
 # Named groups of devices whose gate area the datasheet gives under the area table: (leaf, devices, what they are)
 GATE_GROUPS = [("bias_gen", ("XMP3", "XMP4", "XMP10"), "the CG bias loop's mirror")]

@@ -238,11 +238,14 @@ def read_leaf(path, name):
     return Leaf(name, devices)
 
 
-def instances(top):
-    """Count of each leaf's instances in the top level, in the order of first use."""
+def instances(top, depth=0):
+    """Count of each leaf's instances in the top level, in the order of first use. A cell whose
+    hand-written netlist lies beside the top level's is a level of its own, and its leaves are counted."""
     top = Path(top)
     if not top.is_file():
         raise AreaError(f"{top}: no top level")
+    if depth > 8:
+        raise AreaError(f"{top}: levels nested too deep")
     counts = {}
     for line_number, line in logical_lines(top):
         if line.lower().startswith("x"):
@@ -250,15 +253,19 @@ def instances(top):
             cell = fields[-1]
             if len(fields) < 3 or "=" in cell or not re.fullmatch(r"\w+", cell):
                 raise AreaError(f"{top}:{line_number}: cannot read the cell of {fields[0]}")
-            counts[cell] = counts.get(cell, 0) + 1
+            level = top.parent / f"{cell}.spice"
+            inner = instances(level, depth + 1) if level.is_file() and level != top else {cell: 1}
+            for name, count in inner.items():
+                counts[name] = counts.get(name, 0) + count
     if not counts:
         raise AreaError(f"{top}: no instances")
     return counts
 
 
-def leaves(netlists, top):
-    """Each leaf of the top level with its instance count."""
-    return [(read_leaf(Path(netlists) / f"{name}.spice", name), count) for name, count in instances(top).items()]
+def leaves(netlists, top, skip=()):
+    """Each leaf of the top level with its instance count, but for the blocks named in skip."""
+    return [(read_leaf(Path(netlists) / f"{name}.spice", name), count)
+            for name, count in instances(top).items() if name not in skip]
 
 
 def table(netlists, top, drawn, placed=None):
@@ -269,7 +276,8 @@ def table(netlists, top, drawn, placed=None):
         "|---|---|---|---|---|---|",
     ]
     total = 0.0
-    found = leaves(netlists, top)
+    placed = placed or {}
+    found = leaves(netlists, top, skip=set(placed))
     unknown = sorted(set(drawn) - {leaf.name for leaf, _ in found})
     if unknown:
         raise AreaError(f"drawn areas of {', '.join(unknown)}, which the top level does not use")
@@ -283,7 +291,7 @@ def table(netlists, top, drawn, placed=None):
             area, basis = leaf.estimate, "estimate"
         total += count * area
         lines.append(f"| `{leaf.name}` | {count} | {leaf.mim:,.0f} | {leaf.other:,.0f} | {area:,.0f} | {basis} |")
-    for name, (count, area, source) in (placed or {}).items():
+    for name, (count, area, source) in placed.items():
         if not math.isfinite(area) or area <= 0 or count < 1:
             raise AreaError(f"placed area of {name} is {area} for {count} instances")
         total += count * area

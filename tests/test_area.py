@@ -130,6 +130,18 @@ def test_a_placed_block_without_area_fails(placed):
         area.table(NETLISTS, TOP, {}, {"logic_block": (count, value, "`flow.die_area_um2`")})
 
 
+def test_instances_of_a_top_level_of_two_levels():
+    assert area.instances(CASE / "levels" / "outer_top.spice") == {
+        "bias_leaf": 1, "input_leaf": 1, "amp_leaf": 2, "cap_leaf": 2, "logic_block": 1}
+
+
+def test_table_of_two_levels_with_a_placed_block():
+    text, total = area.table(NETLISTS, CASE / "levels" / "outer_top.spice", {},
+                             {"logic_block": (1, 250.0, "`flow.die_area_um2`")})
+    assert total == pytest.approx(400.0 + 1200.0 + 2 * 46.9 + 2 * 100.0 + 250.0)
+    assert "| `cap_leaf` | 2 | 100 | 0 | 100 | estimate |" in text.splitlines()
+
+
 # What must fail
 def test_committed_garbled_netlists_match_their_generator(tmp_path):
     cases.write(tmp_path)
