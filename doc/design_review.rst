@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks, and rows 46 to 50 from its findings on the drawn mixer.
 
 The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
 
@@ -333,5 +333,40 @@ The result column gives today's figure and the run that made it. A result that q
      - The model predicts the code, the transistors check it and its two neighbours at 27 C, and the kept code is judged at the corner's temperature. The whole circuit writing a code runs the register in ngspice through ``d_cosim`` with Icarus.
      - The ``trim`` bench's time in CI; rows trim_write and trim_write_step.
      - |row_trim_write|; |row_trim_write_step|
+   * - 46
+     - The 0.63 V asked of the switching quad at MIXP and MIXN is not a workable LO level.
+     - The static quad of the benches needed its gates at VDD - 0.04 V. With an LO common mode of VDD - 0.3 V the drains sit at 0.43 V, and the pair-current P1dB at ss_cold falls to -16.11 dBm.
+     - serious
+     - The quad is designed with the pair at a stated LO drive, 0.3 V peak per pin from 50 ohm, AC coupled and rebiased to VLO.
+     - Row pair_margin_lo_crossing at every corner on 1.62 V and at the crossings of ``make crossings``; rows conversion_gain and if_p1db.
+     - |row_pair_margin_lo_crossing|; |row_conversion_gain|; |row_if_p1db|
+   * - 47
+     - The LO common mode has no room with a standard quad.
+     - ss_cold: the quad's VGS is 0.93 V near weak inversion, so the common mode must lie within 42 mV of VDD, and doubling the quad's width saves 18 mV.
+     - serious
+     - LVT quad in deep n-well with each switching pair's body on its own source, and VLO from a replica of quad, pair and tail in ``bias_gen`` (note on the VLO replica).
+     - Row pair_margin_lo_crossing.
+     - |row_pair_margin_lo_crossing|
+   * - 48
+     - The balun benches' static quad would stop reading the real circuit.
+     - A standard quad at the new common mode puts the drains at 0.43 V and fails mixer_p1db through the bench, not through the circuit.
+     - serious
+     - Every balun bench loads MIXP and MIXN with ``mixer_quad`` itself, its LO pins quiet so that both gates rest at VLO, and its IF loads on a bench VDDIF source.
+     - The locked rows and the project rows of ``signoff/balun.toml``.
+     - |row_mixer_p1db|; |row_mixer_current|; |row_power|
+   * - 49
+     - A noise estimate from one held switching state leaves out the quad's own noise.
+     - tt: the quad adds 0.85 to 1.3 to the noise factor with a 0.6 V LO, taking 6.26 dB to 7.1 to 8.4 dB.
+     - moderate
+     - ``.noise`` at held LO phases, averaged at IF with the folding factor, printed with the LO amplitude that it assumes and marked as an estimate.
+     - The figure mixer_noise_figure_estimate, with no limit until its method is reviewed.
+     - |row_mixer_noise_figure_estimate|
+   * - 50
+     - An LO-leakage row at the nominal corners measures nothing.
+     - A symmetric quad carries only even LO harmonics on its common source. The real paths are bond wires, routes and substrate.
+     - moderate
+     - Leakage at the LO frequency and at twice it over 30 mismatch samples at tt, with LOP and LON in the package model beside RFIN with named mutual inductances and a VSS pad between them, and named route estimates. Substrate coupling is not modelled.
+     - Row lo_leakage.
+     - |row_lo_leakage|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its only misses are the noise figure at four crossings (up to 7.71 dB, pending with the row); every other row and saturation margin holds.
