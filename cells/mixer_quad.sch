@@ -148,10 +148,7 @@ C {devices/lab_wire.sym} 160 -360 0 0 {name=l3 lab=GLOP}
 C {devices/lab_wire.sym} 1000 -300 0 0 {name=l4 lab=GLON}
 N 100 -220 100 -360 {lab=GLOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -190 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 100 -160 100 -130 {lab=LOPC}
-C {devices/lab_wire.sym} 100 -145 0 0 {name=l5 lab=LOPC}
-C {devices/res.sym} 100 -100 0 0 {name=Rgatep value=30 footprint=1206 device=resistor m=1}
-N 100 -70 100 -40 {lab=LOP}
+N 100 -160 100 -40 {lab=LOP}
 N 100 -40 -200 -40 {lab=LOP}
 C {sky130_fd_pr/res_high_po.sym} 220 -300 0 0 {name=R3 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 N 220 -360 220 -330 {lab=GLOP}
@@ -162,10 +159,7 @@ N 1400 -220 1400 -300 {lab=GLON}
 N 1400 -300 1280 -300 {lab=GLON}
 N 1280 -300 750 -300 {lab=GLON}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -190 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-N 1400 -160 1400 -130 {lab=LONC}
-C {devices/lab_wire.sym} 1400 -145 0 0 {name=l8 lab=LONC}
-C {devices/res.sym} 1400 -100 0 0 {name=Rgaten value=30 footprint=1206 device=resistor m=1}
-N 1400 -70 1400 -40 {lab=LON}
+N 1400 -160 1400 -40 {lab=LON}
 N 1400 -40 1500 -40 {lab=LON}
 C {sky130_fd_pr/res_high_po.sym} 1280 -240 0 1 {name=R4 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 N 1280 -300 1280 -270 {lab=GLON}
@@ -176,17 +170,7 @@ T {LO coupling and rebias} -200 -520 0 0 0.3 0.3 {}
 T {C3, C4: 1 pF against about 0.1 pF of gates on each side, so the gates take 0.9 of the LO.
 Top plates on the gates, bottom plates on the driven pin side} -200 -480 0 0 0.2 0.2 {}
 T {R3, R4: 20 kohm to VLO, corner near 8 MHz, far above the 50 ohm LO source} -200 -440 0 0 0.2 0.2 {}
-T {Gate resistance estimate of the quad} -200 60 0 0 0.3 0.3 {}
-T {Rgatep, Rgaten: eight fingers of 7.5 um at L 0.15 on each LO side, poly at 48 ohm/sq fed from
-both ends: 200 ohm a finger, 25 ohm for eight, plus about 5 ohm of contacts and strap.
-The models carry no gate resistance and the C-only extraction adds none. It sits on the pin side
-of C3 and C4, in series with the gates, so it can leave the drawn cell as a series element of
-LOP and LON in the level above} -200 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 -150 0 0 {name=Cwell_p value=60f}
-C {devices/capa.sym} 900 -150 0 0 {name=Cwell_n value=60f}
-N 520 -180 600 -180 {lab=MIXP}
-N 980 -180 900 -180 {lab=MIXN}
-C {devices/lab_pin.sym} 600 -120 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 900 -120 0 1 {name=l12 lab=VDD}
-T {Well junctions} 560 -40 0 0 0.3 0.3 {}
-T {p-well to deep n-well of each switching pair, about 170 um2 of well at 0 V bias} 560 0 0 0 0.2 0.2 {}
+T {Gate resistance} -200 60 0 0 0.3 0.3 {}
+T {The models carry no gate resistance and the C-only extraction adds none. Its estimate, 30 ohm
+on each LO side (eight 7.5 um fingers fed from both ends), sits outside this cell in series with
+LOP and LON, as rgatep and rgaten in the bench harnesses and in receiver_top} -200 100 0 0 0.2 0.2 {}

@@ -6,7 +6,8 @@ Receiver conversion gain
 vsup VDD 0 {vdd}
 vpd pdsrc 0 0
 xbalun RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
-xquad LOP LON MIXP MIXN IFP IFN VLO VDD VDDIF 0 mixer_quad
+xquad lopq lonq MIXP MIXN IFP IFN VLO VDD VDDIF 0 mixer_quad
+xestimates LOP LON MIXP MIXN VDD lopq lonq quad_estimates
 
 .control
 set wr_singlescale

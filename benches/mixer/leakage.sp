@@ -10,7 +10,8 @@ vpd pdsrc 0 0
 xpackage RFIN LOP LON VDD VDDIF 0 rfin_die lop_die lon_die vdd_die vddif_die vss_die receiver_package
 xroutes rfin_die lop_die lon_die receiver_routes
 xbalun rfin_die PD MIXP MIXN VLO vdd_die vss_die CC0 CC1 CC2 CC3 CC4 balun_top
-xquad lop_die lon_die MIXP MIXN IFP IFN VLO vdd_die vddif_die vss_die mixer_quad
+xquad lopq lonq MIXP MIXN IFP IFN VLO vdd_die vddif_die vss_die mixer_quad
+xestimates lop_die lon_die MIXP MIXN vdd_die lopq lonq quad_estimates
 
 * The bond wires ring near 15 GHz once the LO starts, with little loss in the model, and the
 * ringing leaks into the LO bins. Gear integration at 10 ps damps it, where the trapezoidal

@@ -7,7 +7,8 @@ Receiver noise figure estimate from held LO phases
 vsup VDD 0 {vdd}
 vpd pdsrc 0 0
 xbalun RFIN PD MIXP MIXN VLO VDD 0 CC0 CC1 CC2 CC3 CC4 balun_top
-xquad LOP LON MIXP MIXN IFP IFN VLO VDD VDDIF 0 mixer_quad
+xquad lopq lonq MIXP MIXN IFP IFN VLO VDD VDDIF 0 mixer_quad
+xestimates LOP LON MIXP MIXN VDD lopq lonq quad_estimates
 
 * Hold the quad gates at VLO plus and minus the LO's gate level through 1 H, which is open
 * at IF and at RF, so the rebias and coupling still load the gates as in operation
