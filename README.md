@@ -187,7 +187,7 @@ Each leaf cell is an xschem schematic in `cells/` with its symbol, and `make net
 | `ac_couple` | matched coupling capacitors and rebias resistors, used twice |
 | `follower` | deep n-well LVT follower with its sink and a PD clamp, used twice |
 | `mixer_pair` | mixer input pair with 150 ohm source degeneration, a capacitive divider of 0.70 at its gates, and its tail at 12 times the VBT reference current |
-| `mixer_quad` | four LVT switching devices in deep n-well, each switching pair's p-well on its own source (MIXP or MIXN), the IF loads and their filter capacitors to VDDIF, the LO coupling capacitors with their rebias resistors to VLO, a 30 ohm estimate of the quad's gate resistance on each LO side, and named estimates of the two well junctions |
+| `mixer_quad` | four LVT switching devices in deep n-well, each switching pair's p-well on its own source (MIXP or MIXN), the IF loads and their filter capacitors to VDDIF, the LO coupling capacitors with their rebias resistors to VLO, all drawn from the kit's devices alone |
 | `trim_reg` | the serial port and the Cc code register, 34 flip-flops of sky130_fd_sc_hd on VDD, placed and routed by the stock OpenROAD flow (`flow/`) |
 
 `cells/bias_gen.sch` and its symbol are typed out by `scripts/bias_gen_schematic.py` from a device table; edit the script, not the schematic. The other leaf schematics are drawn in xschem, and their devices are connected by wires. Net labels are kept for the ports and for a few VSS and bias connections that a wire could only reach by crossing another net. Internal nets keep their names on wire labels (`devices/lab_wire.sym`), because xschem netlists an unlabelled net as `netN` and the layout and benches refer to some of them by name, such as `cg_drain` and `balun_gate` in `balun_core`. When you redraw a schematic, compare its new netlist with the old one using `scripts/compare_netlists.py`. That script matches every kit device pin by pin but reads neither the `.subckt` line nor the ideal capacitors, so diff those as well.
@@ -212,6 +212,18 @@ The generator alternates the gate contacts of fingers shorter than 0.19 um betwe
 | VSS | metal 2 | rail along the bottom |
 
 The net cg_drain is labelled too, because the start-up bench probes it. `signoff/balun_core.toml` signs the core off on its own: DRC in the PDK's KLayout deck and Magic's full rules, LVS with Magic and netgen, the capacitance extraction, and the phase of OUTD against OUTS from `benches/core_balance.sp`, where the core is fed from 50 ohm through Cin, biased by `bias_gen` and loaded by the coupling pair and the followers. While you draw, `signoff extract signoff/balun_core.toml balun_core` runs the match in seconds and writes `build/extracted/balun_core.spice`. In `signoff/balun.toml` the core has its layout and `parasitics = "c"`, so every bench of the whole circuit runs on the extracted core.
+
+## Layout of mixer_quad
+
+`layout/mixer_quad.tcl` draws the quad, and its sizes sit at the top of the script as in the core's. Each switching pair is one LVT device of eight 7.5 um fingers between two dummies, in its own p-well, and both p-wells sit in one deep n-well whose n-well ring is tied to VDD. The fingers of a pair run X X Y Y Y Y X X, where X is the switch that drains into IFP, so both switches share a centroid and have the same drain area. The two fingers of a switch on either side of a shared drain are joined in poly at both ends, so every finger is fed from both ends. Each pair's guard ring is its body and joins its source bar on the outer side, and the two pairs mirror each other about the middle of the cell.
+
+GLP and GLN reach the gates from both ends of the fingers. At the top GLP runs on metal 3 inside GLN on metal 2, and at the bottom the order is reversed, so each LO side has one track on each metal and the same number of short and long risers. The extraction gives 1.78 fF from GLP and 1.65 fF from GLN to MIXP, and 1.54 fF and 1.92 fF to MIXN. The LO coupling capacitors sit left and right of the quad with their rebias resistors outside them, and the IF loads (a dummy, RLP, RLN and a dummy in one ring) and the IF filter capacitors sit above it.
+
+The gate resistance and the part of the well junctions that the extraction leaves out are ideal, so they stay outside the cell. `rgatep` and `rgaten`, 30 ohm each, sit in series with LOP and LON in `benches/fixture/harness.spice`, in the `quad_estimates` subcircuit of `benches/fixture/receiver.spice` and in `cells/receiver_top.spice`. `cwellp` and `cwelln`, 28 fF from MIXP and from MIXN to VDD, sit beside them. The kit's junction model gives 39 fF at 0 V for each 69 um2 p-well, and the extraction carries 10 fF of it as wiring capacitance.
+
+![mixer_quad layout](doc/mixer_quad_layout.png)
+
+`signoff/mixer_quad.toml` signs the quad off on its own, with a planted fault that swaps two drain stripes of each pair. In `signoff/balun.toml` and `signoff/receiver.toml` the quad has its layout and `parasitics = "c"`.
 
 ## Benches
 
