@@ -99,8 +99,9 @@ noise-temperature: netlist layout
 
 # Crossing corners outside sign-off, one run at a time, with the core extracted. P1dB and the
 # pair's margin at the LO zero crossing are held at 1.62 V only, and the pair's signal current is
-# worst there. The headroom and lo_crossing benches read device operating points, which need the
-# schematic's device names; a capacitance-only extraction leaves the operating point as it is.
+# worst there. The headroom bench reads device operating points, which need the schematic's device
+# names; a capacitance-only extraction leaves the operating point as it is. The lo_crossing bench
+# reads probe copies of the pair devices of its own, so it runs on the configured netlists.
 CROSSINGS_LOW := ss_cold_1v62 ff_hot_1v62 ss_lowrc_cold_1v62 ss_lowrc_hot_1v62 ff_highrc_cold_1v62 ff_highrc_hot_1v62
 CROSSINGS_HIGH := ss_cold_1v98 ss_lowrc_cold_1v98 ss_lowrc_hot_1v98 ff_highrc_cold_1v98 ff_highrc_hot_1v98
 CROSSING_BENCHES := sparam ac noise power startup headroom cg model
@@ -111,14 +112,14 @@ CROSSINGS_RECORD := build/crossings.txt
 crossings: netlist layout
 	@mkdir -p doc/runs
 	@{ echo "# Crossing corners of sweeps/balun_crossings.toml, written by make crossings"; \
-	   echo "# Each run is signoff sim sweeps/balun_crossings.toml BENCH --corner CORNER (headroom and lo_crossing with --schematic), with its output as printed"; } > $(CROSSINGS_RECORD)
+	   echo "# Each run is signoff sim sweeps/balun_crossings.toml BENCH --corner CORNER (headroom with --schematic), with its output as printed"; } > $(CROSSINGS_RECORD)
 	@failed=0; \
 	for corner in $(CROSSINGS_LOW) $(CROSSINGS_HIGH); do \
 		benches="$(CROSSING_BENCHES)"; \
 		case " $(CROSSINGS_LOW) " in *" $$corner "*) benches="$$benches p1db tran lo_crossing";; esac; \
 		for bench in $$benches; do \
 			echo "== $$bench at $$corner" | tee -a $(CROSSINGS_RECORD); \
-			view=""; case $$bench in headroom|lo_crossing) view=--schematic;; esac; \
+			view=""; case $$bench in headroom) view=--schematic;; esac; \
 			if signoff sim sweeps/balun_crossings.toml $$bench --corner $$corner $$view >> $(CROSSINGS_RECORD) 2>&1; then \
 				echo "exit 0" >> $(CROSSINGS_RECORD); \
 			else \
