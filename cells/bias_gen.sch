@@ -538,23 +538,23 @@ N 7360 390 7800 390 {lab=VSS}
 N 7800 390 7840 390 {lab=VSS}
 C {devices/lab_pin.sym} 3180 390 0 0 {name=l6 lab=VSS}
 T {CG bias loop and start-up} 8180 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 8400 820 0 0 {name=RA W=1.41 L=11.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 8400 820 0 0 {name=RA W=5.73 L=11.122 model=res_high_po spiceprefix=X mult=1}
 T {carries both branches, lifts the
-replica's source to IN} 8530 790 0 0 0.2 0.2 {}
+replica's sources to IN} 8530 790 0 0 0.2 0.2 {}
 N 8400 850 8400 990 {lab=VSS}
 N 8380 820 8260 820 {lab=VSS}
 N 8260 820 8260 990 {lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 8400 620 0 0 {name=RR W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
-T {sets gm + gmb of each CG finger, and
-so of the CG device, at a constant
-over this resistor} 8530 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 8400 620 0 0 {name=RR W=5.73 L=2.584 model=res_high_po spiceprefix=X mult=1}
+T {sets gm + gmb of the four MR1
+fingers, and so of the CG device, at
+a constant over this resistor} 8530 590 0 0 0.2 0.2 {}
 N 8400 650 8400 790 {lab=NCA}
 N 8380 620 8280 620 {lab=VSS}
 N 8280 620 8280 990 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 8380 420 0 0 {name=MR2
-W=20
+W=80
 L=0.18
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -565,15 +565,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {CG fingers at a lower density} 8530 390 0 0 0.2 0.2 {}
+T {CG fingers at a quarter of the
+density, in common centroid with MR1} 8530 390 0 0 0.2 0.2 {}
 N 8400 450 8400 590 {lab=NCB}
 N 8360 420 8300 420 {lab=NCG}
 N 8400 420 8420 420 {lab=VSS}
 N 8420 420 8420 990 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 8380 220 0 0 {name=MK2
-W=60
+W=240
 L=0.15
-nf=12
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -591,9 +592,9 @@ N 8360 220 8320 220 {lab=NCG}
 N 8400 220 8420 220 {lab=VSS}
 N 8420 220 8420 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8380 0 0 0 {name=MP10
-W=1020
+W=4080
 L=1.5
-nf=26
+nf=104
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -604,11 +605,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {loop mirror, one CG finger's current
-at half the core mirror's density
-for a low VDSAT. L 1.5 keeps the
-gate area small, in fingers of about
-40 um} 8530 -30 0 0 0.2 0.2 {}
+T {loop mirror, the current of the four
+MR1 fingers at half the core
+mirror's density for a low VDSAT. L
+1.5 keeps the gate area small, in
+fingers of about 40 um} 8530 -30 0 0 0.2 0.2 {}
 N 8400 30 8400 190 {lab=VBQ}
 N 8400 -30 8400 -80 {lab=VDD}
 N 8360 0 8340 0 {lab=VBQ}
@@ -616,9 +617,9 @@ N 8400 0 8420 0 {lab=VDD}
 N 8420 0 8420 -30 {lab=VDD}
 N 8420 -30 8400 -30 {lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 8820 420 0 0 {name=MR1
-W=5
+W=20
 L=0.18
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -629,15 +630,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {CG replica, one finger of the CG
-device, source at the level of IN} 8970 390 0 0 0.2 0.2 {}
+T {CG replica, four fingers of the CG
+device at its current density,
+source at the level of IN. One
+finger's offset spread S11 at ss_hot
+by 0.27 dB rms} 8970 390 0 0 0.2 0.2 {}
 N 8800 420 8740 420 {lab=NCG}
 N 8840 420 8860 420 {lab=VSS}
 N 8860 420 8860 990 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 8820 220 0 0 {name=MK1
-W=60
+W=240
 L=0.15
-nf=12
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,9 +659,9 @@ N 8800 220 8760 220 {lab=NCG}
 N 8840 220 8860 220 {lab=VSS}
 N 8860 220 8860 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 8820 0 0 0 {name=MP4
-W=1020
+W=4080
 L=1.5
-nf=26
+nf=104
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -867,7 +871,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {loop mirror, one CG finger's
-current, copy of MP10} 12210 -30 0 0 0.2 0.2 {}
+current, a quarter of MP10} 12210 -30 0 0 0.2 0.2 {}
 N 12080 30 12080 190 {lab=VBCSR}
 N 12080 -30 12080 -80 {lab=VDD}
 N 12040 0 12020 0 {lab=VBQ}

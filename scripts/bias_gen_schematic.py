@@ -11,7 +11,8 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 PORTS = ["PD", "VBCS", "VBCG", "VBB", "VBF", "VBM", "VBN", "VBT", "VLO", "VDD", "VSS"]
 P = {}  # tunables
-P.update(dict(RB_L=26.5, RCS_L=8.9, RR_L=2.6, RA_L=11.0, MPQ_W=1020, MPQ_L=1.5, MPQ_NF=26, MK_W=60, MK_L=0.15, MK_NF=12, MC2_W=4.17, MR2_NF=4, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
+P.update(dict(RB_L=26.5, RCS_W=1.41, RCS_L=8.9, RR_W=5.73, RR_L=2.584, RA_W=5.73, RA_L=11.122, MPQ_W=1020, MPQ_L=1.5, MPQ_NF=26, MPL_W=4080, MPL_NF=104,
+              MK_W=240, MK_L=0.15, MK_NF=48, MC1_NF=1, MC2_W=4.17, MC2_NF=1, MR1_NF=4, MR2_NF=16, RBB_L=16.16, RFT_L=24.3, RFS_L=43.0, RF_L=99.5,
               SU_L=10, MN2_W=40, MN2_NF=8, MLF_W=120, MLF_NF=12, MLS_W=18))
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -48,14 +49,14 @@ mos("p", "MX1", "VBP", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the PMOS 
 for i, n in enumerate(["VN", "VBCSR", "VBCS", "VBCG", "VBB", "VBN", "VBT", "VBF", "VBM", "NCG"]):
     mos("n", f"MX{i+2}", n, "PDX", "VSS", "VSS", 1, 0.15, 1, f"PD pull-down of {n}")
 # CG bias loop: beta multiplier on a CG finger, its sources lifted to the level of IN
-mos("p", "MP10", "VBQ", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current at half the core mirror's density for a low VDSAT. L 1.5 keeps the gate area small, in fingers of about 40 um", LV)
-mos("p", "MP4", "NCG", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror into the replica's diode, copy of MP10", LV)
+mos("p", "MP10", "VBQ", "VBQ", "VDD", "VDD", P["MPL_W"], P["MPQ_L"], P["MPL_NF"], "loop mirror, the current of the four MR1 fingers at half the core mirror's density for a low VDSAT. L 1.5 keeps the gate area small, in fingers of about 40 um", LV)
+mos("p", "MP4", "NCG", "VBQ", "VDD", "VDD", P["MPL_W"], P["MPQ_L"], P["MPL_NF"], "loop mirror into the replica's diode, copy of MP10", LV)
 mos("n", "MK1", "NCG", "NCG", "NCD1", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, holds the replica's VDS at its VGS less this device's", "nfet_01v8_lvt")
-mos("n", "MR1", "NCD1", "NCG", "NCA", "VSS", 5, 0.18, 1, "CG replica, one finger of the CG device, source at the level of IN")
+mos("n", "MR1", "NCD1", "NCG", "NCA", "VSS", 5 * P["MR1_NF"], 0.18, P["MR1_NF"], "CG replica, four fingers of the CG device at its current density, source at the level of IN. One finger's offset spread S11 at ss_hot by 0.27 dB rms")
 mos("n", "MK2", "VBQ", "NCG", "NCD2", "VSS", P["MK_W"], P["MK_L"], P["MK_NF"], "cascode, copy of MK1, so MR2 sees the VDS of MR1 less I RR", "nfet_01v8_lvt")
-mos("n", "MR2", "NCD2", "NCG", "NCB", "VSS", 5 * P["MR2_NF"], 0.18, P["MR2_NF"], "CG fingers at a lower density")
-res("RR", "NCB", "NCA", 1.41, P["RR_L"], "sets gm + gmb of each CG finger, and so of the CG device, at a constant over this resistor")
-res("RA", "NCA", "VSS", 1.41, P["RA_L"], "carries both branches, lifts the replica's source to IN")
+mos("n", "MR2", "NCD2", "NCG", "NCB", "VSS", 5 * P["MR2_NF"], 0.18, P["MR2_NF"], "CG fingers at a quarter of the density, in common centroid with MR1")
+res("RR", "NCB", "NCA", P["RR_W"], P["RR_L"], "sets gm + gmb of the four MR1 fingers, and so of the CG device, at a constant over this resistor")
+res("RA", "NCA", "VSS", P["RA_W"], P["RA_L"], "carries both branches, lifts the replica's sources to IN")
 cap("CCG", "NCG", "VSS", 20, 20, "decoupling of the loop node")
 res("RG", "NCG", "VBCG", 0.35, P["RF_L"], "filter, 100 kohm into the 3 pF of cg_gate, keeps the loop's noise off the CG gate")
 # CG loop start-up
@@ -65,10 +66,10 @@ mos("n", "MS7", "VBQ", "ST2", "VSS", "VSS", 2, 0.5, 1, "pulls VBQ down while the
 mos("n", "MS8", "ST2", "PDX", "VSS", "VSS", 0.42, 0.15, 1, "holds the start-up off in PD")
 mos("p", "MX12", "VBQ", "PDB", "VDD", "VDD", 2, 0.15, 1, "PD pull-up of the loop's PMOS gate line")
 # VBCS: sink reference with a CG replica stacked on it
-mos("p", "MP3", "VBCSR", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current, copy of MP10", LV)
-mos("n", "MC1", "VBCSR", "NCG", "XIN", "VSS", 5, 0.18, 1, "CG replica, one finger, holds XIN at the level of IN")
-mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", P["MC2_W"], 0.18, 1, "CG sink reference 1/24, its VDS copied from IN")
-res("RCS", "NCS", "VSS", 1.41, P["RCS_L"], "24 x the sink's 95 ohm")
+mos("p", "MP3", "VBCSR", "VBQ", "VDD", "VDD", P["MPQ_W"], P["MPQ_L"], P["MPQ_NF"], "loop mirror, one CG finger's current, a quarter of MP10", LV)
+mos("n", "MC1", "VBCSR", "NCG", "XIN", "VSS", 5 * P["MC1_NF"], 0.18, P["MC1_NF"], "CG replica, one finger, holds XIN at the level of IN")
+mos("n", "MC2", "XIN", "VBCSR", "NCS", "VSS", P["MC2_W"], 0.18, P["MC2_NF"], "CG sink reference 1/24, its VDS copied from IN")
+res("RCS", "NCS", "VSS", P["RCS_W"], P["RCS_L"], "24 x the sink's 95 ohm")
 res("RF", "VBCSR", "VBCS", 0.35, P["RF_L"], "filter, 100 kohm")
 cap("CF1", "VBCS", "VSS", 30, 30, "filter, 3.6 pF with CF2, tau 0.36 us, so the CG current settles in about 2 us")
 cap("CF2", "VBCS", "VSS", 30, 30, "filter")
