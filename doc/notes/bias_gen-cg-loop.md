@@ -2,19 +2,20 @@
 
 ## Design
 
-The CG device takes its gate from a beta multiplier whose devices are fingers of the CG device itself (nfet_01v8, W 5 um, L 0.18 um). MR1 is one finger, MR2 four fingers, and RR sits between their sources. Both sources are lifted by RA, which carries both branches, so the replicas work at about the source-to-bulk voltage of the CG device. Because the bulk stays at VSS, the loop holds gm + gmb of MR1, not gm alone, at a constant over RR. The sink reference (MP3, MC1, MC2, RCS) copies one finger's current 24 times into the CG sink, so the CG device runs at the replica's current density and its gm + gmb is 24 times the replica's.
+The CG device takes its gate from a beta multiplier whose devices are fingers of the CG device itself (nfet_01v8, W 5 um, L 0.18 um). MR1 is four fingers, MR2 16 fingers, and RR sits between their sources. Both sources are lifted by RA, which carries both branches, so the replicas work at about the source-to-bulk voltage of the CG device. Because the bulk stays at VSS, the loop holds gm + gmb of MR1, not gm alone, at a constant over RR. The sink reference (MP3, MC1, MC2, RCS) copies one finger's current, a quarter of MR1's, 24 times into the CG sink, so the CG device runs at the replica's current density and its gm + gmb is 24 times the replica's.
 
 | Device | Size | Reason |
 |---|---|---|
-| MR1, MR2 | 1 and 4 fingers of 5 um at L 0.18 | exact CG fingers, so inversion level and body effect are those of the CG device |
-| MK1, MK2 | nfet_01v8_lvt, W 60 um at L 0.15 | cascodes with their gates on the loop node, so MR1 and MR2 see about 0.28 V of VDS, apart by only I RR |
-| MP10, MP4, MP3 | pfet_01v8_lvt, W 1020 um at L 1.5, 26 fingers | loop mirror at half the density of the core mirror for a low VDSAT, in fingers of about 40 um |
-| RR | res_high_po 1.41 x 2.6 um | sets gm + gmb |
-| RA | res_high_po 1.41 x 11 um | sets the replica sources, and so IN, near 0.45 V at tt |
+| MR1, MR2 | 4 and 16 fingers of 5 um at L 0.18 | exact CG fingers, so inversion level and body effect are those of the CG device, four times one finger's area against mismatch (note on the area of the CG loop's replicas) |
+| MK1, MK2 | nfet_01v8_lvt, W 240 um at L 0.15 | cascodes with their gates on the loop node, so MR1 and MR2 see about 0.28 V of VDS, apart by only I RR |
+| MP10, MP4 | pfet_01v8_lvt, W 4080 um at L 1.5, 104 fingers | loop mirror at half the density of the core mirror for a low VDSAT, in fingers of about 40 um |
+| MP3 | pfet_01v8_lvt, W 1020 um at L 1.5, 26 fingers | loop mirror at half the density of the core mirror for a low VDSAT, in fingers of about 40 um |
+| RR | res_high_po 5.73 x 2.584 um | sets gm + gmb |
+| RA | res_high_po 5.73 x 11.122 um | sets the replica sources, and so IN, near 0.45 V at tt |
 | RG | res_high_po 0.35 x 99.5 um | 100 kohm into the 3 pF of `cg_gate` |
 | MS5 to MS8 | as MS1 to MS4 | start-up of the loop, off in PD |
 
-The results below come from `signoff sim signoff/balun.toml cg --corner C` on commit 6af1fe8 (mirror at L 3) and f11e786 (mirror at L 1.5), core extracted. The cg bench takes gm + gmb from the core's Y parameters at 1 MHz, so it reads the terminal value, which is about 3 % under the intrinsic `@m[gm] + @m[gmbs]` because of the source and drain resistances.
+The results below come from `signoff sim signoff/balun.toml cg --corner C` on commit 6af1fe8 (mirror at L 3) and f11e786 (mirror at L 1.5), core extracted. The cg bench takes gm + gmb from the core's Y parameters at 1 MHz, so it reads the terminal value, which is about 3 % under the intrinsic `@m[gm] + @m[gmbs]` because of the source and drain resistances. The figures with the four-finger replicas are in the note on the area of the CG loop's replicas.
 
 | Corner | gm + gmb before (mS) | CG loop, mirror at L 3 (mS) | CG loop, mirror at L 1.5 (mS) |
 |---|---|---|---|

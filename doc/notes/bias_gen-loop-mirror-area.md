@@ -13,6 +13,8 @@ The loop mirror (MP10, MP4 and MP3) copies one CG finger's current into the repl
 
 The mirror was W 2040 um at L 3 um in 408 fingers, 18,360 um2 of gate and about 150 pF on VBQ, more than five times the drawn core (3,140 um2). The new mirror has a quarter of that area and gate capacitance. It was the first size tried, and it holds every row below.
 
+MP10 and MP4 have since grown to W 4080 um in 104 fingers at the same density, because the replicas now carry four fingers' current (note on the area of the CG loop's replicas). MP3 is unchanged.
+
 ## Results
 
 The figures at L 1.5 come from commit f11e786 (the circuit of commit 074103d), with the core extracted except in the headroom bench. The figures at L 3 are those of the notes on the CG loop and on the CG headroom (commit 6af1fe8), apart from S11, which was run on commit 3bbd319, and power, which is in the README's results (the sign-off run of commit a472194).

@@ -17,4 +17,4 @@ The quad has no path to RFIN that could move S11 by 0.5 dB, so the row had about
 
 ## Status
 
-Not fixed. The margin of S11 under mismatch belongs to the input stage, and both rows stand in `signoff/pending` until it grows. The trim rows fail for the reason already recorded for `trim_spare_codes`: the bank's floor sits close to the best code at some draws.
+The S11 row is met since the CG loop's replicas carry four fingers (note on the area of the CG loop's replicas): -10.762 dB at sample 18 on the same draw. The trim rows fail for the reason already recorded for `trim_spare_codes`: the bank's floor sits close to the best code at some draws.

@@ -20,3 +20,5 @@ The worst sample gains 0.20 dB. The mean accounts for 0.12 dB of that, and a sma
 The mean moves because the operating point moves. At L 1.5, MP4 runs at 0.16 to 0.18 V of VDS against MP10's 0.46 V and copies 1.5 % less of MP10's current than at L 3. The loop then settles at 2.2 % less current, RA holds IN 16 mV and VBCG 21 mV lower, and the CG device carries 1.94 mA instead of 1.98 mA with 29 mV more VDS, which lowers its output conductance from 1.13 to 1.05 mS. These are operating points at ss_hot of the sparam deck that `signoff sim signoff/balun.toml sparam --corner ss_hot --schematic` configured on commit f11e786, run by ngspice with `op` in place of its `ac` line and with signoff's `.spiceinit` settings, once as configured and once with the mirror at W 2040 and L 3. The same decks give S11 of -10.98 and -10.84 dB on the schematic.
 
 Commits 3bbd319 and f11e786 were lost with a machine stop before they landed, so they are not in the history. The tree that the session ended on was recommitted as 7764823, and the trees of these runs are gone.
+
+The quad drew a new set of samples, and the row missed again on it. The replicas now carry four fingers, and the fix and its figures are in the note on the area of the CG loop's replicas.
