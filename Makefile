@@ -80,7 +80,7 @@ flow:
 # area table reads the leaf netlists too
 RUN ?= make check on this checkout
 datasheet: netlist
-	$(PYTHON) doc/datasheet.py "$(RUN)" signoff/balun.toml build/signoff/balun signoff/balun_core.toml build/signoff/balun_core signoff/mixer_pair.toml build/signoff/mixer_pair
+	$(PYTHON) doc/datasheet.py "$(RUN)" signoff/balun.toml build/signoff/balun signoff/balun_core.toml build/signoff/balun_core signoff/mixer_pair.toml build/signoff/mixer_pair signoff/mixer_quad.toml build/signoff/mixer_quad signoff/receiver.toml build/signoff/receiver
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plot_layout.py
 
 # Record the design sweeps outside sign-off. The deck alters the schematic's Cc instance, which
