@@ -112,6 +112,8 @@ def limit(row):
         parts.append(f"at least {row['min']:g} {unit}".strip())
     if "max" in row:
         parts.append(f"at most {row['max']:g} {unit}".strip())
+    if not parts:
+        return "no limit"
     text = ", ".join(parts)
     if row.get("stretch"):
         text += " (stretch)"

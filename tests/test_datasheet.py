@@ -308,3 +308,8 @@ def test_a_register_area_without_the_flow_log_fails(run_folder):
 
 def test_the_register_area_is_the_flow_die(run_folder):
     assert datasheet.register_area(run_folder) == {"trim_reg": (1, 2751.53, "`die_area_um2` of the `flow` bench")}
+
+
+def test_a_row_without_bounds_says_so():
+    assert datasheet.limit({"figure": "noise.nf_dsb_estimate_db", "stretch": True, "unit": "dB"}) == "no limit"
+    assert datasheet.limit({"max": 7, "unit": "dB", "stretch": True}) == "at most 7 dB (stretch)"
