@@ -1210,7 +1210,7 @@ N 18780 420 18780 450 {lab=VSS}
 N 18780 450 18760 450 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 18740 220 0 0 {name=MLQ
 W=7.5
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1223,8 +1223,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {quad replica, one 7.5 um finger of a
-quad device, LVT in deep n-well with
-its body on its source} 18890 190 0 0 0.2 0.2 {}
+quad device at its L of 0.2 um, LVT
+in deep n-well with its body on its
+source} 18890 190 0 0 0.2 0.2 {}
 N 18760 250 18760 390 {lab=NLO}
 N 18720 220 18680 220 {lab=VLO}
 N 18760 220 18780 220 {lab=NLO}
@@ -1244,9 +1245,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {7.5 x core, 75 uA, what one quad
-finger carries at the zero crossing
-(tail / 16)} 18890 -30 0 0 0.2 0.2 {}
+T {7.5 x core, 75 uA, 3/4 of what one
+quad finger carries at the zero
+crossing (tail / 12), which sets VLO
+a little low and keeps the quad
+saturated at ff_hot} 18890 -30 0 0 0.2 0.2 {}
 N 18760 30 18760 190 {lab=VLO}
 N 18760 -30 18760 -80 {lab=VDD}
 N 18720 0 18700 0 {lab=VBP}

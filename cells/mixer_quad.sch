@@ -20,8 +20,8 @@ N 420 -620 1080 -620 {lab=VDDIF}
 N 1080 -620 1200 -620 {lab=VDDIF}
 N 1200 -620 1300 -620 {lab=VDDIF}
 N 1300 -620 1300 -640 {lab=VDDIF}
-C {sky130_fd_pr/res_high_po.sym} 420 -560 0 0 {name=R1 W=2.85 L=5.8 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1080 -560 0 1 {name=R2 W=2.85 L=5.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -560 0 0 {name=R1 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 -560 0 1 {name=R2 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -560 2 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 2 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 420 -620 420 -590 {lab=VDDIF}
@@ -47,9 +47,9 @@ at -16 dBm at ff_hot on 1.62 V, where the tail is largest and the IF rests lowes
 T {C1, C2: 1 pF, with the load a pole near 200 MHz that takes the RF and LO products off the IF.
 Top plates on IFP and IFN, bottom plates on the quiet IF supply} 200 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -360 0 0 {name=M1
-W=30
-L=0.15
-nf=4
+W=22.5
+L=0.2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,9 +61,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 1 {name=M2
-W=30
-L=0.15
-nf=4
+W=22.5
+L=0.2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,9 +75,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -360 0 0 {name=M3
-W=30
-L=0.15
-nf=4
+W=22.5
+L=0.2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,9 +89,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -360 0 1 {name=M4
-W=30
-L=0.15
-nf=4
+W=22.5
+L=0.2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
