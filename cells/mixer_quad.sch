@@ -20,8 +20,8 @@ N 420 -620 1080 -620 {lab=VDDIF}
 N 1080 -620 1200 -620 {lab=VDDIF}
 N 1200 -620 1300 -620 {lab=VDDIF}
 N 1300 -620 1300 -640 {lab=VDDIF}
-C {sky130_fd_pr/res_high_po.sym} 420 -560 0 0 {name=R1 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1080 -560 0 1 {name=R2 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -560 0 0 {name=R1 W=2.85 L=6.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 -560 0 1 {name=R2 W=2.85 L=6.8 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -560 2 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 2 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 420 -620 420 -590 {lab=VDDIF}
