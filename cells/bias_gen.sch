@@ -1232,9 +1232,9 @@ N 18760 220 18780 220 {lab=NLO}
 N 18780 220 18780 250 {lab=NLO}
 N 18780 250 18760 250 {lab=NLO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 18740 0 0 0 {name=MP11
-W=160
+W=300
 L=1
-nf=32
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1245,11 +1245,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {4 x core, 40 uA, under half of what
-one quad finger carries at the zero
+T {7.5 x core, 75 uA, 3/4 of what one
+quad finger carries at the zero
 crossing (tail / 12), which sets VLO
-low and keeps the quad saturated at
-the IF swing of ff_hot and ss_hot} 18890 -30 0 0 0.2 0.2 {}
+a little low and keeps the quad
+saturated at ff_hot} 18890 -30 0 0 0.2 0.2 {}
 N 18760 30 18760 190 {lab=VLO}
 N 18760 -30 18760 -80 {lab=VDD}
 N 18720 0 18700 0 {lab=VBP}

@@ -96,7 +96,7 @@ mos("n", "MF2", "VBM", "VBM", "NFT", "VSS", 2.5, 0.15, 1, "pair device replica 1
 res("RFT", "NFT", "VSS", 1.41, P["RFT_L"], "5.8 kohm, 12 x the degeneration resistor, over the tail at 0.2 V of VDS, which leaves the pair its VDSAT at 0.64 V on the drains")
 cap("CBM", "VBM", "VSS", 30, 30, "decoupling, common point of the pair Rreb pair")
 # VLO, quad gates at the LO zero crossing
-mos("p", "MP11", "VLO", "VBP", "VDD", "VDD", 160, 1, 32, "4 x core, 40 uA, under half of what one quad finger carries at the zero crossing (tail / 12), which sets VLO low and keeps the quad saturated at the IF swing of ff_hot and ss_hot", LV)
+mos("p", "MP11", "VLO", "VBP", "VDD", "VDD", 300, 1, 60, "7.5 x core, 75 uA, 3/4 of what one quad finger carries at the zero crossing (tail / 12), which sets VLO a little low and keeps the quad saturated at ff_hot", LV)
 mos("n", "MLQ", "VLO", "VLO", "NLO", "NLO", 7.5, 0.2, 1, "quad replica, one 7.5 um finger of a quad device at its L of 0.2 um, LVT in deep n-well with its body on its source", "nfet_01v8_lvt")
 mos("n", "MLS", "NLO", "VBT", "VSS", "VSS", P["MLS_W"], 0.5, 2, "sink, copy of the tail reference, carries the replica and the follower", "nfet_01v8")
 mos("n", "MLF", "VDD", "VBM", "NLO", "NLO", P["MLF_W"], 0.15, P["MLF_NF"], "pair-gate follower, LVT in deep n-well, puts NLO one body-free VGS under the pair gates, so MIXP and MIXN sit the pair's body effect above its saturation edge", "nfet_01v8_lvt")
