@@ -103,7 +103,7 @@ make flow     # places and routes trim_reg with the stock OpenROAD flow under bu
 | RFIN | input | antenna pin, 50 ohm, with ESD diodes to VDD and VSS and 18 kohm to VSS; the pad is held on metal 5 alone, and `rf_input` carries its estimate of 35 fF |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
-| IFP, IFN | output | IF, differential, each from about 800 ohm to VDDIF with 1 pF across it |
+| IFP, IFN | output | IF, differential, each from about 920 ohm to VDDIF with 1 pF across it |
 | RSTN | input | reset of the trim register, asynchronous, active low; sets the Cc code to 7 |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |

@@ -9,7 +9,7 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 | RFIN | input | antenna pin, 50 ohm, AC coupled on chip |
 | PD | input | power-down, active high, 1.8 V CMOS |
 | LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
-| IFP, IFN | output | IF, differential, each from about 800 ohm to VDDIF |
+| IFP, IFN | output | IF, differential, each from about 920 ohm to VDDIF |
 | RSTN | input | reset of the trim register, asynchronous, active low |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |
