@@ -17,3 +17,7 @@ Two offsets added up. The follower ran in moderate inversion, so its VGS (0.58 V
 ## Result
 
 On the schematics at the zero crossing, the pair keeps 134 mV of margin at ss_hot, 138 mV at ff_hot on 1.62 V and 155 mV at ss_cold. `signoff run signoff/balun.toml` gives `mix_p1db_dbm` -15.46 dBm at ss_cold against -15.23 dBm with the static quad. The pair's compression there is set by its tail: 0.1 V more on VLO (a scratch copy of the harness with a source in series with the quad's VLO pin) took it back only to -15.36 dBm from -15.55 dBm in an earlier sizing of the replica.
+
+## Later change
+
+The quad and the replica later moved to L 0.2 um, with the quad at W 22.5 um in three fingers, so the replica's 75 uA is now 3/4 of a quad finger's current at the zero crossing. The reasons and figures are in the note "Quad sizing: conversion gain at ff_hot and IF compression on 1.62 V".
