@@ -42,14 +42,14 @@ N 1200 -430 1300 -430 {lab=IFN}
 N 1300 -430 1300 -460 {lab=IFN}
 N 620 -430 1080 -430 {lab=IFN}
 T {IF loads and filters} 200 -820 0 0 0.3 0.3 {}
-T {R1, R2: about 800 ohm at tt, the most that leaves the quad in saturation under the IF swing
-at -16 dBm at ff_hot on 1.62 V, where the tail is largest and the IF rests lowest} 200 -780 0 0 0.2 0.2 {}
+T {R1, R2: about 920 ohm at tt, enough conversion gain at ff_hot, where the res corner is low,
+and no more, so that the quad stays in saturation under the IF swing at -16 dBm on 1.62 V} 200 -780 0 0 0.2 0.2 {}
 T {C1, C2: 1 pF, with the load a pole near 200 MHz that takes the RF and LO products off the IF.
 Top plates on IFP and IFN, bottom plates on the quiet IF supply} 200 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -360 0 0 {name=M1
-W=22.5
+W=30
 L=0.2
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,9 +61,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 1 {name=M2
-W=22.5
+W=30
 L=0.2
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,9 +75,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -360 0 0 {name=M3
-W=22.5
+W=30
 L=0.2
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,9 +89,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -360 0 1 {name=M4
-W=22.5
+W=30
 L=0.2
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,8 +132,8 @@ N 980 -280 980 -180 {lab=MIXN}
 N 980 -180 980 -100 {lab=MIXN}
 T {Quad in deep n-well} 480 -560 0 0 0.3 0.3 {}
 T {M1 to M4: LVT, each pair's p-well on its own source, so no body effect lifts VGS over the
-pair's drains. 30 um in 7.5 um fingers: 0.33 mA each at the zero crossing at tt with VGS
-near 0.67 V, and the fingers stay in the lvt bin from 7 um up, as the VLO replica does} 480 -520 0 0 0.2 0.2 {}
+pair's drains. 30 um in 7.5 um fingers, in the lvt bin from 7 um up as the VLO replica is.
+L 0.2 rather than 0.15 for output resistance, which the conversion gain at ff_hot needs} 480 -520 0 0 0.2 0.2 {}
 N 660 -360 750 -360 {lab=GLON}
 N 750 -360 840 -360 {lab=GLON}
 N 750 -360 750 -300 {lab=GLON}

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # Device sizes, as in the schematic
-set quad    {w 30 l 0.15 nf 4}
-set rload   {w 2.85 l 5.8}
+set quad    {w 30 l 0.2 nf 4}
+set rload   {w 2.85 l 6.8}
 set rbias   {w 0.35 l 19}
 set filter  {w 22 l 22}
 set couple  {w 22 l 22}

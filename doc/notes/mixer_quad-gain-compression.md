@@ -42,3 +42,7 @@ The fingers stay at 7.5 um, in the LVT bin from 7 um, and the quad and its repli
 | `pair_margin_lo_crossing` on 1.62 V (mV) | 131.0 | 137.0 | 113.3 | 162.0 | 120.6 |
 
 Both rows are met with little margin, 0.24 dB at ff_hot and 0.11 dB at ss_cold. A larger margin on `if_p1db` at ss_cold must come from the balun core and the pair, which compress 1.1 dB of the 1.2 dB at -16 dBm. `mixer_p1db` of `signoff/balun.toml` reads -15.41 dBm at ss_cold, against -15.24 dBm with the quad of W 30 um at L 0.15 um.
+
+## Drawn at four fingers
+
+The layout pairs each device's fingers around shared drain stripes in one row per p-well, which an odd finger count cannot follow in common centroid. The quad was therefore drawn at W 30 um in four 7.5 um fingers at L 0.2 um, which also gives the VLO replica's 75 uA exactly a quad finger's current at the zero crossing (tail / 16). With both mixer leaves drawn, `signoff sim signoff/receiver.toml BENCH --corner C` gave `conversion_gain` 14.34 dB at ff_hot, `if_p1db` -15.96 dBm at ss_cold and -15.53 dBm at ss_hot on 1.62 V, and `signoff sim signoff/balun.toml p1db --corner ss_cold` gave `mixer_p1db` -15.30 dBm. The IF compression at ss_cold keeps only 0.05 dB to its row.

@@ -20,4 +20,4 @@ On the schematics at the zero crossing, the pair keeps 134 mV of margin at ss_ho
 
 ## Later change
 
-The quad and the replica later moved to L 0.2 um, with the quad at W 22.5 um in three fingers, so the replica's 75 uA is now 3/4 of a quad finger's current at the zero crossing. The reasons and figures are in the note "Quad sizing: conversion gain at ff_hot and IF compression on 1.62 V".
+The quad and the replica later moved to L 0.2 um. The quad went to W 22.5 um in three fingers and then, to be drawn in common centroid, back to W 30 um in four, so the replica's 75 uA is again a quad finger's current at the zero crossing. The reasons and figures are in the note "Quad sizing: conversion gain at ff_hot and IF compression on 1.62 V".
