@@ -125,18 +125,7 @@ Drive LOP and LON in antiphase with a sine of 0.3 V peak on each pin (0.6 V peak
 
 The pair's drains rest lowest at the LO zero crossing, where both gates of each switching pair sit at VLO and every quad device carries a quarter of the tail. `bias_gen` sets VLO for that state with a replica. A wide LVT follower in deep n-well, with its body on its source and its gate on VBM, holds the node NLO one body-free VGS under the pair gates. One 7.5 um finger of a quad device, diode connected and fed with the current that it carries at the zero crossing (a copy of the tail reference, 7.5 times the core current), stacks VLO on NLO. MIXP and MIXN then sit about the pair's own body effect above its saturation edge, and VLO follows the quad's VGS over process and temperature. A PD switch pulls VLO and NLO to VSS.
 
-| Corner | VDD | VLO | MIXP, MIXN | Pair VDS - VDSAT | Quad VDS - VDSAT |
-|---|---|---|---|---|---|
-| tt | 1.62 V | 1.260 V | 0.591 V | 150 mV | 439 mV |
-| tt | 1.80 V | 1.304 V | 0.636 V | 165 mV | 527 mV |
-| ss_cold | 1.62 V | 1.203 V | 0.488 V | 155 mV | 695 mV |
-| ss_hot | 1.62 V | 1.347 V | 0.647 V | 134 mV | 288 mV |
-| ff_cold | 1.62 V | 1.173 V | 0.553 V | 186 mV | 581 mV |
-| ff_cold | 1.98 V | 1.266 V | 0.655 V | 228 mV | 748 mV |
-| ff_hot | 1.62 V | 1.319 V | 0.686 V | 138 mV | 194 mV |
-| ff_hot | 1.98 V | 1.416 V | 0.793 V | 182 mV | 354 mV |
-
-The figures come from the operating point of the whole circuit on its schematics, with both LO pins on one quiet 50 ohm source, from the headroom bench (`signoff sim sweeps/balun_sweeps.toml headroom --corner CORNER --schematic`, with `--at vdd=1.62` for the 1.62 V rows of tt and ff). Every balun bench loads MIXP and MIXN with `mixer_quad` in that state, so the pair's rows are read where its drains sit lowest.
+The row `pair_margin_lo_crossing` of `signoff/receiver.toml` holds the pair's margin in that state at every corner on 1.62 V, and `make crossings` holds it at the crossings. Every balun bench loads MIXP and MIXN with `mixer_quad` in that state, so the pair's rows are read where its drains sit lowest.
 
 ## Trim register
 
@@ -217,7 +206,7 @@ The net cg_drain is labelled too, because the start-up bench probes it. `signoff
 
 `layout/mixer_quad.tcl` draws the quad, and its sizes sit at the top of the script as in the core's. Each switching pair is one LVT device of eight 7.5 um fingers between two dummies, in its own p-well, and both p-wells sit in one deep n-well whose n-well ring is tied to VDD. The fingers of a pair run X X Y Y Y Y X X, where X is the switch that drains into IFP, so both switches share a centroid and have the same drain area. The two fingers of a switch on either side of a shared drain are joined in poly at both ends, so every finger is fed from both ends. Each pair's guard ring is its body and joins its source bar on the outer side, and the two pairs mirror each other about the middle of the cell.
 
-GLP and GLN reach the gates from both ends of the fingers. At the top GLP runs on metal 3 inside GLN on metal 2, and at the bottom the order is reversed, so each LO side has one track on each metal and the same number of short and long risers. The extraction gives 1.78 fF from GLP and 1.65 fF from GLN to MIXP, and 1.54 fF and 1.92 fF to MIXN. The LO coupling capacitors sit left and right of the quad with their rebias resistors outside them, and the IF loads (a dummy, RLP, RLN and a dummy in one ring) and the IF filter capacitors sit above it.
+GLP and GLN reach the gates from both ends of the fingers. At the top GLP runs on metal 3 inside GLN on metal 2, and at the bottom the order is reversed, so each LO side has one track on each metal and the same number of short and long risers. The LO lines are balanced rather than mirrored, because the kit's device generator is not mirror-symmetric, so their couplings to MIXP and MIXN differ by a fraction of a femtofarad. The LO coupling capacitors sit left and right of the quad with their rebias resistors outside them, and the IF loads (a dummy, RLP, RLN and a dummy in one ring) and the IF filter capacitors sit above it.
 
 The gate resistance and the part of the well junctions that the extraction leaves out are ideal, so they stay outside the cell. `rgatep` and `rgaten`, 30 ohm each, sit in series with LOP and LON in `benches/fixture/harness.spice`, in the `quad_estimates` subcircuit of `benches/fixture/receiver.spice` and in `cells/receiver_top.spice`. `cwellp` and `cwelln`, 28 fF from MIXP and from MIXN to VDD, sit beside them. The kit's junction model gives 39 fF at 0 V for each 69 um2 p-well, and the extraction carries 10 fF of it as wiring capacitance.
 
@@ -250,6 +239,17 @@ Each bench is a plain ngspice deck in `benches/` that drives RFIN from 50 ohm, h
 | `logic` | command bench `python3 benches/logic/run.py bench`: Icarus Verilog on `rtl/trim_reg.sv` against the bench's own reference model, 3,006 seeded frames at 25 MHz with short and long frames, resets in mid-frame and CSN at its setup and hold limits | mismatches, empty coverage bins counted as mismatches |
 | `reset` | command bench `python3 benches/logic/run.py reset`: RSTN from time 0 with the other inputs at X, toggling and at rest, then its release and a read of the code | output bits at X or Z, and known bits at the wrong level |
 | `flow` | command bench `python3 flow/run.py`: the stock OpenROAD flow on `trim_reg`, slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners, 5 % derate | setup slack at the slow corner, hold slack at the fast corner, routing and antenna violations, cell and die area |
+
+`signoff/receiver.toml` runs the mixer's own benches in `benches/mixer/` on `balun_top` with `mixer_quad`, the LO from `benches/fixture/receiver.spice` (0.3 V peak on each pin from 50 ohm) and the IF loads on a bench VDDIF source. `measure/mixer.py` turns their tables into figures.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| `gain` | transient, RF at 1 GHz and -30 dBm, LO at 0.99 GHz, DFT of the IF over each of the last two IF periods, which must agree | conversion gain from the pin voltage to the differential IF |
+| `p1db` | transients at 1.62 V, each power step started from the operating point | input P1dB read at IF |
+| `lo_crossing` | operating point with both quad gates at VLO, probe devices of the pair's size on copies of its node voltages | the pair's VDS less VDSAT |
+| `leakage` | transient with the LO on and no RF, LOP and LON in the package beside RFIN with named mutual inductances and route capacitances, integrated with gear, 30 mismatch samples at tt | LO power at RFIN at the LO frequency and at twice it |
+| `noise` | .noise at held LO phases, averaged at IF with the folding factor | double-sideband noise figure, an estimate, with the LO amplitude that it assumes |
+| `top` | operating point of `receiver_top` with RSTN asserted | the code that the register puts on the bank's pins |
 
 `benches/blocks/headroom.sp` prints the saturation margin, VDS less VDSAT, of every current source and signal device, the quad's at the LO zero crossing among them, the levels of MIXP and VLO, and the CG sink's margin less the peak on IN at -16 dBm. It reads device operating points, so it runs on the schematic, and only in `make crossings`.
 
@@ -295,6 +295,8 @@ The model's Cc is the bank at a code (`model/bank.py`): the units, each group's 
 | `rs_at_rl` | RS drawn at RL's size in the schematic and the layout | `amplitude_balance` |
 | `cc_on_outd` | the Cc bank wired to the OUTD column in the layout alone | LVS of `balun_core` |
 | `counter_wraps` | the register's bit counter wraps after 16 edges instead of stopping, so a frame of 32 edges commits twice | `logic_failures` |
+| `pair_gate_swap` | the gate pads of the two right-hand units of the mixer pair swapped in the layout | LVS of `mixer_pair` |
+| `quad_drain_swap` | two drain stripes of each switching pair of the quad swapped in the layout | LVS of `mixer_quad` |
 
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
 
