@@ -160,6 +160,14 @@ From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run sign
 
 <!-- end of register -->
 
+## Mixer
+
+The mixer's rows are in their own configuration, `signoff/receiver.toml`, and in the results below. The RF tone is at 1 GHz and the LO at 0.99 GHz, 0.3 V peak on each pin from 50 ohm, so the IF is at 10 MHz. Conversion gain is read from the pin voltage to the differential IF at -30 dBm, and the IF compression point at 1.62 V. The pair's saturation margin is read at the LO zero crossing, where both quad gates sit at VLO and the pair's drains rest lowest.
+
+LO leakage to RFIN is read at the LO frequency and at twice it, over 30 mismatch samples at tt, with LOP and LON in the package beside RFIN. The package model puts a VSS pin between RFIN and LOP, and it names the mutual inductances of the bond wires (a coupling of 0.3 between neighbours, 0.15 from LOP and 0.1 from LON to the RFIN wire) and the on-chip route capacitances from LOP and LON to RFIN (2 and 1 fF). Those are estimates, and coupling through the substrate is not modelled.
+
+The mixer's noise figure is an estimate. It is the double-sideband figure from `.noise` at held LO phases, averaged at IF with the folding factor, for the LO amplitude given above, and it has no limit until its method has been reviewed.
+
 ## Results
 
 Each figure below comes from a sign-off run and says where it came from:
