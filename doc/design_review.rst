@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks, and rows 46 to 50 from its findings on the drawn mixer.
+This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks, and rows 46 to 50 from its findings on the drawn mixer. Row 51 was found when the quad joined the benches, and it moved the mirror of row 37 back up to three quarters of its first area.
 
 The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
 
@@ -368,5 +368,12 @@ The result column gives today's figure and the run that made it. A result that q
      - Leakage at the LO frequency and at twice it over 30 mismatch samples at tt, with LOP and LON in the package model beside RFIN with named mutual inductances and a VSS pad between them, and named route estimates. Substrate coupling is not modelled.
      - Row lo_leakage.
      - |row_lo_leakage|
+   * - 51
+     - S11 over mismatch came back when the quad was added, and the CG loop's replica pair was still its largest term.
+     - The quad's devices come ahead of the balun's in the netlist, so the kit drew the 30 samples afresh: S11 at ss_hot reached -10.206 dB at sample 18, 3 of 30 samples above -10.5 dB, with 0.271 dB standard deviation. The circuit had only about 0.1 dB of margin over any one set of draws.
+     - serious
+     - The loop runs on four CG fingers in MR1 and 16 in MR2 at the CG finger's length and density, and the rest of the loop at four times its current, which leaves 0.131 dB of spread and -10.762 dB at the worst sample (note on the area of the CG loop's replicas). The cost is 13,770 um2 of mirror gate against the 4,590 um2 of row 37, about 1 mW at tt and 1.6 uA of power-down current at ff_hot.
+     - Row s11_mismatch; rows power and power_down_current; the datasheet's area table.
+     - |row_s11_mismatch|; |row_power|; |row_power_down_current|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its only misses are the noise figure at four crossings (up to 7.71 dB, pending with the row); every other row and saturation margin holds.
