@@ -36,7 +36,7 @@ BLOCK_SUPPLIES = ("i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)")
 # Operating-point ranges that a started bias must reach at any corner, half to
 # twice the typical values, so a dead or runaway bias fails the bench
 STARTUP_RANGES = {
-    "i(vbias)": (0.44e-3, 1.75e-3),
+    "i(vbias)": (0.7e-3, 2.8e-3),
     "v(vbcg)": (0.68, 2.7),
     "i(vcore)": (2.0e-3, 8.0e-3),
     "cg_drop": (0.3, 1.2),

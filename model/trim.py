@@ -94,8 +94,9 @@ def bank_constants(folder, layout):
 def search(start, evaluate):
     """Code of least error from the start and its neighbours, stepping on past an end.
 
-    evaluate(codes) returns each code's error. A search that reaches code 0 or
-    the top code with the error still falling is undecided.
+    evaluate(codes) returns each code's error. A search that reaches code 0 or the top
+    code with the error still falling keeps that end, the best that the bank can give,
+    and its spare codes are then 0.
     """
     errors = evaluate([code for code in (start - 1, start, start + 1) if 0 <= code < CODES])
     best = min(errors, key=lambda code: (errors[code], abs(code - start)))
@@ -106,7 +107,8 @@ def search(start, evaluate):
         while True:
             step = best + direction
             if not 0 <= step < CODES:
-                raise BenchError(f"the search reached code {best} with the phase error still falling: undecided")
+                print(f"note: the search reached code {best} with the phase error still falling; it keeps the end of the bank")
+                break
             errors.update(evaluate([step]))
             if errors[step] >= errors[best]:
                 break

@@ -198,7 +198,7 @@ PD_LEVELS = [1.8, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
 
 def write_startup(folder, scale, tau):
     names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "v(vlo)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = np.array([1.8, 1.2, 0.4, 1.35, 1.3, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1, 1, 1] + [scale] * 6)
+    final = np.array([1.8, 1.2, 0.4, 1.35, 1.3, 1.4e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]) * np.array([1, 1, 1, 1, 1] + [scale] * 6)
     write_table(folder / "startup_op.txt", ["time"] + names, [[0.0] + list(final)])
     write_table(folder / "startup_pd.txt", ["rfsrc"] + PD_LINES, [[0.0] + PD_LEVELS])
     for ramp, end in (("fast", 1e-6), ("slow", 10e-3)):
@@ -314,7 +314,7 @@ def tran_columns(amplitude_p, phase_p_deg, amplitude_n, phase_n_deg):
 def startup_tables(fast_taus, slow_taus):
     """Op point and both ramps; each signal settles as 1 - exp(-t / tau) from the ramp's end."""
     names = ["v(vdd_core)", "v(xcore.cg_drain)", "v(outs)", "v(vbcg)", "v(vlo)", "i(vbias)", "i(vcore)", "i(vfollowp)", "i(vfollown)", "i(vmixp)", "i(vmixn)"]
-    final = dict(zip(names, [1.8, 1.2, 0.4, 1.35, 1.3, 0.55e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
+    final = dict(zip(names, [1.8, 1.2, 0.4, 1.35, 1.3, 1.4e-3, 4.0e-3, 2.0e-3, 2.0e-3, -0.5e-3, -0.5e-3]))
     # The operating point's table leads with an unused scale, as ngspice writes it
     tables = {"startup_op.txt": {"vdd_core": np.array([1.8]), **{name: np.array([value]) for name, value in final.items()}}}
     for ramp, end, taus in (("fast", 1e-6, fast_taus), ("slow", 10e-3, slow_taus)):

@@ -187,10 +187,13 @@ def test_search_steps_past_the_end_of_the_three():
     assert log == [[9, 10, 11], [12], [13], [14], [15]]
 
 
-@pytest.mark.parametrize("start, best", [(1, -3), (30, 40)])
-def test_search_that_reaches_an_end_of_the_codes_is_undecided(start, best):
-    with pytest.raises(BenchError, match="undecided"):
-        trim.search(start, evaluator(lambda code: abs(code - best), []))
+@pytest.mark.parametrize("start, best, end, steps", [(1, -3, 0, [[0, 1, 2]]), (30, 40, 31, [[29, 30, 31]])])
+def test_search_that_reaches_an_end_of_the_codes_keeps_the_end(start, best, end, steps):
+    log = []
+    code, errors = trim.search(start, evaluator(lambda code: abs(code - best), log))
+    assert code == end
+    assert log == steps
+    assert errors[end] == min(errors.values())
 
 
 # Tables

@@ -24,7 +24,7 @@ OPERATING_POINT = {
     "v(xbias.vbp)": 1.37,
     "v(xbias.vbq)": 1.41,
     "v(xbias.ncg)": 1.55,
-    "i(vbias)": 0.64e-3,
+    "i(vbias)": 1.4e-3,
     "i(vcore)": 4.9e-3,
     "i(vfollowp)": 2.5e-3,
     "i(vfollown)": 2.5e-3,
@@ -140,7 +140,7 @@ def test_a_signal_outside_its_band_at_the_end_fails(tmp_path, monkeypatch, capsy
 
 
 # Dead or runaway bias
-@pytest.mark.parametrize("point", [{"i(vbias)": 0.064e-3}, {"i(vcore)": 49e-3}, {"i(vmixp)": -1e-9, "i(vmixn)": -1e-9}])
+@pytest.mark.parametrize("point", [{"i(vbias)": 0.14e-3}, {"i(vcore)": 49e-3}, {"i(vmixp)": -1e-9, "i(vmixn)": -1e-9}])
 def test_a_bias_out_of_range_fails(tmp_path, monkeypatch, capsys, point):
     write_bench(tmp_path, {}, operating_point=point)
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
