@@ -1,14 +1,13 @@
 """Receiver figures at IF from the mixer benches"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import rf, timedomain
 from measure.post import pin_code
 from measure.tables import (
+    run_bench,
     BenchError,
     TableError,
     at_tone,
@@ -222,17 +221,7 @@ BENCHES = {"gain": gain, "p1db": p1db, "leakage": leakage, "noise": noise_estima
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m measure.mixer {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"{argv[1]}: reading tables in {folder}")
-    try:
-        BENCHES[argv[1]](folder)
-    except (TableError, BenchError, ValueError) as error:
-        print(f"error: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench(BENCHES, argv, "measure.mixer", announce=True)
 
 
 if __name__ == "__main__":

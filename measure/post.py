@@ -1,13 +1,12 @@
 """Bench figures from the tables that each deck writes"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import rf, timedomain
 from measure.tables import (
+    run_bench,
     TONE,
     BenchError,
     TableError,
@@ -478,16 +477,7 @@ BENCHES = {"sparam": sparam, "ac": ac, "noise": noise, "p1db": p1db, "power": po
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m measure.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        BENCHES[argv[1]](folder)
-    except (TableError, BenchError, ValueError) as error:
-        print(f"error: {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench(BENCHES, argv, "measure.post")
 
 
 if __name__ == "__main__":

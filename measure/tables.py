@@ -1,6 +1,8 @@
 """ngspice wrdata tables and the sweeps in them"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -156,3 +158,19 @@ def window_mean(time, value, start, stop):
     if np.count_nonzero(keep) < 10:
         raise BenchError(f"fewer than 10 points from {start:g} to {stop:g} s")
     return np.trapezoid(value[keep], time[keep]) / np.ptp(time[keep])
+
+
+def run_bench(benches, argv, module, announce=False):
+    """Run the post-processor named on the command line in $SIGNOFF_DIR; 1 if it fails, 2 if unknown."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if announce:
+        print(f"{argv[1]}: reading tables in {folder}")
+    try:
+        benches[argv[1]](folder)
+    except (TableError, BenchError, ValueError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
