@@ -76,7 +76,7 @@ Cc is a switched bank, so each part can be trimmed once, at test, in its package
 
 The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with the bank's code pins, CC0 to CC4 of `balun_top`, fed through 10 kohm from the bench's supply.
 
-You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP. You write the kept code into register 0x00 of the trim register after each power-up (see the next section).
+You choose the code at 27 C with the part in its package. The `trim` bench does this at each corner and for each mismatch sample: the model predicts a code from the blocks' small-signal parameters, the bank and the package's bond wires, and the whole circuit is then simulated at that code and its two neighbours, from which the code with the least phase error over the band is kept. Where the error still falls at code 0 or 31, the search keeps that end of the bank, so such a part has no code spare. The kept code is then judged in the package at 27 C (row `trimmed_phase_balance_test`, the trim itself) and at the corner's own temperature (row `trimmed_phase_balance`, the trim after drift). The drift is largest at ff_hot, where the best Cc rises with temperature. A table that rewrites the code with the chip's temperature would remove it, and it is not part of this IP. You write the kept code into register 0x00 of the trim register after each power-up (see the next section).
 
 <!-- trim: written by doc/datasheet.py, do not edit -->
 
