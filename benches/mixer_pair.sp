@@ -4,7 +4,7 @@ Mixer pair transconductance at 1 GHz
 * Bias lines from the bias generator, drains held at 0.63 V
 vsup VDD 0 {vdd}
 vpd PD 0 0
-xbias PD VBCS VBCG VBB VBF VBM VBN VBT VDD 0 bias_gen
+xbias PD VBCS VBCG VBB VBF VBM VBN VBT VLO VDD 0 bias_gen
 vgp GP VBM dc 0 ac 0.5
 vgn GN VBM dc 0 ac 0.5 180
 vdrain drain 0 0.63
