@@ -18,47 +18,47 @@ The tables below are written by `doc/datasheet.py` (`make datasheet`) from the `
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic, and `trim_reg` from a synthesis of its RTL on the kit's cells.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 35cbc0c. Verdict: OPEN. Views: balun_core drawn and extracted, capacitance only, mixer_pair drawn and extracted, capacitance only, mixer_quad drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic, and `trim_reg` from a synthesis of its RTL on the kit's cells.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -10.9927 dB (at most -10) at ss_hot; 5 values from -12.031 to -10.993 | met |
-| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.23849 deg (at most 8) at ss_cold; 5 values from 0.24053 to 2.2385 | met |
-| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.10547 deg (at most 8) at tt sample 21; 30 values from 0.55906 to 1.1055 | met |
-| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.846345 dB (at most 1.5) at ss_hot; 5 values from 0.21976 to 0.84635 | met |
-| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.7521 dB (at least 8) at ff_hot; 5 values from 14.752 to 17.376 | met |
-| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.41879 dB (at most 7) at ss_hot; 5 values from 5.163 to 7.4188, 2 outside | missed, pending, out of reach (`doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md`, `doc/notes/noise-figure-3.md`) |
-| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -12.8563 dBm (at least -16) at ss_hot vdd=1.62; 5 values from -12.856 to -10.417 | met |
-| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 17.3863 mW (at most 20) at tt | met |
-| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6986 dB (at least 8) at tt | met |
-| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.76838 deg (at most 8) at ss_cold; 5 values from 0.10967 to 1.7684 | met |
-| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.66414 us (at most 10) at ss_cold temp=-40; 10 values from 1.405 to 2.6641 | met |
-| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0214954 deg (at most 2) at ff_hot; 5 values from 0.0051193 to 0.021495 | met |
-| `power_down_current`: Supply current with PD asserted | at most 10 uA | 4.84343 uA (at most 10) at ff_hot; 5 values from 0.0013016 to 4.8434 | met |
-| `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.819922 mA (at least 0.5) at ss_cold; 5 values from 0.81992 to 1.922 | met |
-| `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.92198 mA (at most 2) at ff_hot; 5 values from 0.81992 to 1.922 | met |
-| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 124.885 uA (at least 100) at ss_hot; 5 values from 124.89 to 165.46 | met |
-| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.929399 (at least 0.5) at ss_hot; 5 values from 0.9294 to 0.98713 | met |
-| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.607515 dB (at most 1.5) at tt sample 7; 30 values from 0.31831 to 0.60752 | met |
-| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.29 dB (at least 8) at tt sample 26; 30 values from 16.29 to 16.834 | met |
-| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 0.000383572 uA (at most 1) at ss_hot; 5 values from 0.00023055 to 0.00038357 | met |
+| `s11`: Input return loss, worst S11 from 0.4 to 2.4 GHz | at most -10 dB | -11.0575 dB (at most -10) at ss_hot; 5 values from -12.03 to -11.057 | met |
+| `phase_balance`: Phase balance, worst departure from 180 deg, 0.4 to 2.4 GHz | at most 8 deg | 2.2482 deg (at most 8) at ss_cold; 5 values from 0.23206 to 2.2482 | met |
+| `phase_balance_mismatch`: Phase balance over 30 fixed-seed mismatch samples, no trim | at most 8 deg | 1.19936 deg (at most 8) at tt sample 11; 30 values from 0.35096 to 1.1994 | met |
+| `amplitude_balance`: Amplitude balance, worst \|20 log(\|Vp\|/\|Vn\|)\|, 0.4 to 2.4 GHz | at most 1.5 dB | 0.848949 dB (at most 1.5) at ss_hot; 5 values from 0.22165 to 0.84895 | met |
+| `gain`: Differential output over pin voltage at 1 GHz, into the mixer pair | at least 8 dB | 14.4831 dB (at least 8) at ff_hot; 5 values from 14.483 to 17.393 | met |
+| `noise_figure`: Noise figure at 1 GHz on the differential output, 50 ohm source, from .noise | at most 7 dB | 7.43248 dB (at most 7) at ss_hot; 5 values from 5.1437 to 7.4325, 2 outside | missed, pending, out of reach (`doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md`, `doc/notes/noise-figure-3.md`) |
+| `p1db`: Input 1 dB compression point at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -13.0949 dBm (at least -16) at ff_hot vdd=1.62; 5 values from -13.095 to -10.328 | met |
+| `power`: Supply power without the mixer pair's tail current | at most 20 mW | 18.5718 mW (at most 20) at tt | met |
+| `function_tt`: Whole circuit in a transient from power-down release, 1 GHz tone, differential gain | at least 8 dB | 16.6665 dB (at least 8) at tt | met |
+| `function`: Whole circuit in a transient from power-down release, 1 GHz tone, phase error | at most 8 deg | 1.77345 deg (at most 8) at ss_cold; 5 values from 0.11283 to 1.7734 | met |
+| `startup`: Bias settles within 1% after the supply ramps from zero volts | at most 10 us | 2.655 us (at most 10) at ss_cold temp=-40; 10 values from 1.415 to 2.655 | met |
+| `model_agreement`: Model phase balance at 2 GHz against the transistors, same corner | at most 2 deg | 0.0207041 deg (at most 2) at ff_hot; 5 values from 0.002972 to 0.020704 | met |
+| `power_down_current`: Supply current with PD asserted | at most 10 uA | 7.47645 uA (at most 10) at ff_hot; 5 values from 0.0015376 to 7.4764 | met |
+| `tail_current_min`: Mixer pair tail current, drawn through MIXP and MIXN | at least 0.5 mA | 0.829176 mA (at least 0.5) at ss_cold; 5 values from 0.82918 to 1.9299 | met |
+| `tail_current_max`: Mixer pair tail current, drawn through MIXP and MIXN | at most 2 mA | 1.9299 mA (at most 2) at ff_hot; 5 values from 0.82918 to 1.9299 | met |
+| `mixer_current`: Differential signal current into MIXP and MIXN at 1 GHz, -30 dBm | at least 100 uA | 119.107 uA (at least 100) at ff_hot; 5 values from 119.11 to 157.27 | met |
+| `mixer_polarity`: Sign of the mixer current against the pin, +1 when MIXP draws less as RFIN rises | at least 0.5 | 0.941474 (at least 0.5) at ss_hot; 5 values from 0.94147 to 0.99062 | met |
+| `amplitude_balance_mismatch`: Amplitude balance over the 30 fixed-seed mismatch samples of the phase balance row | at most 1.5 dB | 0.665996 dB (at most 1.5) at tt sample 26; 30 values from 0.28771 to 0.666 | met |
+| `gain_mismatch`: Gain at 1 GHz over the same 30 mismatch samples | at least 8 dB | 16.3817 dB (at least 8) at tt sample 9; 30 values from 16.382 to 16.82 | met |
+| `power_down_tail`: Mixer pair tail current with PD asserted, drawn through MIXP and MIXN | at most 1 uA | 5.33588e-05 uA (at most 1) at ff_hot; 5 values from 6.1328e-06 to 5.3359e-05 | met |
 | `source_temperature`: Noise temperature of the 50 ohm source in the noise bench, read back from its own term | at least 289 K, at most 291 K | 290 K (at least 289, at most 291) at tt; 5 values from 290 to 290 | met |
-| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.2301 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.23 to -12.511 | met |
-| `wake`: Every bias line and block supply current settles within 1% after PD is released at full supply | at most 10 us | 2.6628 us (at most 10) at ss_cold temp=-40; 10 values from 1.6039 to 2.6628 | met |
-| `s11_esd_margin`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes, 0.5 dB inside the s11 row | at most -10.5 dB | -10.9927 dB (at most -10.5) at ss_hot; 5 values from -12.031 to -10.993 | met |
-| `s11_mismatch`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes over 30 fixed-seed mismatch samples, held to the margin of the s11_esd_margin row | at most -10.5 dB | -10.6182 dB (at most -10.5) at ss_hot sample 25; 30 values from -11.32 to -10.618 | met |
-| `package_s11`: Worst S11 from 0.4 to 2.4 GHz seen from the board, through the package | at most -10 dB | -12.4416 dB (at most -10) at ff_cold; 5 values from -17.926 to -12.442 | met |
-| `package_phase_balance`: Phase balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 8 deg | 3.43132 deg (at most 8) at ss_cold; 5 values from 0.49599 to 3.4313 | met |
-| `package_amplitude_balance`: Amplitude balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1.5 dB | 0.756032 dB (at most 1.5) at ss_hot; 5 values from 0.076382 to 0.75603 | met |
-| `supply_rejection`: Gain from RFIN over gain from VDD ripple to the pair gates, bare die, worst from 0.4 to 2.4 GHz | at least 25 dB | 26.6462 dB (at least 25) at ss_hot; 5 values from 26.646 to 27.467 | met |
-| `cg_gm_min`: CG device gm + gmb, from the core's Y parameters; below 20 mS the input conductance leaves S11 at ss_hot (2.4 GHz) too little margin for the ESD's 100 fF | at least 20 mS | 23.4411 mS (at least 20) at ss_hot; 5 values from 23.441 to 36.747 | met |
-| `cg_gm_max`: CG device gm + gmb, from the core's Y parameters; above 40 mS S11 at ff_cold nears -11 dB and leaves too little margin for the ESD's 100 fF | at most 40 mS | 36.7472 mS (at most 40) at ff_cold; 5 values from 23.441 to 36.747 | met |
-| `trimmed_phase_balance_test`: Phase balance at the trimmed code in the package at 27 C, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1 deg | 0.478536 deg (at most 1) at ss_cold; 5 values from 0.2586 to 0.47854 | met |
-| `trimmed_phase_balance_test_mismatch`: Phase balance at the trimmed code in the package at 27 C over the 30 fixed-seed mismatch samples, each trimmed on its own | at most 1 deg | 0.562715 deg (at most 1) at tt sample 7; 30 values from 0.24544 to 0.56271 | met |
-| `trimmed_phase_balance`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, worst from 0.4 to 2.4 GHz | at most 2.5 deg | 2.08965 deg (at most 2.5) at ff_hot; 5 values from 0.2586 to 2.0896 | met |
-| `trimmed_phase_balance_mismatch`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, over the 30 mismatch samples | at most 2.5 deg | 0.562715 deg (at most 2.5) at tt sample 7; 30 values from 0.24544 to 0.56271 | met |
+| `mixer_p1db`: Input 1 dB compression point of the pair's differential drain current at 1 GHz, from a transient at 1.62 V | at least -16 dBm | -15.2983 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.298 to -12.508 | met |
+| `wake`: Every bias line and block supply current settles within 1% after PD is released at full supply | at most 10 us | 2.63492 us (at most 10) at ss_cold temp=-40; 10 values from 1.579 to 2.6349 | met |
+| `s11_esd_margin`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes, 0.5 dB inside the s11 row | at most -10.5 dB | -11.0575 dB (at most -10.5) at ss_hot; 5 values from -12.03 to -11.057 | met |
+| `s11_mismatch`: Worst S11 from 0.4 to 2.4 GHz with the ESD diodes over 30 fixed-seed mismatch samples, held to the margin of the s11_esd_margin row | at most -10.5 dB | -10.7162 dB (at most -10.5) at ss_hot sample 5; 30 values from -11.324 to -10.716 | met |
+| `package_s11`: Worst S11 from 0.4 to 2.4 GHz seen from the board, through the package | at most -10 dB | -12.4166 dB (at most -10) at ff_cold; 5 values from -17.924 to -12.417 | met |
+| `package_phase_balance`: Phase balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 8 deg | 3.80181 deg (at most 8) at ss_cold; 5 values from 0.16846 to 3.8018 | met |
+| `package_amplitude_balance`: Amplitude balance in the package, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1.5 dB | 0.782787 dB (at most 1.5) at ss_hot; 5 values from 0.073772 to 0.78279 | met |
+| `supply_rejection`: Gain from RFIN over gain from VDD ripple to the pair gates, bare die, worst from 0.4 to 2.4 GHz | at least 25 dB | 26.5734 dB (at least 25) at ss_hot; 5 values from 26.573 to 27.579 | met |
+| `cg_gm_min`: CG device gm + gmb, from the core's Y parameters; below 20 mS the input conductance leaves S11 at ss_hot (2.4 GHz) too little margin for the ESD's 100 fF | at least 20 mS | 23.3047 mS (at least 20) at ss_hot; 5 values from 23.305 to 37.175 | met |
+| `cg_gm_max`: CG device gm + gmb, from the core's Y parameters; above 40 mS S11 at ff_cold nears -11 dB and leaves too little margin for the ESD's 100 fF | at most 40 mS | 37.1746 mS (at most 40) at ff_cold; 5 values from 23.305 to 37.175 | met |
+| `trimmed_phase_balance_test`: Phase balance at the trimmed code in the package at 27 C, pair gates against the die's VSS, worst from 0.4 to 2.4 GHz | at most 1 deg | 0.410921 deg (at most 1) at ss_cold; 5 values from 0.11042 to 0.41092 | met |
+| `trimmed_phase_balance_test_mismatch`: Phase balance at the trimmed code in the package at 27 C over the 30 fixed-seed mismatch samples, each trimmed on its own | at most 1 deg | 0.444239 deg (at most 1) at tt sample 26; 30 values from 0.10813 to 0.44424 | met |
+| `trimmed_phase_balance`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, worst from 0.4 to 2.4 GHz | at most 2.5 deg | 1.77799 deg (at most 2.5) at ff_hot; 5 values from 0.27267 to 1.778 | met |
+| `trimmed_phase_balance_mismatch`: Phase balance at the code trimmed at 27 C, in the package at the corner's own temperature, over the 30 mismatch samples | at most 2.5 deg | 0.444239 deg (at most 2.5) at tt sample 26; 30 values from 0.10813 to 0.44424 | met |
 | `trim_spare_codes`: Codes left between the trimmed code and the nearer end of the bank, 0 or 31 | at least 2 codes | 1 codes (at least 2) at ss_cold; 5 values from 1 to 3, 2 outside | missed, pending |
-| `trim_model_code`: Distance from the model's code to the code that the search on the transistors keeps | at most 1 codes | 0 codes (at most 1) at tt; 5 values from 0 to 0 | met |
+| `trim_model_code`: Distance from the model's code to the code that the search on the transistors keeps | at most 1 codes | 1 codes (at most 1) at ss_cold; 5 values from 0 to 1 | met |
 | `trim_monotonic`: Steps from code to code, 0 to 31, at which the phase at 2.4 GHz in the package at 27 C does not rise | at most 0 steps | 0 steps (at most 0) at tt | met |
 | `logic_failures`: Mismatches of trim_reg against the bench's reference model over 3,006 seeded frames at 25 MHz, with empty coverage bins counted as mismatches | at most 0 mismatches | 0 mismatches (at most 0) at tt | met |
 | `reset_unknown_outputs`: Bits of SDO and CC[4:0] at X or Z, sampled every half period in reset and after its release | at most 0 bits | 0 bits (at most 0) at tt | met |
@@ -66,20 +66,53 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df.
 | `setup_slack_ns`: Worst setup slack of trim_reg after routing, slow Liberty corner, 40 ns SCLK | at least 0 ns | 7.7697 ns (at least 0) at tt | met |
 | `hold_slack_ns`: Worst hold slack of trim_reg after routing, fast Liberty corner | at least 0 ns | 0.1802 ns (at least 0) at tt | met |
 | `route_violations`: Detailed-routing DRC violations plus antenna violations after repair | at most 0 violations | 0 violations (at most 0) at tt | met |
-| `trim_write`: Phase error at 2 GHz after a code is written through the serial port, against the AC analysis at that code held on the pins | at most 0.5 deg | 0.0174624 deg (at most 0.5) at ss_hot; 5 values from 0.0034371 to 0.017462 | met |
-| `trim_write_step`: Change of the phase error at 2 GHz across the write, over the change between code 7 and the written code in AC | at least 0.5 | 0.996631 (at least 0.5) at ss_hot; 5 values from 0.99663 to 1.0123 | met |
-| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.23849 deg (at most 5) at ss_cold; 5 values from 0.24053 to 2.2385 | met |
-| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.41879 dB (at most 5.5) at ss_hot; 5 values from 5.163 to 7.4188, 4 outside | missed |
+| `trim_write`: Phase error at 2 GHz after a code is written through the serial port, against the AC analysis at that code held on the pins | at most 0.5 deg | 0.0176495 deg (at most 0.5) at ss_hot; 5 values from 0.0033986 to 0.017649 | met |
+| `trim_write_step`: Change of the phase error at 2 GHz across the write, over the change between code 7 and the written code in AC | at least 0.5 | 0.996606 (at least 0.5) at ss_hot; 5 values from 0.99661 to 1.0123 | met |
+| `phase_balance_stretch`: stretch goal on `ac.phase_error_deg` | at most 5 deg (stretch) | 2.2482 deg (at most 5) at ss_cold; 5 values from 0.23206 to 2.2482 | met |
+| `noise_figure_stretch`: stretch goal on `noise.nf_db` | at most 5.5 dB (stretch) | 7.43248 dB (at most 5.5) at ss_hot; 5 values from 5.1437 to 7.4325, 4 outside | missed |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 35cbc0c. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.2483 deg (at most 5) at ss_cold; 5 values from 0.24618 to 2.2483 | met |
+| `core_phase_balance`: Phase of OUTD against OUTS, worst departure from 180 deg, 0.4 to 2.4 GHz, core fed from 50 ohm through Cin and loaded by the coupling pair and followers | at most 5 deg | 2.24774 deg (at most 5) at ss_cold; 5 values from 0.24641 to 2.2477 | met |
 
 Layout figures: `balun_core.area_um2` = 6506.8.
+
+### mixer_pair
+
+From `signoff run signoff/mixer_pair.toml`, signoff run in .ci/run on commit 35cbc0c. Verdict: PASS. Views: mixer_pair drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `pair_transconductance`: Differential drain current over differential gate voltage at GP and GN, 1 GHz, drains held at 0.63 V, bias from the bias generator | at least 1.8 mS | 1.89236 mS (at least 1.8) at ss_hot; 5 values from 1.8924 to 2.672 | met |
+
+Layout figures: `mixer_pair.area_um2` = 4083.2.
+
+### mixer_quad
+
+From `signoff run signoff/mixer_quad.toml`, signoff run in .ci/run on commit 35cbc0c. Verdict: PASS. Views: mixer_quad drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `if_load`: DC resistance from IFP and from IFN to VDDIF, each with the IF outputs held 0.1 V under VDDIF | at least 880 ohm, at most 960 ohm | 917.749 ohm (at least 880, at most 960) at tt | met |
+
+Layout figures: `mixer_quad.area_um2` = 5079.1.
+
+### receiver
+
+From `signoff run signoff/receiver.toml`, signoff run in .ci/run on commit 35cbc0c. Verdict: PASS. Views: balun_core drawn and extracted, capacitance only, mixer_pair drawn and extracted, capacitance only, mixer_quad drawn and extracted, capacitance only; every other analog leaf is simulated from its schematic, and `trim_reg` from a synthesis of its RTL on the kit's cells.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| `conversion_gain`: Differential IF at 10 MHz over the pin voltage at 1 GHz, LO at 0.99 GHz, -30 dBm available | at least 14 dB | 14.3396 dB (at least 14) at ff_hot; 5 values from 14.34 to 18.559 | met |
+| `if_p1db`: Input 1 dB compression point read at IF, each power step a transient from the operating point | at least -16 dBm | -15.9551 dBm (at least -16) at ss_cold vdd=1.62; 5 values from -15.955 to -12.619 | met |
+| `pair_margin_lo_crossing`: VDS less VDSAT of the pair devices, the lower of the two, with both quad gates at VLO as at the LO zero crossing | at least 50 mV | 135.345 mV (at least 50) at ss_hot vdd=1.62; 5 values from 135.34 to 178.7 | met |
+| `lo_leakage`: LO power into the 50 ohm source at RFIN, the larger of the LO and twice the LO, in the package with the LO wires coupled to the RFIN wire; substrate coupling is not modelled | at most -60 dBm | -75.0169 dBm (at most -60) at tt sample 9; 30 values from -75.427 to -75.017 | met |
+| `receiver_reset_code`: Code on the balun's CC pins in receiver_top while RSTN is asserted, the register's reset code | at least 7 code, at most 7 code | 7 code (at least 7, at most 7) at tt; 5 values from 7 to 7 | met |
+| `mixer_noise_figure_estimate`: Estimate: double-sideband noise figure with an LO of 0.3 V peak on each pin from 50 ohm, from .noise at 8 held LO states (16 phases) averaged at IF, with the RF noise at the pair's gates folded from both sidebands | no limit | 10.7386 dB (no limit) at tt; 5 values from 9.3183 to 13.286 | missed |
 
 <!-- end of results -->
 

@@ -43,12 +43,12 @@ The die's VSS is its only ground. The CG gate bypass, the CG sink, the VSS-side 
 
 <!-- package figures: written by doc/datasheet.py, do not edit -->
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 35cbc0c. Each figure is the worst from 0.4 to 2.4 GHz, with the frequency where it fell.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Die VSS bounce per volt of board ripple | V/V | 0.098 at 2.4 GHz | 0.105 at 2.4 GHz | 0.110 at 2.4 GHz | 0.091 at 2.4 GHz | 0.093 at 2.4 GHz |
-| Rejection of board ripple | dB | 20.5 at 2.4 GHz | 19.8 at 2.4 GHz | 19.6 at 2.4 GHz | 21.3 at 2.4 GHz | 21.0 at 2.4 GHz |
+| Die VSS bounce per volt of board ripple | V/V | 0.173 at 2.4 GHz | 0.193 at 2.4 GHz | 0.204 at 2.4 GHz | 0.150 at 2.4 GHz | 0.158 at 2.4 GHz |
+| Rejection of board ripple | dB | 17.2 at 2.4 GHz | 16.1 at 2.4 GHz | 15.8 at 2.4 GHz | 18.4 at 2.4 GHz | 18.1 at 2.4 GHz |
 
 <!-- end of package figures -->
 
@@ -80,21 +80,21 @@ You choose the code at 27 C with the part in its package. The `trim` bench does 
 
 <!-- trim: written by doc/datasheet.py, do not edit -->
 
-From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
+From the `trim` bench of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 35cbc0c. Each phase error is the worst from 0.4 to 2.4 GHz, read at the pair gates against the die's VSS.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Code kept by the search |  | 2 | 1 | 1 | 3 | 3 |
-| Code predicted by the model |  | 2 | 1 | 1 | 3 | 3 |
+| Code predicted by the model |  | 2 | 0 | 0 | 2 | 2 |
 | Cc at the kept code, 27 C | fF | 48.6 | 47.8 | 47.8 | 44.8 | 44.8 |
-| Phase error in the package at 27 C, reset code | deg | 2.14 | 3.25 | 3.25 | 1.28 | 1.28 |
-| Phase error in the package at 27 C, kept code | deg | 0.26 | 0.48 | 0.48 | 0.30 | 0.30 |
-| Phase error in the package at the corner's temperature, reset code | deg | 2.14 | 3.43 | 3.00 | 2.23 | 0.50 |
-| Phase error in the package at the corner's temperature, kept code | deg | 0.26 | 0.43 | 0.77 | 0.66 | 2.09 |
-| Phase error on the bare die at the corner's temperature, kept code | deg | 1.71 | 1.54 | 1.88 | 1.68 | 3.47 |
+| Phase error in the package at 27 C, reset code | deg | 2.54 | 3.56 | 3.56 | 1.72 | 1.72 |
+| Phase error in the package at 27 C, kept code | deg | 0.27 | 0.41 | 0.41 | 0.11 | 0.11 |
+| Phase error in the package at the corner's temperature, reset code | deg | 2.54 | 3.80 | 3.24 | 2.71 | 0.17 |
+| Phase error in the package at the corner's temperature, kept code | deg | 0.27 | 0.45 | 0.37 | 1.11 | 1.78 |
+| Phase error on the bare die at the corner's temperature, kept code | deg | 1.70 | 1.52 | 1.87 | 1.67 | 3.46 |
 | Codes spare at the nearer end |  | 2 | 1 | 1 | 3 | 3 |
 
-Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept code runs from 1 to 3, the phase error in the package at 27 C from 1.55 to 2.61 deg at the reset code and from 0.25 to 0.56 deg at the kept code, and the model's code differs from the kept one in 0 of them.
+Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept code runs from 0 to 3, the phase error in the package at 27 C from 1.65 to 3.33 deg at the reset code and from 0.11 to 0.44 deg at the kept code, and the model's code differs from the kept one in 5 of them.
 
 <!-- end of trim -->
 
@@ -130,7 +130,7 @@ Keep SCLK low while CSN falls. The read-back flops leave reset a full period bef
 
 <!-- register: written by doc/datasheet.py, do not edit -->
 
-From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df. The logic benches simulate the RTL, and the flow times the routed block at its own Liberty corners.
+From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 35cbc0c. The logic benches simulate the RTL, and the flow times the routed block at its own Liberty corners.
 
 | Figure | Unit | Value |
 |---|---|---|
@@ -149,12 +149,12 @@ From the `logic`, `reset`, `flow` and whole-circuit benches of `signoff run sign
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Register's supply current with PD asserted | uA | 0.002 | 0.001 | 0.001 | 0.002 | 0.014 |
-| Supply current of the IP with PD asserted | uA | 0.019 | 0.001 | 0.089 | 0.006 | 4.843 |
-| Phase error at 2 GHz before the write, transient | deg | 0.76 | 2.29 | 1.93 | 0.01 | -1.51 |
+| Supply current of the IP with PD asserted | uA | 0.029 | 0.002 | 0.139 | 0.008 | 7.476 |
+| Phase error at 2 GHz before the write, transient | deg | 0.77 | 2.31 | 1.94 | 0.02 | -1.51 |
 | Code on the bank's pins after the write |  | 24 | 24 | 24 | 24 | 24 |
-| Phase error at 2 GHz after the write, transient | deg | 8.38 | 11.32 | 10.62 | 5.91 | 4.49 |
-| Phase error at 2 GHz with the written code held, AC | deg | 8.37 | 11.33 | 10.64 | 5.89 | 4.50 |
-| Transient after the write against AC | deg | 0.010 | 0.008 | 0.017 | 0.016 | 0.003 |
+| Phase error at 2 GHz after the write, transient | deg | 8.39 | 11.33 | 10.63 | 5.92 | 4.50 |
+| Phase error at 2 GHz with the written code held, AC | deg | 8.38 | 11.34 | 10.65 | 5.90 | 4.51 |
+| Transient after the write against AC | deg | 0.010 | 0.008 | 0.018 | 0.016 | 0.003 |
 | Step across the write over the step in AC |  | 1.003 | 1.000 | 0.997 | 1.004 | 1.012 |
 | Code read back on SDO |  | 24 | 24 | 24 | 24 | 24 |
 
@@ -182,49 +182,49 @@ Min and max are over the five corners of the specification (tt, ss_cold, ss_hot,
 
 ### balun
 
-From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df.
+From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 35cbc0c.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| `s11` | at most -10 dB | -12.03 | -12.03 | -10.99 | dB | extraction |
-| `phase_balance` | at most 8 deg | 0.2405 | 0.7868 | 2.238 | deg | extraction |
-| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.5591 |  | 1.105 | deg | extraction |
-| `amplitude_balance` | at most 1.5 dB | 0.2198 | 0.4811 | 0.8463 | dB | extraction |
-| `gain` | at least 8 dB | 14.75 | 16.71 | 17.38 | dB | extraction |
-| `noise_figure` | at most 7 dB | 5.163 | 6.305 | 7.419 | dB | extraction |
-| `p1db` | at least -16 dBm | -12.86 | -10.97 | -10.42 | dBm | extraction |
-| `power` | at most 20 mW | 17.39 | 17.39 | 17.39 | mW | extraction |
-| `phase_balance_stretch` | at most 5 deg (stretch) | 0.2405 | 0.7868 | 2.238 | deg | extraction |
-| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.163 | 6.305 | 7.419 | dB | extraction |
-| `function_tt` | at least 8 dB | 16.7 | 16.7 | 16.7 | dB | extraction |
-| `function` | at most 8 deg | 0.1097 | 0.69 | 1.768 | deg | extraction |
-| `startup` | at most 10 us | 1.405 |  | 2.664 | us | extraction |
-| `model_agreement` | at most 2 deg | 0.005119 | 0.006221 | 0.0215 | deg | model and extraction |
-| `power_down_current` | at most 10 uA | 0.001302 | 0.01903 | 4.843 | uA | extraction |
-| `tail_current_min` | at least 0.5 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
-| `tail_current_max` | at most 2 mA | 0.8199 | 1.304 | 1.922 | mA | extraction |
-| `mixer_current` | at least 100 uA | 124.9 | 146.9 | 165.5 | uA | extraction |
-| `mixer_polarity` | at least 0.5 | 0.9294 | 0.9608 | 0.9871 |  | extraction |
-| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.3183 |  | 0.6075 | dB | extraction |
-| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.29 |  | 16.83 | dB | extraction |
-| `power_down_tail` | at most 1 uA | 0.0002306 | 0.0003061 | 0.0003836 | uA | extraction |
+| `s11` | at most -10 dB | -12.03 | -12.03 | -11.06 | dB | extraction |
+| `phase_balance` | at most 8 deg | 0.2321 | 0.7934 | 2.248 | deg | extraction |
+| `phase_balance_mismatch`, 30 mismatch samples | at most 8 deg | 0.351 |  | 1.199 | deg | extraction |
+| `amplitude_balance` | at most 1.5 dB | 0.2216 | 0.4831 | 0.8489 | dB | extraction |
+| `gain` | at least 8 dB | 14.48 | 16.68 | 17.39 | dB | extraction |
+| `noise_figure` | at most 7 dB | 5.144 | 6.305 | 7.432 | dB | extraction |
+| `p1db` | at least -16 dBm | -13.09 | -10.98 | -10.33 | dBm | extraction |
+| `power` | at most 20 mW | 18.57 | 18.57 | 18.57 | mW | extraction |
+| `phase_balance_stretch` | at most 5 deg (stretch) | 0.2321 | 0.7934 | 2.248 | deg | extraction |
+| `noise_figure_stretch` | at most 5.5 dB (stretch) | 5.144 | 6.305 | 7.432 | dB | extraction |
+| `function_tt` | at least 8 dB | 16.67 | 16.67 | 16.67 | dB | extraction |
+| `function` | at most 8 deg | 0.1128 | 0.6943 | 1.773 | deg | extraction |
+| `startup` | at most 10 us | 1.415 |  | 2.655 | us | extraction |
+| `model_agreement` | at most 2 deg | 0.002972 | 0.004619 | 0.0207 | deg | model and extraction |
+| `power_down_current` | at most 10 uA | 0.001538 | 0.02876 | 7.476 | uA | extraction |
+| `tail_current_min` | at least 0.5 mA | 0.8292 | 1.314 | 1.93 | mA | extraction |
+| `tail_current_max` | at most 2 mA | 0.8292 | 1.314 | 1.93 | mA | extraction |
+| `mixer_current` | at least 100 uA | 119.1 | 139.1 | 157.3 | uA | extraction |
+| `mixer_polarity` | at least 0.5 | 0.9415 | 0.9681 | 0.9906 |  | extraction |
+| `amplitude_balance_mismatch`, 30 mismatch samples | at most 1.5 dB | 0.2877 |  | 0.666 | dB | extraction |
+| `gain_mismatch`, 30 mismatch samples | at least 8 dB | 16.38 |  | 16.82 | dB | extraction |
+| `power_down_tail` | at most 1 uA | 6.133e-06 | 7.837e-06 | 5.336e-05 | uA | extraction |
 | `source_temperature` | at least 289 K, at most 291 K | 290 | 290 | 290 | K | extraction |
-| `mixer_p1db` | at least -16 dBm | -15.23 | -12.85 | -12.51 | dBm | extraction |
-| `wake` | at most 10 us | 1.604 |  | 2.663 | us | extraction |
-| `s11_esd_margin` | at most -10.5 dB | -12.03 | -12.03 | -10.99 | dB | extraction |
-| `s11_mismatch`, 30 mismatch samples | at most -10.5 dB | -11.32 |  | -10.62 | dB | extraction |
-| `package_s11` | at most -10 dB | -17.93 | -16.47 | -12.44 | dB | extraction |
-| `package_phase_balance` | at most 8 deg | 0.496 | 2.139 | 3.431 | deg | extraction |
-| `package_amplitude_balance` | at most 1.5 dB | 0.07638 | 0.3812 | 0.756 | dB | extraction |
-| `supply_rejection` | at least 25 dB | 26.65 | 27.18 | 27.47 | dB | extraction |
-| `cg_gm_min` | at least 20 mS | 23.44 | 29.12 | 36.75 | mS | extraction |
-| `cg_gm_max` | at most 40 mS | 23.44 | 29.12 | 36.75 | mS | extraction |
-| `trimmed_phase_balance_test` | at most 1 deg | 0.2586 | 0.2586 | 0.4785 | deg | extraction |
-| `trimmed_phase_balance_test_mismatch`, 30 mismatch samples | at most 1 deg | 0.2454 |  | 0.5627 | deg | extraction |
-| `trimmed_phase_balance` | at most 2.5 deg | 0.2586 | 0.2586 | 2.09 | deg | extraction |
-| `trimmed_phase_balance_mismatch`, 30 mismatch samples | at most 2.5 deg | 0.2454 |  | 0.5627 | deg | extraction |
+| `mixer_p1db` | at least -16 dBm | -15.3 | -13.05 | -12.51 | dBm | extraction |
+| `wake` | at most 10 us | 1.579 |  | 2.635 | us | extraction |
+| `s11_esd_margin` | at most -10.5 dB | -12.03 | -12.03 | -11.06 | dB | extraction |
+| `s11_mismatch`, 30 mismatch samples | at most -10.5 dB | -11.32 |  | -10.72 | dB | extraction |
+| `package_s11` | at most -10 dB | -17.92 | -16.48 | -12.42 | dB | extraction |
+| `package_phase_balance` | at most 8 deg | 0.1685 | 2.544 | 3.802 | deg | extraction |
+| `package_amplitude_balance` | at most 1.5 dB | 0.07377 | 0.4001 | 0.7828 | dB | extraction |
+| `supply_rejection` | at least 25 dB | 26.57 | 27.19 | 27.58 | dB | extraction |
+| `cg_gm_min` | at least 20 mS | 23.3 | 29.13 | 37.17 | mS | extraction |
+| `cg_gm_max` | at most 40 mS | 23.3 | 29.13 | 37.17 | mS | extraction |
+| `trimmed_phase_balance_test` | at most 1 deg | 0.1104 | 0.2727 | 0.4109 | deg | extraction |
+| `trimmed_phase_balance_test_mismatch`, 30 mismatch samples | at most 1 deg | 0.1081 |  | 0.4442 | deg | extraction |
+| `trimmed_phase_balance` | at most 2.5 deg | 0.2727 | 0.2727 | 1.778 | deg | extraction |
+| `trimmed_phase_balance_mismatch`, 30 mismatch samples | at most 2.5 deg | 0.1081 |  | 0.4442 | deg | extraction |
 | `trim_spare_codes` | at least 2 codes | 1 | 2 | 3 | codes | extraction |
-| `trim_model_code` | at most 1 codes | 0 | 0 | 0 | codes | extraction |
+| `trim_model_code` | at most 1 codes | 0 | 0 | 1 | codes | extraction |
 | `trim_monotonic` | at most 0 steps | 0 | 0 | 0 | steps | extraction |
 | `logic_failures` | at most 0 mismatches | 0 | 0 | 0 | mismatches | RTL simulation |
 | `reset_unknown_outputs` | at most 0 bits | 0 | 0 | 0 | bits | RTL simulation |
@@ -232,40 +232,71 @@ From `signoff run signoff/balun.toml`, signoff run in .ci/run on commit 37436df.
 | `setup_slack_ns` | at least 0 ns | 7.77 | 7.77 | 7.77 | ns | routed block |
 | `hold_slack_ns` | at least 0 ns | 0.1802 | 0.1802 | 0.1802 | ns | routed block |
 | `route_violations` | at most 0 violations | 0 | 0 | 0 | violations | routed block |
-| `trim_write` | at most 0.5 deg | 0.003437 | 0.009592 | 0.01746 | deg | extraction, RTL in Icarus |
+| `trim_write` | at most 0.5 deg | 0.003399 | 0.009589 | 0.01765 | deg | extraction, RTL in Icarus |
 | `trim_write_step` | at least 0.5 | 0.9966 | 1.003 | 1.012 |  | extraction, RTL in Icarus |
 
 The model bench at each corner, with the model's figure first and the transistors' second:
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Phase error at 2 GHz | deg | 0.6741 / 0.6678 | 2.202 / 2.197 | 1.81 / 1.799 | -0.05631 / -0.07372 | -1.538 / -1.56 |
-| Amplitude error at 2 GHz | dB | 0.356 / 0.3663 | 0.593 / 0.613 | 0.6335 / 0.6549 | 0.1721 / 0.1768 | 0.1662 / 0.1693 |
-| Cc that balances the phase at 2.4 GHz | fF | 58.57 / 60.26 | 55.57 / 58.43 | 58.24 / 62.23 | 56.18 / 57.04 | 70.45 / 71.55 |
-| Noise figure at 1 GHz | dB | 5.939 / 6.305 | 5.301 / 5.615 | 7.061 / 7.419 | 4.809 / 5.163 | 6.658 / 7.08 |
+| Phase error at 2 GHz | deg | 0.6743 / 0.6697 | 2.202 / 2.199 | 1.811 / 1.802 | -0.05619 / -0.07281 | -1.538 / -1.559 |
+| Amplitude error at 2 GHz | dB | 0.356 / 0.3664 | 0.5932 / 0.6136 | 0.6337 / 0.6555 | 0.1721 / 0.1767 | 0.1662 / 0.1692 |
+| Cc that balances the phase at 2.4 GHz | fF | 58.57 / 60.24 | 55.57 / 58.42 | 58.24 / 62.22 | 56.18 / 57.03 | 70.45 / 71.53 |
+| Noise figure at 1 GHz | dB | 5.939 / 6.305 | 5.335 / 5.648 | 7.075 / 7.432 | 4.79 / 5.144 | 6.672 / 7.095 |
 
 The model's noise budget at 1 GHz, each term's share of the noise factor against a 290 K source:
 
 | Term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CG device | 1.178 | 1.011 | 1.800 | 0.702 | 1.264 |
-| RL | 0.489 | 0.387 | 0.602 | 0.378 | 0.613 |
-| CG sink and its resistor | 0.435 | 0.297 | 0.453 | 0.396 | 0.591 |
-| balun device | 0.241 | 0.213 | 0.363 | 0.176 | 0.333 |
-| RD | 0.206 | 0.178 | 0.296 | 0.132 | 0.266 |
-| RS | 0.084 | 0.070 | 0.119 | 0.063 | 0.100 |
-| followers and their sinks | 0.281 | 0.223 | 0.434 | 0.169 | 0.447 |
+| CG device | 1.178 | 1.025 | 1.816 | 0.694 | 1.251 |
+| RL | 0.488 | 0.393 | 0.606 | 0.375 | 0.611 |
+| CG sink and its resistor | 0.435 | 0.296 | 0.452 | 0.397 | 0.592 |
+| balun device | 0.241 | 0.215 | 0.362 | 0.175 | 0.342 |
+| RD | 0.206 | 0.180 | 0.296 | 0.131 | 0.273 |
+| RS | 0.084 | 0.071 | 0.118 | 0.063 | 0.103 |
+| followers and their sinks | 0.281 | 0.226 | 0.433 | 0.168 | 0.459 |
 | Rbb | 0.009 | 0.007 | 0.011 | 0.007 | 0.011 |
 | rebias resistors | 0.004 | 0.003 | 0.005 | 0.003 | 0.006 |
 
 ### balun_core
 
-From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df.
+From `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 35cbc0c.
 
 | Row | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| `core_phase_balance` | at most 5 deg | 0.2462 | 0.797 | 2.248 | deg | extraction |
+| `core_phase_balance` | at most 5 deg | 0.2464 | 0.7905 | 2.248 | deg | extraction |
 | `balun_core.area_um2`, drawn core area | reported | | 6506.8 | | um2 | layout |
+
+### mixer_pair
+
+From `signoff run signoff/mixer_pair.toml`, signoff run in .ci/run on commit 35cbc0c.
+
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| `pair_transconductance` | at least 1.8 mS | 1.892 | 2.237 | 2.672 | mS | extraction |
+| `mixer_pair.area_um2`, drawn core area | reported | | 4083.2 | | um2 | layout |
+
+### mixer_quad
+
+From `signoff run signoff/mixer_quad.toml`, signoff run in .ci/run on commit 35cbc0c.
+
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| `if_load` | at least 880 ohm, at most 960 ohm | 917.7 | 917.7 | 917.7 | ohm | extraction |
+| `mixer_quad.area_um2`, drawn core area | reported | | 5079.1 | | um2 | layout |
+
+### receiver
+
+From `signoff run signoff/receiver.toml`, signoff run in .ci/run on commit 35cbc0c.
+
+| Row | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| `conversion_gain` | at least 14 dB | 14.34 | 17.88 | 18.56 | dB | extraction |
+| `if_p1db` | at least -16 dBm | -15.96 | -13.39 | -12.62 | dBm | extraction |
+| `pair_margin_lo_crossing` | at least 50 mV | 135.3 | 150.5 | 178.7 | mV | extraction |
+| `lo_leakage`, 30 mismatch samples | at most -60 dBm | -75.43 |  | -75.02 | dBm | extraction |
+| `mixer_noise_figure_estimate` | no limit | 9.318 | 10.74 | 13.29 | dB | extraction |
+| `receiver_reset_code` | at least 7 code, at most 7 code | 7 | 7 | 7 | code | extraction |
 
 <!-- end of datasheet results -->
 
@@ -313,21 +344,22 @@ The noise budget takes the channel noise of the CG device, the sink and the balu
 
 Each device counts its own footprint without routing, spacing, wells, guard rings or contact heads: a MOS its channel W x L plus the source and drain diffusions that the netlist gives as ad and as, a `res_high_po` its body W x L, a `cap_mim_m3_1` its plate W x L, and an ESD diode its junction area. The MIM lies between metal 3 and metal 4 and is counted as placed over the other devices, so a leaf's estimate is the larger of its MIM area and the area of its other devices.
 
-The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 37436df. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring. The trim register's area is its die from the stock flow, of the same run.
+The estimates are taken from the leaf netlists in `build/netlist/`, which `make netlist` writes from the schematics. The drawn area of `balun_core` is the figure `balun_core.area_um2` of `signoff run signoff/balun_core.toml`, signoff run in .ci/run on commit 35cbc0c. The drawn area of `mixer_pair` is the figure `mixer_pair.area_um2` of `signoff run signoff/mixer_pair.toml`, signoff run in .ci/run on commit 35cbc0c. The drawn area of `mixer_quad` is the figure `mixer_quad.area_um2` of `signoff run signoff/mixer_quad.toml`, signoff run in .ci/run on commit 35cbc0c. The total adds every instance of the top level and leaves out the wiring between the leaves, the pads and the pad ring. The trim register's area is its die from the stock flow, of the same run.
 
 | Leaf | Instances | MIM (um2) | Other devices (um2) | Area each (um2) | Basis |
 |---|---|---|---|---|---|
-| `bias_gen` | 1 | 5,700 | 8,161 | 8,161 | estimate |
+| `bias_gen` | 1 | 6,100 | 19,837 | 19,837 | estimate |
 | `rf_input` | 1 | 15,129 | 107 | 15,129 | estimate |
 | `cg_gate` | 1 | 1,490 | 0 | 1,490 | estimate |
 | `balun_core` | 1 | 1,060 | 471 | 6,507 | drawn, `balun_core.area_um2` |
 | `ac_couple` | 2 | 1,947 | 240 | 1,947 | estimate |
 | `follower` | 2 | 0 | 125 | 125 | estimate |
-| `mixer_pair` | 1 | 260 | 235 | 260 | estimate |
+| `mixer_pair` | 1 | 260 | 241 | 4,083 | drawn, `mixer_pair.area_um2` |
+| `mixer_quad` | 1 | 1,936 | 120 | 5,079 | drawn, `mixer_quad.area_um2` |
 | `trim_reg` | 1 | | | 2,752 | placed and routed, `die_area_um2` of the `flow` bench |
-| IP total | | | | 38,442 | sum over the instances |
+| IP total | | | | 59,020 | sum over the instances |
 
-Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) holds 4,590 um2 of gate, its channels' W x L without their diffusions.
+Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) holds 13,770 um2 of gate, its channels' W x L without their diffusions.
 
 <!-- end of area -->
 
