@@ -367,6 +367,6 @@ Of `bias_gen`'s other devices, the CG bias loop's mirror (XMP3, XMP4, XMP10) hol
 
 The noise figure misses the specification's 7 dB at the hot corners, and the plot of the noise figure over temperature shows where. The locked `noise_figure` row is marked out of reach: it names three recorded attempts, `doc/notes/noise-figure-1.md`, `doc/notes/noise-figure-2.md` and `doc/notes/noise-figure-3.md`, and stays in the results as missed with the design's figure at ss_hot. The analysis of why no sizing within this architecture reaches 7 dB with margin is in `doc/notes/noise-figure-at-85c.md`. It stays in `signoff/pending` with its figures, up to 7.71 dB at the crossings (`doc/runs/crossings.txt`).
 
-The bank's range leaves one code spare below the code kept at ss_cold and ss_hot, against the two that `trim_spare_codes` asks for, and its largest step from one code to the next is 1.26 deg at 2.4 GHz at tt, against the 1 deg that the bank was planned for. Both stand in `signoff/pending` with their figures.
+The bank's range leaves one code spare below the code kept at ss_cold and ss_hot, against the two that `trim_spare_codes` asks for, and its largest step from one code to the next is 1.29 deg at 2.4 GHz at tt (the `trim_monotonic` bench of the run named in the results), against the 1 deg that the bank was planned for. Both stand in `signoff/pending` with their figures.
 
 The serial port works in SPI mode 0 only, because the read-back flops rely on SCLK being low while CSN falls. The register's leakage in the power bench comes from a yosys synthesis of the RTL on the kit's cells, simulated with the kit's transistor models, and the buffers and tie cells that the flow adds to the routed block are not in it.
