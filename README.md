@@ -127,7 +127,7 @@ make check    # netlists, unit tests of the measurement code, and signoff run on
 make flow     # places and routes trim_reg with the stock OpenROAD flow under build/flow
 ```
 
-`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, the package bench's figures at every corner, and its plots from the folders that the last `make check` left in `build/signoff/`. It also writes the datasheet's area table from the leaf netlists in `build/netlist/` (`measure/area.py`) and the core's drawn area in the balun_core report; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` recorded the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt` on the schematic of `balun_core` while Cc was one fixed MIM. Its deck alters that instance, which the bank no longer has, so the target fails until the deck steps the bank's code, and the `trim_monotonic` bench gives the phase at every code in its place. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
+`make datasheet` writes these results, the results table of the datasheet, `doc/datasheet.md`, the package bench's figures at every corner, and its plots from the folders that the last `make check` left in `build/signoff/`. It also writes the datasheet's area table from the leaf netlists in `build/netlist/` (`measure/area.py`) and the core's drawn area in the balun_core report; the layout picture needs `$PYTHON_EXE`, which has the klayout module. It also writes the input's reflection at each corner as a Touchstone file, `doc/touchstone/balun_CORNER.s1p`, for the board designer. `make sweeps` recorded the Cc sweep at typical in `doc/runs/cc_sweep_tt.txt` on the schematic of `balun_core` while Cc was one fixed MIM. Its deck alters that instance, which the bank no longer has, so the target fails until the deck steps the bank's code, and the `trim_monotonic` bench gives the phase at every code in its place. `make noise-temperature` records the noise figure at 1 GHz from -40 to 85 C at tt and ss on 1.62 and 1.8 V, with the core extracted, in `doc/runs/noise_temperature.txt` and `doc/plots/noise_temperature.png`. It takes under a minute on two cores, and it fails if any run fails. `make crossings` runs the shortest benches of each block at the crossing corners of `sweeps/balun_crossings.toml` (slow and cold on both supplies, fast and hot on 1.62 V, and slow transistors with low resistors and capacitors and fast with high ones at both temperature ends), one run at a time with the core and both mixer leaves extracted, and writes every run's output, failures too, to `doc/runs/crossings.txt`; it takes about 50 minutes and is not part of CI. While you work on one bench, run it at one corner with `signoff sim signoff/balun.toml BENCH --corner tt`.
 
 ## Ports
 
