@@ -3,7 +3,7 @@ Design review
 
 This table keeps each fault found in the plan of the balun, with the case that shows it, its severity, the fix and the row or run that covers it. Rows 1 to 8 come from the review of the plan before design work. Rows 9 to 11 are cases from a second reading of the plan, and rows 12 to 14 were found while the circuit was integrated, which changed the plan and so get the same treatment. Rows 15 to 22 are the repairs asked for before the core was drawn: each case there was simulated on the circuit as it stood, with the project's benches or the same method. Rows 23 and 24 were found while the model and its planted fault were built. Rows 25 to 34 come from the review of the built specification, before the IP met a real pad and package, and were repaired in the same way. Rows 35 to 41 come from the review of the pad, package and CG-bias step, and rows 35 and 40 were closed with the trim rows when the Cc bank was built. Row 42 was found while the bank was drawn. Rows 43 to 45 come from the same review, on the trim register and its checks, and rows 46 to 50 from its findings on the drawn mixer. Row 51 was found when the quad joined the benches, and it moved the mirror of row 37 back up to three quarters of its first area.
 
-The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes.
+The result column gives today's figure and the run that made it. A result that quotes a row is written by ``doc/datasheet.py`` into ``doc/results.rst`` from the report of the sign-off run that the README names, with ``balun_core`` extracted. Figures at the crossing corners come from ``doc/runs/crossings.txt``, the record that ``make crossings`` writes. The crossing figures in rows 12, 18, 28 and 37 come from ``make crossings`` before the drawn mixer and the larger loop replicas of row 51, and the crossings have not been rerun since.
 
 .. include:: results.rst
 

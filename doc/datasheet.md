@@ -320,7 +320,7 @@ The files are written by `measure/touchstone.py` from the `sparam` bench tables 
 
 ## Noise figure over temperature
 
-The five sign-off corners give the noise figure at 27 C for typical transistors and at -40 and 85 C for slow and fast ones. `make noise-temperature` runs the noise bench at 1 GHz at -40, 0, 27, 60 and 85 C for typical and slow transistors (slow with resistors and capacitors high, as at the slow sign-off corners) on 1.62 and 1.8 V, with `balun_core` extracted as in sign-off. Its configuration is `sweeps/balun_noise_temperature.toml`, and it writes every command, its output and the table to `doc/runs/noise_temperature.txt`. The plot below is from `make noise-temperature` on commit a8f9d7c.
+The five sign-off corners give the noise figure at 27 C for typical transistors and at -40 and 85 C for slow and fast ones. `make noise-temperature` runs the noise bench at 1 GHz at -40, 0, 27, 60 and 85 C for typical and slow transistors (slow with resistors and capacitors high, as at the slow sign-off corners) on 1.62 and 1.8 V, with `balun_core` extracted as in sign-off. Its configuration is `sweeps/balun_noise_temperature.toml`, and it writes every command, its output and the table to `doc/runs/noise_temperature.txt`. The plot below is from `make noise-temperature` on commit a1d5b3b, with the mixer leaves from their schematics.
 
 ![Noise figure over temperature](plots/noise_temperature.png)
 
