@@ -3,23 +3,26 @@
 import numpy as np
 
 
+def uniform_samples(time, value, frequency, start, cycles, points_per_cycle=200):
+    """The record resampled on a uniform grid over whole cycles from start, last point excluded."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = start + cycles / frequency
+    if len(time) < 2 or time[0] > start or time[-1] < stop * (1 - 1e-12):
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not increasing")
+    count = int(cycles * points_per_cycle)
+    grid = start + np.arange(count) * (stop - start) / count
+    return grid, np.interp(grid, time, value)
+
+
 def fundamental(time, value, frequency, start, cycles, points_per_cycle=200):
     """Complex amplitude of one tone by DFT over whole cycles from start.
 
     The result is A exp(j phi) for value = A cos(2 pi f t + phi).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    stop = start + cycles / frequency
-    if time[0] > start or time[-1] < stop * (1 - 1e-12):
-        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
-
-    # Resample on a uniform grid, last point excluded
-    count = int(cycles * points_per_cycle)
-    grid = start + np.arange(count) * (stop - start) / count
-    samples = np.interp(grid, time, value)
+    grid, samples = uniform_samples(time, value, frequency, start, cycles, points_per_cycle)
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
@@ -37,23 +40,15 @@ def tone_phasor(time, value, frequency, start, cycles, points_per_cycle=200):
     if len(time) != len(value):
         raise ValueError("time and value differ in length")
     stop = start + cycles / frequency
-    if len(time) < 2 or time[0] > start or time[-1] < stop * (1 - 1e-12):
-        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
+    grid, samples = uniform_samples(time, value, frequency, start, cycles, points_per_cycle)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 8 * cycles:
         raise ValueError(f"fewer than 8 samples a cycle from {start:g} to {stop:g} s")
 
-    # Resample on a uniform grid, last point excluded
-    count = int(cycles * points_per_cycle)
-    grid = start + np.arange(count) * (stop - start) / count
-    samples = np.interp(grid, time, value)
-
     # Fit offset, trend and tone together
     angle = 2 * np.pi * frequency * grid
     ramp = (grid - grid.mean()) / (stop - start)
-    basis = np.column_stack([np.ones(count), ramp, np.cos(angle), np.sin(angle)])
+    basis = np.column_stack([np.ones(len(grid)), ramp, np.cos(angle), np.sin(angle)])
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return coefficients[2] - 1j * coefficients[3]
 
