@@ -375,5 +375,12 @@ The result column gives today's figure and the run that made it. A result that q
      - The loop runs on four CG fingers in MR1 and 16 in MR2 at the CG finger's length and density, and the rest of the loop at four times its current, which leaves 0.131 dB of spread and -10.762 dB at the worst sample (note on the area of the CG loop's replicas). The cost is 13,770 um2 of mirror gate against the 4,590 um2 of row 37, about 1 mW at tt and 1.6 uA of power-down current at ff_hot.
      - Row s11_mismatch; rows power and power_down_current; the datasheet's area table.
      - |row_s11_mismatch|; |row_power|; |row_power_down_current|
+   * - 52
+     - The documents omitted the missing power-on reset and called CC0 half a unit.
+     - Code 24 gives 8.4 to 11.3 deg at 2 GHz.
+     - moderate
+     - Both documents state RSTN at power-up and the measured steps.
+     - Row trim_monotonic.
+     - |row_trim_monotonic|
 
 Checked and found sound at the first review: the AC coupling corners act equally on both outputs, the mixer tail is kept off the VDD pin, and PD leaves no static path when every bias line is pulled to its off rail. The crossings outside the five corners (slow and cold on both supplies, fast and hot on 1.62 V, slow transistors with low passives and fast with high ones at both temperature ends) run in ``make crossings`` on the extracted core; ``doc/runs/crossings.txt`` holds the last run, on the circuit of the README's run. Its only misses are the noise figure at four crossings (up to 7.71 dB, pending with the row); every other row and saturation margin holds.

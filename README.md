@@ -137,7 +137,7 @@ make flow     # places and routes trim_reg with the stock OpenROAD flow under bu
 | PD | input | power-down, active high, 1.8 V CMOS |
 | LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
 | IFP, IFN | output | IF, differential, each from about 920 ohm to VDDIF with 1 pF across it |
-| RSTN | input | reset of the trim register, asynchronous, active low; sets the Cc code to 7 |
+| RSTN | input | reset of the trim register, asynchronous, active low, which sets the Cc code to 7. The register has no power-on reset, so assert RSTN at power-up. |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |
 | SDI | input | serial data in, sampled on rising SCLK |
@@ -163,6 +163,8 @@ The row `pair_margin_lo_crossing` of `signoff/receiver.toml` holds the pair's ma
 ## Trim register
 
 The Cc code is held in `trim_reg` (`rtl/trim_reg.sv`), a register of sky130_fd_sc_hd cells on VDD behind a 3-wire serial port. You write the code chosen at test once after each power-up. PD does not reset the register, so the code survives power-down, and only RSTN returns it to 7.
+
+The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7, and code 24 alone gives 8.4 to 11.3 deg of phase error at 2 GHz at tt and the slow corners (the `trim_write` bench of the sign-off run on 35cbc0c, in the datasheet's register table), more than the 8 deg that `phase_balance` allows over the band.
 
 A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0, SCLK low while CSN falls and rises).
 

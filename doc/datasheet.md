@@ -10,7 +10,7 @@ The balun takes the single-ended signal of a 50 ohm antenna pin and drives the i
 | PD | input | power-down, active high, 1.8 V CMOS |
 | LOP, LON | input | LO, a differential sine from 50 ohm per side, AC coupled on chip |
 | IFP, IFN | output | IF, differential, each from about 920 ohm to VDDIF |
-| RSTN | input | reset of the trim register, asynchronous, active low |
+| RSTN | input | reset of the trim register, asynchronous, active low, which sets the Cc code to 7. The register has no power-on reset, so assert RSTN at power-up. |
 | CSN | input | chip select of the serial port, active low |
 | SCLK | input | serial clock, up to 25 MHz |
 | SDI | input | serial data in, sampled on rising SCLK |
@@ -72,7 +72,9 @@ The IP has no decoupling capacitor of its own, because every row, supply rejecti
 
 ## Phase trim
 
-Cc is a switched bank, so each part can be trimmed once, at test, in its package. The bank holds seventeen MIM units of 2 x 2 um (about 9.25 fF each at tt) in five binary groups from OUTS to VSS, with no fixed part. The least significant bit, CC0, is two units in series, so its step is about half a unit. CC1 to CC4 switch 1, 2, 4 and 8 units. Each group is switched at its bottom plate by an NMOS to VSS, sized so that its on-resistance and its group's capacitance stay under 0.1 of a radian at 2.4 GHz at tt and the fast corners (0.11 at ss_cold and 0.16 at ss_hot). Every bottom plate and the middle node of the CC0 pair rest at VSS through 107 kohm, so an off group has a defined level and the bank draws no static current. The phase error at 2.4 GHz rises with the code (row `trim_monotonic`).
+Cc is a switched bank, so each part can be trimmed once, at test, in its package. The bank holds seventeen MIM units of 2 x 2 um (about 9.25 fF each at tt) in five groups from OUTS to VSS, with no fixed part. The least significant bit, CC0, is two units in series, and CC1 to CC4 switch 1, 2, 4 and 8 units. Each group is switched at its bottom plate by an NMOS to VSS, sized so that its on-resistance and its group's capacitance stay under 0.1 of a radian at 2.4 GHz at tt and the fast corners (0.11 at ss_cold and 0.16 at ss_hot). Every bottom plate and the middle node of the CC0 pair rest at VSS through 107 kohm, so an off group has a defined level and the bank draws no static current.
+
+The steps are not binary. Each off group stays in series with its switch's drain, its bottom plate and its wiring, and the small groups keep a larger share of that capacitance per unit than the large ones. The steps of the least significant bit are 0.13 to 0.35 deg at 2.4 GHz over the corners, on the bare die and in the package (the project's note on the switched Cc bank, section Range and step). The largest step is 1.29 deg at tt in the package at 27 C (row `trim_monotonic`, in the run named in the results), and the note finds the largest steps at the carries, where a group turns on as the groups below it turn off. The phase error at 2.4 GHz still rises with every code from 0 to 31, which the same row counts at tt in the package at 27 C.
 
 The reset code is 7. On the drawn core at tt it gives the phase at 2.4 GHz of the fixed 65 fF Cc that the bank replaced. With every group off, the drawn bank still acts as about 45 fF at tt, because each off unit stays in series with its switch's drain and its wiring, so the lowest codes lie close to the best Cc in the package at the slow corners (`trim_spare_codes`). Every row of the results table is measured at the reset code, with the bank's code pins, CC0 to CC4 of `balun_top`, fed through 10 kohm from the bench's supply.
 
@@ -105,6 +107,8 @@ Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept cod
 ## Trim register
 
 The bank's code is held in a register on VDD, which you reach through a 3-wire serial port. Write the code chosen at test after each power-up. RSTN sets the code to 7, and PD leaves it as it is.
+
+The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7, and code 24 alone gives 8.4 to 11.3 deg of phase error at 2 GHz at tt and the slow corners (the register's figures at the end of this section, from the run that they name), more than the 8 deg that `phase_balance` allows over the band.
 
 A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0). Bit 15 is the read flag (1 to read), bits 14 to 8 the address and bits 7 to 0 the data. A write takes effect on the 16th rising edge. Edges after the 16th are ignored until CSN rises, so a longer frame writes once, and a shorter frame writes nothing. In a read, SDO carries D7 from the falling edge after the 8th rising edge and the next bit from each falling edge after it, so you sample D7 to D0 on rising edges 9 to 16. After RSTN the port waits until CSN has been high before it counts edges.
 
