@@ -164,7 +164,7 @@ The row `pair_margin_lo_crossing` of `signoff/receiver.toml` holds the pair's ma
 
 The Cc code is held in `trim_reg` (`rtl/trim_reg.sv`), a register of sky130_fd_sc_hd cells on VDD behind a 3-wire serial port. You write the code chosen at test once after each power-up. PD does not reset the register, so the code survives power-down, and only RSTN returns it to 7.
 
-The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7, and code 24 alone gives 8.4 to 11.3 deg of phase error at 2 GHz at tt and the slow corners (the `trim_write` bench of the sign-off run on 35cbc0c, in the datasheet's register table), more than the 8 deg that `phase_balance` allows over the band.
+The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7. For a code far from it, compare the phase error at 2 GHz after the write of code 24, in the register's figures of the datasheet, with the 8 deg that `phase_balance` allows over the band.
 
 A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0, SCLK low while CSN falls and rises).
 

@@ -108,7 +108,7 @@ Over 30 fixed-seed mismatch samples at tt, each trimmed on its own, the kept cod
 
 The bank's code is held in a register on VDD, which you reach through a 3-wire serial port. Write the code chosen at test after each power-up. RSTN sets the code to 7, and PD leaves it as it is.
 
-The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7, and code 24 alone gives 8.4 to 11.3 deg of phase error at 2 GHz at tt and the slow corners (the register's figures at the end of this section, from the run that they name), more than the 8 deg that `phase_balance` allows over the band.
+The register has no power-on reset, so its code is unknown until RSTN is asserted or a code is written. Hold RSTN low while VDD ramps up, or pulse it low for at least 40 ns once VDD is up, before you rely on code 7. At an unknown code the untrimmed phase and amplitude balance can fail. Every untrimmed row of the results is measured at code 7. For a code far from it, compare the phase error at 2 GHz after the write of code 24, in the register's figures at the end of this section, with the 8 deg that `phase_balance` allows over the band.
 
 A frame is 16 bits, sent MSB first with CSN low and sampled on rising SCLK (SPI mode 0). Bit 15 is the read flag (1 to read), bits 14 to 8 the address and bits 7 to 0 the data. A write takes effect on the 16th rising edge. Edges after the 16th are ignored until CSN rises, so a longer frame writes once, and a shorter frame writes nothing. In a read, SDO carries D7 from the falling edge after the 8th rising edge and the next bit from each falling edge after it, so you sample D7 to D0 on rising edges 9 to 16. After RSTN the port waits until CSN has been high before it counts edges.
 
